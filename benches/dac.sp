@@ -1,0 +1,167 @@
+* Gasket-Steer whole DAC at 200 MS/s: function, full scale, swing, power, cascode margin
+.include $ROOT/cells/cml_register.spice
+.include $ROOT/cells/cml_decoder.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/gasket_steer.spice
+
+vsupply avdd 0 {vdd}
+iref avdd iref 40u
+
+xdut in7 in6 in5 in4 in3 in2 in1 in0 clkin iref outp outn avdd 0 gasket_steer
+
+* loads
+rloadp avdd outp 50
+rloadn avdd outn 50
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* clock, rising 50% point at 0.2 ns past each 5 ns boundary
+vclk clk 0 pulse(0 {vdd} 0.15n 100p 100p 2.4n 5n)
+rclk clk clkin 100
+
+* data, changed at the falling clock edge
+* codes: 0 0 255 0 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
+vd7 din7 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 27.65n 0 27.75n {vdd}
++ 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd} 42.65n {vdd} 42.75n 0 92.65n 0 92.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 112.65n {vdd} 112.75n 0
++ 117.65n 0 117.75n {vdd} 122.65n {vdd} 122.75n 0 127.65n 0 127.75n {vdd}
++ 132.65n {vdd} 132.75n 0 147.65n 0 147.75n {vdd} 177.65n {vdd} 177.75n 0
++ 182.65n 0 182.75n {vdd} 187.65n {vdd} 187.75n 0 192.65n 0 192.75n {vdd}
++ 197.65n {vdd} 197.75n 0 202.65n 0 202.75n {vdd})
+vd6 din6 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 87.65n 0 87.75n {vdd}
++ 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd} 107.65n {vdd} 107.75n 0
++ 117.65n 0 117.75n {vdd} 127.65n {vdd} 127.75n 0 142.65n 0 142.75n {vdd}
++ 147.65n {vdd} 147.75n 0 152.65n 0 152.75n {vdd} 172.65n {vdd} 172.75n 0
++ 182.65n 0 182.75n {vdd} 187.65n {vdd} 187.75n 0 192.65n 0 192.75n {vdd}
++ 197.65n {vdd} 197.75n 0)
+vd5 din5 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 77.65n 0 77.75n {vdd}
++ 87.65n {vdd} 87.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0
++ 122.65n 0 122.75n {vdd} 127.65n {vdd} 127.75n 0 137.65n 0 137.75n {vdd}
++ 142.65n {vdd} 142.75n 0 152.65n 0 152.75n {vdd} 182.65n {vdd} 182.75n 0
++ 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0 202.65n 0 202.75n {vdd})
+vd4 din4 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 72.65n 0 72.75n {vdd}
++ 77.65n {vdd} 77.75n 0 82.65n 0 82.75n {vdd} 87.65n {vdd} 87.75n 0 102.65n 0 102.75n {vdd}
++ 107.65n {vdd} 107.75n 0 112.65n 0 112.75n {vdd} 117.65n {vdd} 117.75n 0
++ 127.65n 0 127.75n {vdd} 137.65n {vdd} 137.75n 0 152.65n 0 152.75n {vdd}
++ 182.65n {vdd} 182.75n 0 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0)
+vd3 din3 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 62.65n 0 62.75n {vdd}
++ 72.65n {vdd} 72.75n 0 107.65n 0 107.75n {vdd} 112.65n {vdd} 112.75n 0
++ 117.65n 0 117.75n {vdd} 122.65n {vdd} 122.75n 0 127.65n 0 127.75n {vdd}
++ 132.65n {vdd} 132.75n 0 147.65n 0 147.75n {vdd} 182.65n {vdd} 182.75n 0
++ 197.65n 0 197.75n {vdd} 202.65n {vdd} 202.75n 0)
+vd2 din2 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 102.65n 0 102.75n {vdd}
++ 107.65n {vdd} 107.75n 0 117.65n 0 117.75n {vdd} 127.65n {vdd} 127.75n 0
++ 142.65n 0 142.75n {vdd} 147.65n {vdd} 147.75n 0 152.65n 0 152.75n {vdd}
++ 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd})
+vd1 din1 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 47.65n 0 47.75n {vdd}
++ 57.65n {vdd} 57.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0
++ 122.65n 0 122.75n {vdd} 127.65n {vdd} 127.75n 0 137.65n 0 137.75n {vdd}
++ 142.65n {vdd} 142.75n 0 152.65n 0 152.75n {vdd} 162.65n {vdd} 162.75n 0
++ 172.65n 0 172.75n {vdd} 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd}
++ 202.65n {vdd} 202.75n 0)
+vd0 din0 0 pwl(
++ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
++ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 42.65n 0 42.75n {vdd}
++ 47.65n {vdd} 47.75n 0 52.65n 0 52.75n {vdd} 57.65n {vdd} 57.75n 0 102.65n 0 102.75n {vdd}
++ 107.65n {vdd} 107.75n 0 112.65n 0 112.75n {vdd} 117.65n {vdd} 117.75n 0
++ 127.65n 0 127.75n {vdd} 137.65n {vdd} 137.75n 0 152.65n 0 152.75n {vdd}
++ 157.65n {vdd} 157.75n 0 162.65n 0 162.75n {vdd} 167.65n {vdd} 167.75n 0
++ 172.65n 0 172.75n {vdd} 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd})
+rd0 din0 in0 100
+rd1 din1 in1 100
+rd2 din2 in2 100
+rd3 din3 in3 100
+rd4 din4 in4 100
+rd5 din5 in5 100
+rd6 din6 in6 100
+rd7 din7 in7 100
+
+.control
+save all
+save @m.xdut.xarray.xu0_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu1_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu2_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu3_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu4_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu5_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu6_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu7_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu8_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu9_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu10_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xarray.xu11_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+tran 5n 210n 0 50p
+
+* per-segment cascode margin over the whole run
+let margin = 10
+let m0 = v(xdut.xarray.x0) - v(xdut.xarray.xu0_0.cs) - @m.xdut.xarray.xu0_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m1 = v(xdut.xarray.x1) - v(xdut.xarray.xu1_0.cs) - @m.xdut.xarray.xu1_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m2 = v(xdut.xarray.x2) - v(xdut.xarray.xu2_0.cs) - @m.xdut.xarray.xu2_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m3 = v(xdut.xarray.x3) - v(xdut.xarray.xu3_0.cs) - @m.xdut.xarray.xu3_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m4 = v(xdut.xarray.x4) - v(xdut.xarray.xu4_0.cs) - @m.xdut.xarray.xu4_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m5 = v(xdut.xarray.x5) - v(xdut.xarray.xu5_0.cs) - @m.xdut.xarray.xu5_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m6 = v(xdut.xarray.x6) - v(xdut.xarray.xu6_0.cs) - @m.xdut.xarray.xu6_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m7 = v(xdut.xarray.x7) - v(xdut.xarray.xu7_0.cs) - @m.xdut.xarray.xu7_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m8 = v(xdut.xarray.x8) - v(xdut.xarray.xu8_0.cs) - @m.xdut.xarray.xu8_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m9 = v(xdut.xarray.x9) - v(xdut.xarray.xu9_0.cs) - @m.xdut.xarray.xu9_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m10 = v(xdut.xarray.x10) - v(xdut.xarray.xu10_0.cs) - @m.xdut.xarray.xu10_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m11 = v(xdut.xarray.x11) - v(xdut.xarray.xu11_0.cs) - @m.xdut.xarray.xu11_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  meas tran mseg min m$k from=5n to=205n
+  if mseg < margin
+    let margin = mseg
+  end
+end
+
+meas tran isupply avg i(vsupply) from=5n to=205n
+let power = -isupply * v(avdd)[0] * 1e3
+
+* settled samples at multiples of 5 ns, 0.2 ns before each rising edge
+let idiff = (v(outn) - v(outp)) / 50
+linearize idiff v(xdut.sel_p0) v(xdut.sel_n0) v(xdut.sel_p1) v(xdut.sel_n1) v(xdut.sel_p2) v(xdut.sel_n2) v(xdut.sel_p3) v(xdut.sel_n3)
++ v(xdut.sel_p4) v(xdut.sel_n4) v(xdut.sel_p5) v(xdut.sel_n5) v(xdut.sel_p6) v(xdut.sel_n6) v(xdut.sel_p7) v(xdut.sel_n7)
++ v(xdut.sel_p8) v(xdut.sel_n8) v(xdut.sel_p9) v(xdut.sel_n9) v(xdut.sel_p10) v(xdut.sel_n10) v(xdut.sel_p11) v(xdut.sel_n11)
+compose codes values 0 0 255 0 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
+let count = length(codes)
+
+* endpoints from the first 0 and 255 (codes 1 and 2, samples 3 and 4)
+let zero = idiff[3]
+let lsb = (idiff[4] - zero) / 255
+let errors = 0
+let j = 1
+while j < count
+  let error = (idiff[j + 2] - zero) / lsb - codes[j]
+  if abs(error) > 0.5
+    let errors = errors + 1
+    let code = codes[j]
+    echo "miss: code $&code read $&error LSB off"
+  end
+  let j = j + 1
+end
+
+echo "code_errors = $&errors"
+let full_scale = idiff[4] * 1e3
+echo "full_scale_ma = $&full_scale"
+foreach net xdut.sel_p0 xdut.sel_n0 xdut.sel_p1 xdut.sel_n1 xdut.sel_p2 xdut.sel_n2 xdut.sel_p3 xdut.sel_n3 xdut.sel_p4 xdut.sel_n4 xdut.sel_p5 xdut.sel_n5 xdut.sel_p6 xdut.sel_n6 xdut.sel_p7 xdut.sel_n7 xdut.sel_p8 xdut.sel_n8 xdut.sel_p9 xdut.sel_n9 xdut.sel_p10 xdut.sel_n10 xdut.sel_p11 xdut.sel_n11
+  let settled = v($net)[3,42]
+  let swing = vecmax(settled) - vecmin(settled)
+  echo "swing_v = $&swing"
+end
+echo "power_mw = $&power"
+echo "cascode_margin_v = $&margin"
+.endc
+.end

@@ -1,0 +1,146 @@
+"""Settling time and line delays from the settling bench's waveform file.
+
+The bench writes time, the clock at the DUT pin, the differential output
+current and the twelve sel pairs with `wrdata`. Each rising clock edge
+launches the code captured by the register. The settled value of a period
+is the output 0.2 ns before the next rising edge, and the settling time is
+the last exit from a band of half an LSB around it, measured from the
+clock's 50% point and checked up to that sample instant.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+SAMPLE_LEAD = 0.2e-9
+LINE_TYPES = ("t1", "t2", "t3")
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file with `columns` vectors (time, value pairs)."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path}: unreadable ({error})") from None
+    if table.shape[1] != 2 * columns or table.shape[0] < 10:
+        raise WaveformError(f"{path}: expected {2 * columns} columns and data, got {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: non-finite values")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return time, table[:, 1::2].T
+
+
+def crossings(time, signal, level, rising):
+    """Times where signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def sample(time, signal, at):
+    return np.interp(at, time, signal)
+
+
+def settling_time(time, output, start, end, final, band):
+    """Time from start to the last exit from final +- band within [start, end]."""
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    y = np.concatenate(([sample(time, output, start)], output[inside], [sample(time, output, end)]))
+    error = np.abs(y - final) - band
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        return end - start
+    fraction = error[last] / (error[last] - error[last + 1])
+    return t[last] + fraction * (t[last + 1] - t[last]) - start
+
+
+def analyse(time, clock, output, sel_p, sel_n):
+    vdd = np.max(clock)
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    if len(edges) < 3:
+        raise WaveformError("fewer than three rising clock edges")
+    settled = sample(time, output, edges - SAMPLE_LEAD)
+    # settled[i] holds the code launched by edge i - 1
+    low, high = np.min(settled), np.max(settled)
+    lsb = (high - low) / 255
+    if not lsb > 0:
+        raise WaveformError("output does not move")
+    codes = np.rint((settled - low) / lsb).astype(int)
+
+    steps = {"midscale": [], "full_scale": []}
+    line_delays = {f"{kind}_{edge}": [] for kind in LINE_TYPES for edge in ("rise", "fall")}
+    for i in range(1, len(edges) - 1):
+        before, after = codes[i], codes[i + 1]
+        pair = {before, after}
+        if pair == {127, 128}:
+            kind = "midscale"
+        elif pair == {0, 255}:
+            kind = "full_scale"
+        else:
+            continue
+        start, end = edges[i], edges[i + 1] - SAMPLE_LEAD
+        steps[kind].append(settling_time(time, output, start, end, settled[i + 1], lsb / 2))
+
+        if kind == "full_scale":
+            rising = after > before
+            for line in range(12):
+                difference = sel_p[line] - sel_n[line]
+                cross = crossings(time, difference, 0.0, rising)
+                cross = cross[(cross > start) & (cross < end)]
+                if cross.size != 1:
+                    raise WaveformError(f"line {line}: {cross.size} crossings after edge at {start:.3e} s")
+                name = f"{LINE_TYPES[line % 3]}_{'rise' if rising else 'fall'}"
+                line_delays[name].append(cross[0] - start)
+
+    for kind, values in steps.items():
+        if len(values) < 2:
+            raise WaveformError(f"{kind}: {len(values)} steps found, need both directions")
+    for name, values in line_delays.items():
+        if not values:
+            raise WaveformError(f"{name}: no line delay found")
+
+    figures = {
+        "midscale_ns": max(steps["midscale"]) * 1e9,
+        "full_scale_ns": max(steps["full_scale"]) * 1e9,
+    }
+    figures["worst_ns"] = max(figures["midscale_ns"], figures["full_scale_ns"])
+    for name, values in line_delays.items():
+        figures[f"delay_{name}_ns"] = float(np.mean(values)) * 1e9
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "settling.txt")
+    # time, clk, idiff, then sel_p0 sel_n0 .. sel_p11 sel_n11
+    time, vectors = read_wrdata(path, 26)
+    figures = analyse(time, vectors[0], vectors[1], vectors[2::2], vectors[3::2])
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except WaveformError as error:
+        print(f"settling: {error}", file=sys.stderr)
+        sys.exit(1)
