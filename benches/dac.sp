@@ -129,6 +129,8 @@ end
 
 meas tran isupply avg i(vsupply) from=5n to=205n
 let power = -isupply * v(avdd)[0] * 1e3
+echo "power_mw = $&power"
+echo "cascode_margin_v = $&margin"
 
 * settled samples at multiples of 5 ns, 0.2 ns before each rising edge
 let idiff = (v(outn) - v(outp)) / 50
@@ -161,7 +163,5 @@ foreach net xdut.sel_p0 xdut.sel_n0 xdut.sel_p1 xdut.sel_n1 xdut.sel_p2 xdut.sel
   let swing = vecmax(settled) - vecmin(settled)
   echo "swing_v = $&swing"
 end
-echo "power_mw = $&power"
-echo "cascode_margin_v = $&margin"
 .endc
 .end

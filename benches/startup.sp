@@ -30,6 +30,16 @@ rloadn avdd outn 50
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* register holding code 255 for the reference operating point
+.nodeset v(xdut.q7)={vdd} v(xdut.qb7)={0.75*vdd}
+.nodeset v(xdut.q6)={vdd} v(xdut.qb6)={0.75*vdd}
+.nodeset v(xdut.q5)={vdd} v(xdut.qb5)={0.75*vdd}
+.nodeset v(xdut.q4)={vdd} v(xdut.qb4)={0.75*vdd}
+.nodeset v(xdut.q3)={vdd} v(xdut.qb3)={0.75*vdd}
+.nodeset v(xdut.q2)={vdd} v(xdut.qb2)={0.75*vdd}
+.nodeset v(xdut.q1)={vdd} v(xdut.qb1)={0.75*vdd}
+.nodeset v(xdut.q0)={vdd} v(xdut.qb0)={0.75*vdd}
+
 .control
 * reference: the settled code-255 output of a separate operating point
 op
