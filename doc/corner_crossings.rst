@@ -1,0 +1,50 @@
+Corner crossings
+================
+
+Besides the three sign-off corners, each block's shortest bench was run once at the crossings
+that the supply and temperature ranges allow, and the bias loop once with its passives at the
+opposite extreme to its transistors. Every row held. The runs were made outside CI with
+``signoff sim signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE`` on the
+schematic. The passive crossings used copies of the replica_loop deck from that command with
+the kit's resistor and capacitor parameter files swapped.
+
+The dac bench covers the register, the decoder and the array, replica_loop covers the bias
+block and ota5, and settling covers the whole signal path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dac
+     - settling (midscale / full scale)
+     - replica_loop
+   * - ss, 1.98 V, -40 C
+     - 0 code errors, 2.045 mA, swing 0.501 to 0.509 V, 14.8 mW, cascode margin 0.472 V
+     - 1.43 / 1.54 ns
+     - 81.4 deg, triode margin 0.048 V, OTA input 0.47 V
+   * - ss, 1.62 V, 85 C
+     - 0 code errors, 2.039 mA, swing 0.407 to 0.422 V, cascode margin 0.052 V
+     - 1.62 / 1.83 ns
+     - 89.8 deg, triode margin 0.272 V, OTA input 0.26 V
+   * - ff, 1.62 V, 85 C
+     - 0 code errors, 2.042 mA, swing 0.401 to 0.414 V, cascode margin 0.154 V
+     - 1.57 / 1.79 ns
+     - 88.2 deg, triode margin 0.266 V, OTA input 0.29 V
+   * - ff, 1.98 V, -40 C
+     - 0 code errors, 2.045 mA, swing 0.496 to 0.501 V, cascode margin 0.584 V
+     - 1.40 / 1.50 ns
+     - 80.5 deg, triode margin 0.021 V, OTA input 0.51 V
+   * - ff transistors, high resistors and capacitors, 1.98 V, 85 C
+     - not run
+     - not run
+     - 85.7 deg, triode margin 0.190 V
+   * - ss transistors, low resistors and capacitors, 1.62 V, -40 C
+     - not run
+     - not run
+     - 84.8 deg, triode margin 0.121 V
+
+Two margins are thin. The cascode margin falls to 52 mV when slow and hot at low supply, where
+the switch threshold is lowest relative to the cascode's needs, and the load's triode margin
+falls to 21 mV when fast and cold at high supply, where vload is high. Both stay positive. The
+cascode margin is held by the cascode_headroom row at the three sign-off corners. The triode
+margin has no row of its own.

@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first transistor version, with its cause and
+the fix that went in. Figures come from stand-alone ngspice runs of one block unless a
+``signoff sim`` run is named.
+
+Register and decoder
+--------------------
+
+Falling-edge kick at the output
+   The first full-scale settling run (``signoff sim signoff/gasket_steer.toml settling``,
+   tt_1v80_27C) gave 2.74 ns against 2.5 ns, although the output had settled by 1.3 ns. At
+   the falling clock edge each slave latch passes from track to hold, and its hold node has
+   to fall by about 0.4 V. It borrows the tail current to do so, and the low output jumps by
+   60 to 90 mV for about 100 ps. Through the decoder gates this lifts the high sel level by
+   about 1 mV, every xk node follows its on switch, and the charge on the xk capacitance
+   moved the total output current by up to 0.5 LSB at 2.7 ns. Faster or slower clock drivers,
+   a wider hold pair and more decoupling on vtail, vload, vcs and vcas did not help. We now
+   put about 70 fF of gate capacitance on every slave output (nfet W 4 um, L 2 um) and halved
+   the clock pair of cml_latch, which halves the hold node's charge. The kick is now about
+   0.36 LSB at ss_1v62_m40C, and full-scale settling is 1.61 to 1.76 ns over the corners in
+   the whole ``signoff run``.
+
+Slow falling sel edges
+   The falling sel edge takes about 1.0 ns from 10 to 90%, twice the rising one. At the low
+   level the triode load at L 0.15 um is close to saturation (about 4.7 kOhm small-signal
+   against 1.3 kOhm at the high level). The slow tail lies below the point where a switch is
+   fully steered, so settling still meets its rows. No fix was made, and the rise and fall
+   delays per line type are printed by the settling bench for the model.
+
+Unequal line delays
+   The series side of the OR cell pulls down about 100 ps later than the parallel side,
+   because of its middle node and the lower Vgs of its top device. With series devices twice
+   as wide as the parallel ones, t1, t2 and t3 still differ by 30 to 90 ps between turning on
+   and turning off. The settling bench prints the six delays.
+
+Dummy loads sized by gate area
+   Dummy inputs sized to the same gate area as the missing inputs made the lower bits about
+   20 ps slower, because a dummy with its channel tied to avss stays inverted and loads more
+   per um than a switching input. The dummies were cut to W 4 um, which brings the 16 register
+   outputs within 15 ps of each other.
+
+Slave delay set by the slow ckb edge
+   The skewed clock drivers make ckb fall slowly, and the slave's hold pair keeps current
+   until it does. Doubling both final drivers (keeping their ratio) cut clock-to-q by about
+   30 ps.
+
+Tails above their nominal current
+   Each gate draws about 215 uA instead of 200 uA, because a W 16 um tail passes more than
+   eight times the W 2 um reference at the same vtail. The swing is unaffected, since the
+   replica has the same tail. Power is 13.03 mW at tt_1v80_27C in the whole ``signoff run``,
+   against 17 mW, so this is left as it is.
+
+Unit array
+----------
+
+Segment nodes at different voltages
+   With the switch widths scaled by weight, x0 sat 47 mV below x9 at tt, because the narrow
+   1-unit switch has a threshold about 50 mV higher. The 1-unit and 4-unit switches were
+   widened to 1.65 and 4.8 um from a Vgs sweep, which brings the spread to 3 to 4 mV.
+
+Sel padding by gate area
+   A dummy tied to avss stays inverted over the whole swing, while a switch is off for part
+   of it, so equal area loads the sel net unequally. The dummy widths were set from the
+   measured charge over a full swing instead, and all 24 sel nets now carry 69 to 71 fF.
+
+Output capacitance
+   With 230 fF of estimated wiring on each output the total came to 0.42 pF, because the
+   switch drains and overlaps add about 0.19 pF. The wiring estimate was cut to 110 fF, for
+   0.30 pF in all.
+
+Bias and replica loop
+---------------------
+
+Divider tap
+   The first divider took its tap after two segments (avdd/2), so the loop drove the replica
+   drop to 0.94 V and the load left triode. The tap now sits after the first segment from
+   avdd (3/4 avdd).
+
+OTA gain
+   An ota5 input pair at L 0.15 um has a gain of about 7.5, and the replica drop came out 21%
+   high at ss_1v62_m40C. The pair is now at L 0.3 um (gain 37), and its NMOS mirror was widened
+   to W 12 um, L 1.5 um because at W 4 um it left saturation with vload at 0.12 V. The OTA tail
+   keeps 0.29 V of Vsd against a Vdsat of 0.11 V at ss_1v62_m40C.
+
+Follower sinks in triode
+   Follower sinks copied from the unit source (Vdsat near 0.26 V) sat at about 0.2 V of Vds at
+   ss_1v62_m40C. They were replaced by W 1 um, L 2 um sinks at vtail.
+
+Mirror errors from unequal Vsd
+   The vtail branch carried 23 to 24 uA instead of 25 uA. Its PMOS was widened to W 26 um and
+   the vcas branch's to W 8.5 um.
+
+Zero-current state of the reference
+   With vcas at zero every cascode is off and iref has no path. A cold start without help hung
+   there. A long, narrow start-up nfet from iref into vcas fixes it, and it sits at Vgs = 0 once
+   vcas is above vcs.
+
+vcas generator
+   A single narrow diode missed its target by 37 mV at ff_1v98_85C. A stack of three unit-sized
+   devices at 8 uA tracks Vdsat of Mcs plus 0.05 V within 30 mV at every corner.
+
+Benches
+-------
+
+Start-up reference
+   The first startup run reported a reference of 0.60 mA at code 255. The operating point had
+   left the slave latches balanced, because a hold loop has no preferred state. The bench now
+   sets node guesses (.nodeset) on the register outputs for code 255, and the reference is
+   2.040 mA at tt_1v80_27C.

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification, the plan and the PDK. They worked concrete cases by hand and reported only
+faults that they could show. A second reading of the plan added the start-up case S1. The
+table keeps each fault, how serious it was, what the design does about it and which run
+shows that the fix holds. Where the covering part is not built yet, the last column names
+it and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_1v62_m40C the pfet_01v8 threshold is near 1.0 V at L 0.15 um and higher when
+       long. Loads sized for a 0.67 V threshold saturate at the low level, and the ota5 PMOS
+       pair runs out of input common-mode range, so the swing and the loop gain collapse.
+     - breaks decoder_swing and replica_phase_margin at ss
+     - Loads at L 0.15 um sized at ss_1v62_m40C, NMOS followers with a large Vgs in front of
+       the OTA, the OTA pair's n-well tied to its source. The OTA pair is at L 0.3 um, not
+       0.15 um, because at 0.15 um its gain of 7.5 left the swing 21% high at ss_1v62_m40C. At
+       0.3 um its input common mode (0.24 V there) still leaves its tail 0.18 V above Vdsat.
+     - replica_loop bench (vload, triode_margin_v, ota_cm_v) and the decoder_swing row, at
+       every corner
+   * - R2
+     - A 64-unit switch needs a Vgs near 1.0 V cold and slow, so xk falls to about 0.45 V at
+       the gate crossing, below what a conventionally biased cascode needs.
+     - cascode leaves saturation at every crossing
+     - vcas makes Vds of Mcs track its Vdsat plus 0.05 V, with a short cascode.
+     - cascode_margin_v of the dac bench, held above zero by the cascode_headroom row at
+       every corner
+   * - R3
+     - A 10 us ramp with a running 200 MHz clock takes hours a corner, and with the clock
+       stopped a symmetric latch can rest balanced and load no code.
+     - the startup row cannot run
+     - 1 us ramp, code 255 held, a clock pulse every 100 ns from 1 us to 4 us, then none.
+     - startup bench at every corner (see also S1)
+   * - R4
+     - Cold mobility lowers the overdrive of a unit at fixed current, so a unit sized for
+       1.3% at tt is 1.66% at ss_1v62_m40C and the five-sample DNL run fails about one time
+       in nine.
+     - erodes the dnl row
+     - Units sized for 1.3% at ss_1v62_m40C (W 1.8 um, L 3.3 um, 5.9 um2).
+     - the unit_matching row (30 mismatch samples of one unit with the real bias at
+       ss_1v62_m40C); the dnl row, pending with the model
+   * - R5
+     - ck and ckb crossing at avdd/2 sit near the clock devices' threshold at ss_1v62_m40C,
+       so every latch tail starves through the edge and the falling edge kicks the held
+       outputs at the settling instant.
+     - may break both settling rows
+     - The final clock inverters are skewed so that ck and ckb cross at 70% of avdd or more,
+       and the settling band is checked to the end of the period. That check found a kick of
+       0.5 LSB from the slave's hold handover, now cut to about 0.36 LSB by a filter
+       capacitance on every register output and a narrower clock pair.
+     - settling_midscale and settling_full_scale at every corner
+   * - R6
+     - With equal input devices the OR cell trips about 0.1 V off centre, so t1 and t2 rise
+       early and fall late and t3 the reverse, which adds a code-dependent glitch and HD2.
+     - erodes SFDR margin, model optimistic
+     - Series devices twice as wide as the parallel ones, dummy gate area that evens the
+       true and complement loads, and a rise and a fall delay per line type.
+     - the settling bench prints the six line delays; agreement and sfdr rows with the model
+   * - R7
+     - A padded sel net carries about 100 fF and an xk track laid over every row about
+       150 fF, so edges take about 0.5 ns and a 1-unit xk recovers slowly.
+     - erodes settling margin
+     - Each xk runs only over its own rows once drawn, and the timing budget carries the sel
+       time constant and C_x / gm.
+     - settling rows (schematic wire estimates now, the extracted array once drawn)
+   * - R8
+     - Once the array is drawn, its extraction is simulated, so a fault planted in the
+       array's schematic would move no model figure, and an analog configuration cannot
+       include the locked limits file.
+     - the model fault would never be caught
+     - The model-moving fault sits in the decoder (weak_gate_swing), and unit_array gets a
+       configuration of kind analog with its own corners and one row.
+     - pending with the model and the layout
+   * - R9
+     - A MOS capacitor on vload is depleted at one corner and inverted at another, which moves
+       the dominant pole and the phase margin with it.
+     - can break replica_phase_margin
+     - A kit MIM capacitor of about 2 pF on vload.
+     - replica_phase_margin at every corner
+   * - R10
+     - Without an input device the replica's tail drain sits far above the gates' tail nodes,
+       so with channel-length modulation the gates carry 6 to 9% less current and swing less.
+     - uses the whole swing budget
+     - An input device with its gate at avdd in the replica, and tails of L 1 um.
+     - decoder_swing at every corner
+   * - R11
+     - The capacitance-only extraction shows no IR drop, yet a unit moves about 0.6% per mV of
+       source voltage.
+     - breaks dnl in silicon while CI passes
+     - An avss mesh in two metals with less than 0.1 mV between any two units' sources,
+       printed by the layout script.
+     - pending with the layout
+   * - S1
+     - The start-up run ended 2.1 to 3.1 us after the supply reached 90%, and its final value
+       was the output at the end of the run. A start that takes 8 us, or one stuck at 1.2 mA
+       instead of 2.04 mA, then passed the 5 us row.
+     - a slow or stuck start passes
+     - The run goes 6.1 us past the 90% point. The final value is the code-255 output of a
+       separate operating point at the same corner, and an output that does not reach and
+       stay within 1% of it reports the whole 6.1 us span, which fails the row.
+     - startup bench at every corner (prints reference_ma, final_ratio and time_us), the
+       startup_final_value row, and the planted fault startup_device_missing. Scratch copies
+       of the startup deck at tt_1v80_27C with iref ramped over 8 us, and with iref settling
+       at 23.5 uA (1.2 mA at code 255), both reported 6.1 us, with final_ratio 0.75 and 0.59.
