@@ -2,59 +2,59 @@
 .subckt bias iref vcs vcas vtail vload vload_sense avdd avss
 
 * reference, five units
-Xref1 iref iref vcas avss unit_source
-Xref2 iref iref vcas avss unit_source
-Xref3 iref iref vcas avss unit_source
-Xref4 iref iref vcas avss unit_source
-Xref5 iref iref vcas avss unit_source
+Xref1 iref iref vcas avss unit_source $ wide-swing reference unit
+Xref2 iref iref vcas avss unit_source $ wide-swing reference unit
+Xref3 iref iref vcas avss unit_source $ wide-swing reference unit
+Xref4 iref iref vcas avss unit_source $ wide-swing reference unit
+Xref5 iref iref vcas avss unit_source $ wide-swing reference unit
 
 * filter between the reference and the array's vcs line
-Xfilter iref vcs avss sky130_fd_pr__res_high_po w=0.35 l=5
+Xfilter iref vcs avss sky130_fd_pr__res_high_po w=0.35 l=5 $ RC with the vcs load
 
 * PMOS mirror fed by two units
-Xsink1 pbias vcs vcas avss unit_source
-Xsink2 pbias vcs vcas avss unit_source
-Xpdiode pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xsink1 pbias vcs vcas avss unit_source $ 8 uA copy
+Xsink2 pbias vcs vcas avss unit_source $ 8 uA copy
+Xpdiode pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA, long for matching
 
 * vcas from three stacked unit-sized devices at 8 uA
 * Vgs of the stack runs Vdsat + 0.05 V above what the units' cascodes need.
-Xpcas vcas pbias avdd avdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58
-Xcas1 vcas vcas cas1 avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
-Xcas2 cas1 vcas cas2 avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
-Xcas3 cas2 vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18
+Xpcas vcas pbias avdd avdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 uA, widened for its lower Vsd
+Xcas1 vcas vcas cas1 avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas2 cas1 vcas cas2 avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas3 cas2 vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 
 * start-up
 * With vcas at zero every cascode is off and iref has no path. This device
 * then passes part of iref into vcas. It sits at Vgs = 0 once vcas is above vcs.
-Xstart iref iref vcas avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xstart iref iref vcas avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off in operation
 
 * vtail, 25 uA into the W2 L1 reference
-Xptail vtail pbias avdd avdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58
-Xtdiode vtail vtail avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xptail vtail pbias avdd avdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 25 uA, widened for its lower Vsd
+Xtdiode vtail vtail avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail density reference
 
 * decoupling
-Xdcs avss vcs avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xdcas avss vcas avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdcs avss vcs avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
+Xdcas avss vcas avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
+Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 
 * replica gate half
-Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xrin replica avdd rtail avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrload replica vload_sense avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.78 ps=8.78
+Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same tail as a gate
+Xrin replica avdd rtail avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same input as a gate
+Xrload replica vload_sense avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.78 ps=8.78 $ same load as a gate
 
 * divider, tap at 3/4 avdd
-Xdiv1 avdd tap avss sky130_fd_pr__res_high_po w=0.35 l=60
-Xdiv2 tap divider2 avss sky130_fd_pr__res_high_po w=0.35 l=60
-Xdiv3 divider2 divider3 avss sky130_fd_pr__res_high_po w=0.35 l=60
-Xdiv4 divider3 avss avss sky130_fd_pr__res_high_po w=0.35 l=60
+Xdiv1 avdd tap avss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 57 kohm each
+Xdiv2 tap divider2 avss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 57 kohm each
+Xdiv3 divider2 divider3 avss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 57 kohm each
+Xdiv4 divider3 avss avss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 57 kohm each
 
 * matched followers, Vgs near 0.95 V at ss
-Xfrep avdd replica replica_shift avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xftap avdd tap tap_shift avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsrep replica_shift vtail avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xstap tap_shift vtail avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfrep avdd replica replica_shift avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, large Vgs
+Xftap avdd tap tap_shift avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, large Vgs
+Xsrep replica_shift vtail avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small sink, stays saturated
+Xstap tap_shift vtail avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small sink, stays saturated
 
 * Replica on inp: vload up, replica down, out down.
 Xota replica_shift tap_shift vload pbias avdd avss ota5
-Xcload vload avss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+Xcload vload avss sky130_fd_pr__cap_mim_m3_1 w=30 l=33 $ 2 pF dominant pole
 .ends bias

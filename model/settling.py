@@ -1,12 +1,4 @@
-"""Settling time and line delays from the settling bench's waveform file.
-
-The bench writes time, the clock at the DUT pin, the differential output
-current and the twelve sel pairs with `wrdata`. Each rising clock edge
-launches the code captured by the register. The settled value of a period
-is the output 0.2 ns before the next rising edge, and the settling time is
-the last exit from a band of half an LSB around it, measured from the
-clock's 50% point and checked up to that sample instant.
-"""
+"""Settling time and line delays from the settling bench's waveforms."""
 
 import os
 import sys
@@ -72,6 +64,10 @@ def settling_time(time, output, start, end, final, band):
 
 
 def analyse(time, clock, output, sel_p, sel_n):
+    """Each rising clock edge launches the code that the register captured. The settled value
+    is the output 0.2 ns before the next rising edge, and the settling time runs from the
+    clock's 50% point to the last exit from half an LSB around it, checked up to that instant.
+    """
     vdd = np.max(clock)
     edges = crossings(time, clock, vdd / 2, rising=True)
     if len(edges) < 3:

@@ -47,9 +47,10 @@ is drawn yet, so no figure comes from an extracted netlist, and the model rows a
 | dnl, inl, sfdr_19mhz, agreement | | not built | | model, pending |
 | sfdr_90mhz (stretch) | | not built | | model |
 
-The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the open items are
-the rows and parts listed in `signoff/pending` (the numpy model, the drawn array and its
-faults).
+The verdict of that run is SIGNOFF OPEN. Every binding row measured on transistors is met,
+the 400 MS/s stretch row is missed, and the open items are the rows and parts listed in
+`signoff/pending` (the numpy model, the drawn array, two of the planted faults and the
+datasheet).
 
 ## Sign-off and tests
 
