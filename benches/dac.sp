@@ -1,23 +1,11 @@
 * Gasket-Steer whole DAC at 200 MS/s: function, full scale, swing, power, cascode margin
-.include $ROOT/cells/cml_register.spice
-.include $ROOT/cells/cml_decoder.spice
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/gasket_steer.spice
-
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
-xdut in7 in6 in5 in4 in3 in2 in1 in0 clkin iref outp outn avdd 0 gasket_steer
-
-* loads
-rloadp avdd outp 50
-rloadn avdd outn 50
-cloadp outp 0 1p
-cloadn outn 0 1p
+.include $ROOT/benches/dac_fixture.spice
 
 * clock, rising 50% point at 0.2 ns past each 5 ns boundary
 vclk clk 0 pulse(0 {vdd} 0.15n 100p 100p 2.4n 5n)
-rclk clk clkin 100
 
 * data, changed at the falling clock edge
 * codes: 0 0 255 0 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
@@ -81,14 +69,6 @@ vd0 din0 0 pwl(
 + 127.65n 0 127.75n {vdd} 137.65n {vdd} 137.75n 0 152.65n 0 152.75n {vdd}
 + 157.65n {vdd} 157.75n 0 162.65n 0 162.75n {vdd} 167.65n {vdd} 167.75n 0
 + 172.65n 0 172.75n {vdd} 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd})
-rd0 din0 in0 100
-rd1 din1 in1 100
-rd2 din2 in2 100
-rd3 din3 in3 100
-rd4 din4 in4 100
-rd5 din5 in5 100
-rd6 din6 in6 100
-rd7 din7 in7 100
 
 .control
 save all

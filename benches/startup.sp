@@ -1,34 +1,20 @@
 * Gasket-Steer start-up from a 1 us supply ramp with code 255 held
-.include $ROOT/cells/cml_register.spice
-.include $ROOT/cells/cml_decoder.spice
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/gasket_steer.spice
-
 * supply and inputs ramp together, the operating point sees the DC values
 vsupply avdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vdata din 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata7 din7 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata6 din6 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata5 din5 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata4 din4 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata3 din3 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata2 din2 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata1 din1 0 dc {vdd} pwl(0 0 1u {vdd})
+vdata0 din0 0 dc {vdd} pwl(0 0 1u {vdd})
 iref avdd iref 40u
+
+.include $ROOT/benches/dac_fixture.spice
 
 * one clock pulse every 100 ns from 1 us to 4 us, then none
 vclk clk 0 dc 0 pulse(0 {vdd} 1u 100p 100p 50n 100n 30)
-rclk clk clkin 100
-
-rd7 din in7 100
-rd6 din in6 100
-rd5 din in5 100
-rd4 din in4 100
-rd3 din in3 100
-rd2 din in2 100
-rd1 din in1 100
-rd0 din in0 100
-
-xdut in7 in6 in5 in4 in3 in2 in1 in0 clkin iref outp outn avdd 0 gasket_steer
-
-* loads
-rloadp avdd outp 50
-rloadn avdd outn 50
-cloadp outp 0 1p
-cloadn outn 0 1p
 
 * register holding code 255 for the reference operating point
 .nodeset v(xdut.q7)={vdd} v(xdut.qb7)={0.75*vdd}
