@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing the first transistor version, with its cause and
-the fix that went in. Figures come from stand-alone ngspice runs of one block unless a
-``signoff sim`` run is named.
+the fix that went in. Figures come from stand-alone ngspice runs, of one block or of a copy
+of a bench deck, unless a ``signoff`` run is named.
 
 Register and decoder
 --------------------
