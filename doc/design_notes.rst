@@ -20,7 +20,9 @@ Falling-edge kick at the output
    put about 70 fF of gate capacitance on every slave output (nfet W 4 um, L 2 um) and halved
    the clock pair of cml_latch, which halves the hold node's charge. The kick is now about
    0.36 LSB at ss_1v62_m40C, and full-scale settling is 1.61 to 1.76 ns over the corners in
-   the whole ``signoff run``.
+   the whole ``signoff run``. Note that this reduces the cause rather than removing it. A small
+   keep-alive current in the hold pair, which would hold its node near the operating point,
+   was not tried.
 
 Slow falling sel edges
    The falling sel edge takes about 1.0 ns from 10 to 90%, twice the rising one. At the low
@@ -109,3 +111,8 @@ Start-up reference
    left the slave latches balanced, because a hold loop has no preferred state. The bench now
    sets node guesses (.nodeset) on the register outputs for code 255, and the reference is
    2.040 mA at tt_1v80_27C.
+
+Figures lost after resampling
+   The first dac run printed no power or cascode margin, because ``linearize`` makes a new
+   plot and the vectors computed before it were no longer in scope. Both figures are now
+   printed before the resampling.

@@ -6,7 +6,8 @@ specification, the plan and the PDK. They worked concrete cases by hand and repo
 faults that they could show. A second reading of the plan added the start-up case S1. The
 table keeps each fault, how serious it was, what the design does about it and which run
 shows that the fix holds. Where the covering part is not built yet, the last column names
-it and the item stands in ``signoff/pending``.
+it and the item stands in ``signoff/pending``. Figures in the Fix column come from the stand-alone runs kept
+in the design notes, and those in the last column from the runs that it names.
 
 .. list-table::
    :header-rows: 1
