@@ -1,10 +1,13 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff
+.PHONY: test requirements pytest signoff
 
-test: pytest signoff
+test: requirements pytest signoff
 
-pytest:
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -46,5 +46,5 @@ block and ota5, and settling covers the whole signal path.
 Two margins are thin. The cascode margin falls to 52 mV when slow and hot at low supply, where
 the switch threshold is lowest relative to the cascode's needs, and the load's triode margin
 falls to 21 mV when fast and cold at high supply, where vload is high. Both stay positive. The
-cascode margin is held by the cascode_headroom row at the three sign-off corners. The triode
-margin has no row of its own.
+cascode margin is held by the cascode_headroom row and the triode margin by the
+load_triode_margin row, both at the three sign-off corners only.
