@@ -1,0 +1,188 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import linearity, static
+
+DECODER = Path(__file__).resolve().parents[1] / "cells" / "cml_decoder.spice"
+UNIT = 8e-6
+
+
+def decoder_gates():
+    """The cml_gate instances of the decoder as {line: (a, b, ab, bb, y, yb)}."""
+    gates = {}
+    for line in DECODER.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("xline") and fields[-1] == "cml_gate":
+            gates[int(fields[0][5:])] = fields[1:7]
+    return gates
+
+
+def decoder_lines(code, gates):
+    """s_k as the decoder netlist makes it: every gate gives y = a OR b, and sel_pk is 1 when high."""
+    level = {}
+    for bit in range(8):
+        level[f"q{bit}"] = bool((code >> bit) & 1)
+        level[f"qb{bit}"] = not level[f"q{bit}"]
+    s = np.zeros(static.LINES)
+    for line, (a, b, ab, bb, y, yb) in gates.items():
+        assert level[ab] == (not level[a]) and level[bb] == (not level[b]), f"line {line}: inputs not complementary"
+        output = {y: level[a] or level[b], yb: not (level[a] or level[b])}
+        assert set(output) == {f"sel_p{line}", f"sel_n{line}"}, f"line {line} drives {y} and {yb}"
+        s[line] = output[f"sel_p{line}"]
+    return s
+
+
+def test_lines_are_what_the_decoder_makes():
+    gates = decoder_gates()
+    assert sorted(gates) == list(range(static.LINES))
+    for code in range(static.CODES):
+        assert static.lines(code) == pytest.approx(decoder_lines(code, gates)), f"code {code}"
+
+
+def test_lines_count_the_code():
+    s = static.line_table()
+    assert s.shape == (256, 12)
+    assert s @ static.WEIGHTS == pytest.approx(np.arange(256))
+    assert static.lines(0) == pytest.approx(np.zeros(12))
+    assert static.lines(255) == pytest.approx(np.ones(12))
+    assert np.flatnonzero(static.lines(128)).tolist() == [9, 10]
+    assert np.flatnonzero(static.lines(127)).tolist() == [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+
+
+def test_state_codes():
+    assert static.STATE_CODES.tolist() == [0, 1, 2, 3, 4, 8, 12, 16, 32, 48, 64, 128, 192]
+
+
+def test_segment_currents_recovered_from_states():
+    generator = np.random.default_rng(7)
+    i_p = UNIT * static.WEIGHTS * (1 + 0.02 * generator.standard_normal(12))
+    i_n = UNIT * static.WEIGHTS * (1 + 0.02 * generator.standard_normal(12))
+    ip_states, in_states = static.static_output(i_p, i_n, 3e-8, 5e-8, codes=static.STATE_CODES)
+    found_p, found_n, idle_p, idle_n = static.segment_currents(ip_states, in_states)
+    assert found_p == pytest.approx(i_p, rel=1e-9)
+    assert found_n == pytest.approx(i_n, rel=1e-9)
+    assert idle_p == pytest.approx(3e-8, rel=1e-6)
+    assert idle_n == pytest.approx(5e-8, rel=1e-6)
+
+
+def test_ideal_segments_are_linear():
+    currents = UNIT * static.WEIGHTS
+    curve = static.differential(currents, currents)
+    assert curve[0] == pytest.approx(-255 * UNIT)
+    assert curve[255] == pytest.approx(255 * UNIT)
+    assert linearity.lsb(curve) == pytest.approx(2 * UNIT)
+    assert linearity.worst(linearity.dnl(curve)) < 1e-9
+    assert linearity.worst(linearity.inl(curve)) < 1e-9
+
+
+@pytest.mark.parametrize("segment", [0, 3, 7, 10])
+def test_doubled_segment(segment):
+    currents = UNIT * static.WEIGHTS
+    doubled = currents.copy()
+    doubled[segment] *= 2
+    curve = static.differential(doubled, doubled)
+
+    # counted in units: code n turns on n units, plus the segment's own weight once more
+    weight = static.WEIGHTS[segment]
+    units = np.arange(256) + weight * static.line_table()[:, segment]
+    scale = 255 / (255 + weight)
+    assert linearity.dnl(curve) == pytest.approx(np.diff(units) * scale - 1, abs=1e-9)
+    assert linearity.inl(curve) == pytest.approx(units * scale - np.arange(256), abs=1e-9)
+
+
+def test_doubled_single_unit_known_answer():
+    currents = UNIT * static.WEIGHTS
+    currents[0] *= 2
+    curve = static.differential(currents, currents)
+    dnl = linearity.dnl(curve)
+    # line 0 turns on at 0 to 1 and off at 3 to 4, where the step vanishes
+    assert dnl[0] == pytest.approx(2 * 255 / 256 - 1)
+    assert dnl[3] == pytest.approx(-1)
+    assert linearity.worst(dnl) == pytest.approx(1)
+    assert linearity.worst(linearity.inl(curve)) == pytest.approx(254 / 256)
+
+
+def test_half_steered_segment_moves_dnl():
+    # a pair that steers 3/4 of segment 10 leaves the other quarter in both outputs
+    currents = UNIT * static.WEIGHTS
+    part = currents.copy()
+    part[10] *= 0.5
+    curve = static.differential(part, part, 0.25 * currents[10], 0.25 * currents[10])
+    assert linearity.worst(linearity.dnl(curve)) > 0.5
+
+
+@pytest.mark.parametrize(
+    "ip_states",
+    [np.ones(12), np.ones(14), np.where(np.arange(13) == 5, np.nan, 1.0), None],
+    ids=["short", "long", "nan", "missing"],
+)
+def test_bad_states_fail(ip_states):
+    with pytest.raises(static.ModelError):
+        static.segment_currents(ip_states, np.ones(13))
+
+
+def test_code_out_of_range_fails():
+    with pytest.raises(static.ModelError):
+        static.lines(256)
+    with pytest.raises(static.ModelError):
+        static.lines(-1)
+
+
+def load_bench():
+    path = Path(__file__).resolve().parents[1] / "benches" / "model_bench.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+CASE = Path(__file__).resolve().parent / "cases" / "model_states_tt_1v80_27C_sample_2.log"
+
+
+def test_bench_reads_recorded_states():
+    # the figures that the bench printed for this run
+    figures = bench.figures(bench.records(CASE.read_text()))
+    assert figures["dnl_lsb"] == pytest.approx(0.199799, rel=1e-5)
+    assert figures["inl_lsb"] == pytest.approx(0.188103, rel=1e-5)
+    assert figures["lsb_ua"] == pytest.approx(15.9979, rel=1e-5)
+    assert figures["segment_p9_ua"] == pytest.approx(511.683, rel=1e-5)
+
+
+def test_deck_sets_every_state():
+    text = bench.deck(Path("/project"), "/run/header.spice", "/run/cells.spice", 1.8)
+    assert text.count("\nop\n") == 13
+    assert ".include /run/cells.spice" in text
+    block = text[text.index("* state 11, code 128"):text.index("* state 12")]
+    assert "alter vd7 dc=1.8" in block and "alter vdb7 dc=0" in block
+    assert "alter vd6 dc=0" in block and "alter vdb6 dc=1.8" in block
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("ip_5 = ", "ip_five = "),
+        ("in_12 = 5", "in_12 = nan"),
+        ("in_3 = 2", "in_3 = 2.x"),
+        ("plot_6 = op7", "plot_6 = op6"),
+        ("plot_4 = op5", "Error: singular matrix\nplot_4 = op5"),
+        ("plot_9 = op10", "op simulation(s) aborted\nplot_9 = op10"),
+        ("q7_12 = 4", "q7_12 = -4"),
+        ("ip_2 = ", "ip_1 = "),
+    ],
+    ids=["missing_state", "nan", "garbled_number", "stale_operating_point", "error_line", "aborted",
+         "register_at_wrong_code", "printed_twice"],
+)
+def test_bench_refuses_bad_log(old, new):
+    text = CASE.read_text()
+    assert old in text
+    with pytest.raises((bench.BenchError, static.ModelError)):
+        bench.figures(bench.records(text.replace(old, new, 1)))
+
+
+def test_bench_refuses_empty_log():
+    with pytest.raises(bench.BenchError):
+        bench.figures(bench.records(""))
