@@ -116,3 +116,31 @@ Figures lost after resampling
    The first dac run printed no power or cascode margin, because ``linearize`` makes a new
    plot and the vectors computed before it were no longer in scope. Both figures are now
    printed before the resampling.
+
+Model
+-----
+
+The model bench solves 13 operating points of the decoder, the array and the bias in one
+ngspice run, so that every state of a sample shares the same mismatch draw. The segment
+currents come from those states, and the DNL and INL from the transfer curve that they build.
+
+Values split by solver messages
+   The first mismatch run of the model bench (``signoff sim signoff/gasket_steer.toml model
+   --corner tt_1v80_27C``) stopped at sample 5 because state 11 had no reading of q1. ngspice
+   writes its gmin stepping notes unbuffered to stderr, and with both streams in one file a
+   note landed inside a printed line (``qNote: Starting dynamic gmin stepping``). The bench now
+   keeps the two streams in separate files (model_states.log and model_states.err) and looks
+   for failures in both.
+
+Load currents read to six digits
+   The first version of the bench printed the load currents with ``echo``, which gives six
+   significant digits, so In (about 2 mA) was read to 10 nA, about 0.1% of a unit. It now uses
+   ``print``, which gives ten. With that change the DNL without mismatch at tt_1v80_27C
+   (``signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0``) went
+   from 0.00075 to 0.00043 LSB, so part of the earlier figure was rounding.
+
+unit_source defined twice
+   The bench's netlist holds unit_source twice, once inside the schematic of unit_array and
+   once as a cell of its own for the bias, and ngspice warns that it ignores the second
+   definition. Both come from cells/unit_source.spice, so the warning is harmless. The bias
+   needs its own copy, because the extracted unit_array will be flat and carry none.
