@@ -1,6 +1,7 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff
+.PHONY: test pytest signoff gds doc/layout.png
 
 test: pytest signoff
 
@@ -9,3 +10,11 @@ pytest:
 
 signoff:
 	signoff run signoff/gasket_steer.toml
+
+# drawn unit array, needs klayout.db (PYTHON_EXE has it on the design machines)
+gds:
+	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds
+
+# the layout picture in doc/ is generated here, from a fresh GDS
+doc/layout.png:
+	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds --png $@
