@@ -7,20 +7,11 @@
 * Dummies sit in inversion with drain and source on avss, sized so that
 * every sel net takes the same charge over a full swing as a 64-unit one.
 
-* array-wide wiring
-Cvcs vcs avss 300f $ gate bus over 16 rows
-Cvcas vcas avss 300f $ gate bus over 16 rows
-Coutp outp avss 110f $ output bus, switches add 0.19 pF
-Coutn outn avss 110f $ output bus, switches add 0.19 pF
-
 * segment 0, 1 unit
 Xsp0 outp sel_p0 x0 avss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ xk matched to 64-unit
 Xsn0 outn sel_n0 x0 avss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ xk matched to 64-unit
 Xdp0 avss sel_p0 avss avss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ evens sel charge
 Xdn0 avss sel_n0 avss avss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ evens sel charge
-Cx0 x0 avss 15f $ track over own rows
-Csp0 sel_p0 avss 10f $ switch row wiring
-Csn0 sel_n0 avss 10f $ switch row wiring
 xu0_0 x0 vcs vcas avss unit_source
 
 * segment 1, 1 unit
@@ -28,9 +19,6 @@ Xsp1 outp sel_p1 x1 avss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.47
 Xsn1 outn sel_n1 x1 avss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ xk matched to 64-unit
 Xdp1 avss sel_p1 avss avss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ evens sel charge
 Xdn1 avss sel_n1 avss avss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ evens sel charge
-Cx1 x1 avss 15f $ track over own rows
-Csp1 sel_p1 avss 10f $ switch row wiring
-Csn1 sel_n1 avss 10f $ switch row wiring
 xu1_0 x1 vcs vcas avss unit_source
 
 * segment 2, 1 unit
@@ -38,9 +26,6 @@ Xsp2 outp sel_p2 x2 avss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.47
 Xsn2 outn sel_n2 x2 avss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ xk matched to 64-unit
 Xdp2 avss sel_p2 avss avss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ evens sel charge
 Xdn2 avss sel_n2 avss avss sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ evens sel charge
-Cx2 x2 avss 15f $ track over own rows
-Csp2 sel_p2 avss 10f $ switch row wiring
-Csn2 sel_n2 avss 10f $ switch row wiring
 xu2_0 x2 vcs vcas avss unit_source
 
 * segment 3, 4 units
@@ -48,9 +33,6 @@ Xsp3 outp sel_p3 x3 avss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 
 Xsn3 outn sel_n3 x3 avss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ xk matched to 64-unit
 Xdp3 avss sel_p3 avss avss sky130_fd_pr__nfet_01v8 w=36.3 l=0.15 ad=10.527 as=10.527 pd=73.18 ps=73.18 $ evens sel charge
 Xdn3 avss sel_n3 avss avss sky130_fd_pr__nfet_01v8 w=36.3 l=0.15 ad=10.527 as=10.527 pd=73.18 ps=73.18 $ evens sel charge
-Cx3 x3 avss 25f $ track over own rows
-Csp3 sel_p3 avss 10f $ switch row wiring
-Csn3 sel_n3 avss 10f $ switch row wiring
 xu3_0 x3 vcs vcas avss unit_source
 xu3_1 x3 vcs vcas avss unit_source
 xu3_2 x3 vcs vcas avss unit_source
@@ -61,9 +43,6 @@ Xsp4 outp sel_p4 x4 avss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 
 Xsn4 outn sel_n4 x4 avss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ xk matched to 64-unit
 Xdp4 avss sel_p4 avss avss sky130_fd_pr__nfet_01v8 w=36.3 l=0.15 ad=10.527 as=10.527 pd=73.18 ps=73.18 $ evens sel charge
 Xdn4 avss sel_n4 avss avss sky130_fd_pr__nfet_01v8 w=36.3 l=0.15 ad=10.527 as=10.527 pd=73.18 ps=73.18 $ evens sel charge
-Cx4 x4 avss 25f $ track over own rows
-Csp4 sel_p4 avss 10f $ switch row wiring
-Csn4 sel_n4 avss 10f $ switch row wiring
 xu4_0 x4 vcs vcas avss unit_source
 xu4_1 x4 vcs vcas avss unit_source
 xu4_2 x4 vcs vcas avss unit_source
@@ -74,9 +53,6 @@ Xsp5 outp sel_p5 x5 avss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 
 Xsn5 outn sel_n5 x5 avss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ xk matched to 64-unit
 Xdp5 avss sel_p5 avss avss sky130_fd_pr__nfet_01v8 w=36.3 l=0.15 ad=10.527 as=10.527 pd=73.18 ps=73.18 $ evens sel charge
 Xdn5 avss sel_n5 avss avss sky130_fd_pr__nfet_01v8 w=36.3 l=0.15 ad=10.527 as=10.527 pd=73.18 ps=73.18 $ evens sel charge
-Cx5 x5 avss 25f $ track over own rows
-Csp5 sel_p5 avss 10f $ switch row wiring
-Csn5 sel_n5 avss 10f $ switch row wiring
 xu5_0 x5 vcs vcas avss unit_source
 xu5_1 x5 vcs vcas avss unit_source
 xu5_2 x5 vcs vcas avss unit_source
@@ -87,9 +63,6 @@ Xsp6 outp sel_p6 x6 avss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=
 Xsn6 outn sel_n6 x6 avss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.1 V overdrive
 Xdp6 avss sel_p6 avss avss sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 ad=8.584 as=8.584 pd=59.78 ps=59.78 $ evens sel charge
 Xdn6 avss sel_n6 avss avss sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 ad=8.584 as=8.584 pd=59.78 ps=59.78 $ evens sel charge
-Cx6 x6 avss 50f $ track over own rows
-Csp6 sel_p6 avss 10f $ switch row wiring
-Csn6 sel_n6 avss 10f $ switch row wiring
 xu6_0 x6 vcs vcas avss unit_source
 xu6_1 x6 vcs vcas avss unit_source
 xu6_2 x6 vcs vcas avss unit_source
@@ -112,9 +85,6 @@ Xsp7 outp sel_p7 x7 avss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=
 Xsn7 outn sel_n7 x7 avss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.1 V overdrive
 Xdp7 avss sel_p7 avss avss sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 ad=8.584 as=8.584 pd=59.78 ps=59.78 $ evens sel charge
 Xdn7 avss sel_n7 avss avss sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 ad=8.584 as=8.584 pd=59.78 ps=59.78 $ evens sel charge
-Cx7 x7 avss 50f $ track over own rows
-Csp7 sel_p7 avss 10f $ switch row wiring
-Csn7 sel_n7 avss 10f $ switch row wiring
 xu7_0 x7 vcs vcas avss unit_source
 xu7_1 x7 vcs vcas avss unit_source
 xu7_2 x7 vcs vcas avss unit_source
@@ -137,9 +107,6 @@ Xsp8 outp sel_p8 x8 avss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=
 Xsn8 outn sel_n8 x8 avss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.1 V overdrive
 Xdp8 avss sel_p8 avss avss sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 ad=8.584 as=8.584 pd=59.78 ps=59.78 $ evens sel charge
 Xdn8 avss sel_n8 avss avss sky130_fd_pr__nfet_01v8 w=29.6 l=0.15 ad=8.584 as=8.584 pd=59.78 ps=59.78 $ evens sel charge
-Cx8 x8 avss 50f $ track over own rows
-Csp8 sel_p8 avss 10f $ switch row wiring
-Csn8 sel_n8 avss 10f $ switch row wiring
 xu8_0 x8 vcs vcas avss unit_source
 xu8_1 x8 vcs vcas avss unit_source
 xu8_2 x8 vcs vcas avss unit_source
@@ -160,9 +127,6 @@ xu8_15 x8 vcs vcas avss unit_source
 * segment 9, 64 units
 Xsp9 outp sel_p9 x9 avss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive
 Xsn9 outn sel_n9 x9 avss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive
-Cx9 x9 avss 100f $ track over own rows
-Csp9 sel_p9 avss 10f $ switch row wiring
-Csn9 sel_n9 avss 10f $ switch row wiring
 xu9_0 x9 vcs vcas avss unit_source
 xu9_1 x9 vcs vcas avss unit_source
 xu9_2 x9 vcs vcas avss unit_source
@@ -231,9 +195,6 @@ xu9_63 x9 vcs vcas avss unit_source
 * segment 10, 64 units
 Xsp10 outp sel_p10 x10 avss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive
 Xsn10 outn sel_n10 x10 avss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive
-Cx10 x10 avss 100f $ track over own rows
-Csp10 sel_p10 avss 10f $ switch row wiring
-Csn10 sel_n10 avss 10f $ switch row wiring
 xu10_0 x10 vcs vcas avss unit_source
 xu10_1 x10 vcs vcas avss unit_source
 xu10_2 x10 vcs vcas avss unit_source
@@ -302,9 +263,6 @@ xu10_63 x10 vcs vcas avss unit_source
 * segment 11, 64 units
 Xsp11 outp sel_p11 x11 avss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive
 Xsn11 outn sel_n11 x11 avss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.1 V overdrive
-Cx11 x11 avss 100f $ track over own rows
-Csp11 sel_p11 avss 10f $ switch row wiring
-Csn11 sel_n11 avss 10f $ switch row wiring
 xu11_0 x11 vcs vcas avss unit_source
 xu11_1 x11 vcs vcas avss unit_source
 xu11_2 x11 vcs vcas avss unit_source
