@@ -72,6 +72,38 @@ Output capacitance
    switch drains and overlaps add about 0.19 pF. The wiring estimate was cut to 110 fF, for
    0.30 pF in all.
 
+Layout
+------
+
+The unit array is drawn by ``layout/unit_array.py`` (``make gds``) and signed off on its own
+by ``signoff run signoff/unit_array.toml``.
+
+Dummy units kept by LVS
+   The first ``signoff extract signoff/unit_array.toml unit_array`` found 690 devices in the
+   layout against 552 in the schematic. The dummy units had their drain, both gates and their
+   source on avss, but the diffusion between the two gates was left floating, so each of the
+   138 dummy devices had one channel end on that node and netgen could not drop it as
+   shorted. Each dummy now has a row of contacts on that diffusion, tied to avss in li. The
+   active units are unchanged, and LVS matches 552 devices.
+
+Implant gaps in the switch row
+   The first ``signoff run signoff/unit_array.toml --only drc`` gave 18 nsdm.1 markers
+   (0.38 um spacing), because every island of a switch block had its own nsdm and the
+   islands are 0.4 um apart. Each block now has one nsdm rectangle over all its islands.
+
+Full-scale row judged on the schematic
+   With bias listed as a cell of the full_scale bench, ``signoff run
+   signoff/unit_array.toml`` failed the row with "bias has no layout yet; met on the
+   schematic". The bench deck now includes the bias, ota5 and unit_source schematics
+   itself, so the only cell that signoff supplies is the extracted array.
+
+Coupling between xk tracks
+   With the tracks of a column at the minimum pitch of 0.46 um, ``signoff extract
+   signoff/unit_array.toml unit_array`` gave 121 fF between x10 and x11 and 105 fF between
+   x9 and x10. The tracks of a column are now spread over its whole channel, which brings
+   these to 69 fF and 56 fF. What remains is mostly in the central columns, where up to
+   seven tracks share the channel.
+
 Bias and replica loop
 ---------------------
 
