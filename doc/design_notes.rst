@@ -104,6 +104,20 @@ Coupling between xk tracks
    these to 69 fF and 56 fF. What remains is mostly in the central columns, where up to
    seven tracks share the channel.
 
+Inner probes on the extraction
+   With the array's layout key (and parasitics = "c") in signoff/gasket_steer.toml,
+   ``signoff sim signoff/gasket_steer.toml dac --corner tt_1v80_27C`` voids its run. The
+   extraction is flat, so v(xdut.xarray.xu0_0.cs) and
+   @m.xdut.xarray.xu0_0.xcas.msky130_fd_pr__nfet_01v8[vdsat] do not exist and none of the
+   twelve cascode margins can be formed. v(xdut.xarray.x0) to x11 still work. In the
+   extraction the middle node of the three single units is xu0_0_cs, xu1_0_cs and xu2_0_cs,
+   that of every other unit is named from its position (net_60_6_44_2 for a unit of segment
+   3), and the cascodes are numbered by Magic (X440 for the segment 0 unit, read as
+   @m.xdut.xarray.x440.msky130_fd_pr__nfet_01v8[vdsat]), so these names move with any edit of
+   the layout. The settling bench probes only top-level nets and runs on the extraction. The
+   dac bench must move to such names, or to labelled nets, before the extraction can replace
+   the schematic in the whole-DAC benches.
+
 Bias and replica loop
 ---------------------
 
