@@ -1,4 +1,4 @@
-"""Settling time and line delays from the settling bench's waveforms."""
+"""Settling time, line delays and held-line margin from the settling bench's waveforms."""
 
 import os
 import sys
@@ -47,6 +47,15 @@ def sample(time, signal, at):
     return np.interp(at, time, signal)
 
 
+def line_states(code):
+    """Thermometer lines of a code: t1, t2, t3 of each group, least significant group first."""
+    states = []
+    for group in range(4):
+        value = (int(code) >> (2 * group)) & 3
+        states += [value >= 1, value >= 2, value == 3]
+    return np.array(states)
+
+
 def settling_time(time, output, start, end, final, band):
     """Time from start to the last exit from final +- band within [start, end]."""
     inside = (time > start) & (time < end)
@@ -63,11 +72,31 @@ def settling_time(time, output, start, end, final, band):
     return t[last] + fraction * (t[last + 1] - t[last]) - start
 
 
+def held_margin(time, sel_p, sel_n, before, after, start, end):
+    """Least sel difference, signed by the line's state, over the lines that keep their state
+    from code before to code after, within [start, end], or None if every line changes. It is
+    the least absolute difference unless a held line crosses over, where it turns negative.
+    """
+    keep = line_states(before) == line_states(after)
+    if not np.any(keep):
+        return None
+    sign = np.where(line_states(after), 1.0, -1.0)
+    inside = (time >= start) & (time <= end)
+    least = np.inf
+    for line in np.nonzero(keep)[0]:
+        difference = sign[line] * (sel_p[line][inside] - sel_n[line][inside])
+        least = min(least, float(np.min(difference)))
+    return least
+
+
 def analyse(time, clock, output, sel_p, sel_n):
     """Each rising clock edge launches the code that the register captured. The settled value
     is the output 0.2 ns before the next rising edge, and the settling time runs from the
     clock's 50% point to the last exit from half an LSB around it, checked up to that instant.
     """
+    for name, lines in (("sel_p", sel_p), ("sel_n", sel_n)):
+        if np.shape(lines) != (12, len(time)):
+            raise WaveformError(f"{name}: expected 12 lines of {len(time)} points, got {np.shape(lines)}")
     vdd = np.max(clock)
     edges = crossings(time, clock, vdd / 2, rising=True)
     if len(edges) < 3:
@@ -82,8 +111,14 @@ def analyse(time, clock, output, sel_p, sel_n):
 
     steps = {"midscale": [], "full_scale": []}
     line_delays = {f"{kind}_{edge}": [] for kind in LINE_TYPES for edge in ("rise", "fall")}
+    held = []
     for i in range(1, len(edges) - 1):
         before, after = codes[i], codes[i + 1]
+        start, end = edges[i], edges[i + 1] - SAMPLE_LEAD
+        margin = held_margin(time, sel_p, sel_n, before, after, start, end)
+        if margin is not None:
+            held.append(margin)
+
         pair = {before, after}
         if pair == {127, 128}:
             kind = "midscale"
@@ -91,7 +126,6 @@ def analyse(time, clock, output, sel_p, sel_n):
             kind = "full_scale"
         else:
             continue
-        start, end = edges[i], edges[i + 1] - SAMPLE_LEAD
         steps[kind].append(settling_time(time, output, start, end, settled[i + 1], lsb / 2))
 
         if kind == "full_scale":
@@ -111,14 +145,19 @@ def analyse(time, clock, output, sel_p, sel_n):
     for name, values in line_delays.items():
         if not values:
             raise WaveformError(f"{name}: no line delay found")
+    if not held:
+        raise WaveformError("no step in which a line keeps its state")
 
     figures = {
         "midscale_ns": max(steps["midscale"]) * 1e9,
         "full_scale_ns": max(steps["full_scale"]) * 1e9,
     }
     figures["worst_ns"] = max(figures["midscale_ns"], figures["full_scale_ns"])
-    for name, values in line_delays.items():
-        figures[f"delay_{name}_ns"] = float(np.mean(values)) * 1e9
+    delays = {name: float(np.mean(values)) for name, values in line_delays.items()}
+    for name, value in delays.items():
+        figures[f"delay_{name}_ns"] = value * 1e9
+    figures["line_skew_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
+    figures["hazard_v"] = min(held)
     return figures
 
 

@@ -18,8 +18,13 @@ def thermometer(code):
     return np.array(lines, dtype=float)
 
 
-def waveform(tau_of_step=lambda before, after: TAU, line_delay=0.3e-9, tail=None):
-    """Clock rising at (j + 0.5) T, output an exponential after each edge."""
+def waveform(tau_of_step=lambda before, after: TAU, line_delay=0.3e-9, tail=None, dips=None):
+    """Clock rising at (j + 0.5) T, output an exponential after each edge. line_delay is one
+    delay for every line or a mapping from (line type, "rise" or "fall") to a delay. dips maps
+    (edge index, line) to the sel difference that a held line falls to 0.5 ns after that edge.
+    """
+    if not isinstance(line_delay, dict):
+        line_delay = {(kind, edge): line_delay for kind in settling.LINE_TYPES for edge in ("rise", "fall")}
     time = np.arange(0, (len(CODES) + 1) * PERIOD, 2e-12)
     phase = np.mod(time, PERIOD)
     clock = np.where(phase >= PERIOD / 2, 1.8, 0.0)
@@ -32,13 +37,22 @@ def waveform(tau_of_step=lambda before, after: TAU, line_delay=0.3e-9, tail=None
         tau = tau_of_step(previous, code)
         output[after] = code * LSB + (previous - code) * LSB * np.exp(-(time[after] - edge) / tau)
         old, new = thermometer(previous), thermometer(code)
-        switched = time >= edge + line_delay
         for line in range(12):
-            sel_p[line, switched] = new[line]
+            sense = "rise" if new[line] > old[line] else "fall"
+            switched = time >= edge + line_delay[(settling.LINE_TYPES[line % 3], sense)]
+            sel_p[line, after & switched] = new[line]
             sel_p[line, after & ~switched] = old[line]
         previous = code
     sel_p = 1.35 + 0.45 * sel_p
     sel_n = 3.15 - sel_p
+    for (j, line), least in (dips or {}).items():
+        # triangular dip of the difference, 0.4 ns wide
+        centre = (j + 0.5) * PERIOD + 0.5e-9
+        shape = np.clip(1 - np.abs(time - centre) / 0.2e-9, 0, 1)
+        held = sel_p[line] - sel_n[line]
+        difference = held + (least - held) * shape
+        common = (sel_p[line] + sel_n[line]) / 2
+        sel_p[line], sel_n[line] = common + difference / 2, common - difference / 2
     return time, clock, output, sel_p, sel_n
 
 
@@ -66,11 +80,72 @@ def test_worst_direction_either_order():
         assert figures["full_scale_ns"] == pytest.approx(2 * expected(0, 255) * 1e9, abs=0.02)
 
 
-def test_line_delays_and_edge_sense():
-    figures = settling.analyse(*waveform(line_delay=0.4e-9))
-    for kind in settling.LINE_TYPES:
-        assert figures[f"delay_{kind}_rise_ns"] == pytest.approx(0.4, abs=0.005)
-        assert figures[f"delay_{kind}_fall_ns"] == pytest.approx(0.4, abs=0.005)
+# rise and fall delays of each line type, all unequal
+DELAYS = {
+    ("t1", "rise"): 0.31e-9, ("t1", "fall"): 0.43e-9,
+    ("t2", "rise"): 0.36e-9, ("t2", "fall"): 0.39e-9,
+    ("t3", "rise"): 0.47e-9, ("t3", "fall"): 0.34e-9,
+}
+
+
+def swapped(delays):
+    return {(kind, "fall" if edge == "rise" else "rise"): value for (kind, edge), value in delays.items()}
+
+
+@pytest.mark.parametrize("delays", [DELAYS, swapped(DELAYS)])
+def test_line_delays_and_edge_sense(delays):
+    figures = settling.analyse(*waveform(line_delay=delays))
+    for (kind, edge), value in delays.items():
+        assert figures[f"delay_{kind}_{edge}_ns"] == pytest.approx(value * 1e9, abs=0.003)
+
+
+@pytest.mark.parametrize("delays", [DELAYS, swapped(DELAYS)])
+def test_line_skew(delays):
+    figures = settling.analyse(*waveform(line_delay=delays))
+    assert figures["line_skew_ps"] == pytest.approx(160, abs=3)
+
+
+def test_line_skew_zero_and_doubled():
+    even = settling.analyse(*waveform(line_delay=0.4e-9))
+    assert even["line_skew_ps"] == pytest.approx(0, abs=3)
+    spread = {key: 0.3e-9 + 2 * (value - 0.3e-9) for key, value in DELAYS.items()}
+    assert settling.analyse(*waveform(line_delay=spread))["line_skew_ps"] == pytest.approx(320, abs=3)
+
+
+# CODES steps 127 to 128 at edges 2 and 4 and 128 to 127 at edge 3. Lines 9 (t1, held
+# on) and 11 (t3, held off) of the top group keep their state there.
+def test_hazard_without_dips_is_the_held_swing():
+    figures = settling.analyse(*waveform())
+    assert figures["hazard_v"] == pytest.approx(0.45, abs=0.002)
+
+
+@pytest.mark.parametrize("dips", [{(2, 9): 0.24, (3, 11): -0.12}, {(2, 9): 0.12, (3, 11): -0.24}])
+def test_hazard_least_dip_either_line(dips):
+    figures = settling.analyse(*waveform(dips=dips))
+    assert figures["hazard_v"] == pytest.approx(0.12, abs=0.002)
+
+
+def test_hazard_dip_doubled():
+    shallow = settling.analyse(*waveform(dips={(4, 11): -0.35}))
+    deep = settling.analyse(*waveform(dips={(4, 11): -0.25}))
+    assert 0.45 - shallow["hazard_v"] == pytest.approx(0.10, abs=0.002)
+    assert 0.45 - deep["hazard_v"] == pytest.approx(0.20, abs=0.002)
+
+
+def test_hazard_held_line_crossing_is_negative():
+    figures = settling.analyse(*waveform(dips={(3, 9): -0.1}))
+    assert figures["hazard_v"] == pytest.approx(-0.1, abs=0.002)
+
+
+def test_hazard_held_low_line_crossing_is_negative():
+    figures = settling.analyse(*waveform(dips={(3, 11): 0.3}))
+    assert figures["hazard_v"] == pytest.approx(-0.3, abs=0.002)
+
+
+def test_missing_sel_line_fails():
+    time, clock, output, sel_p, sel_n = waveform()
+    with pytest.raises(settling.WaveformError):
+        settling.analyse(time, clock, output, sel_p[:11], sel_n[:11])
 
 
 def test_swapped_sel_pair_fails():
