@@ -1,4 +1,4 @@
-* Gasket-Steer whole DAC at 200 MS/s: function, full scale, swing, power, cascode margin
+* Gasket-Steer whole DAC at 200 MS/s: function, full scale, swing, power, cascode margin, gain drift
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
@@ -7,71 +7,139 @@ iref avdd iref 40u
 * clock, rising 50% point at 0.2 ns past each 5 ns boundary
 vclk clk 0 pulse(0 {vdd} 0.15n 100p 100p 2.4n 5n)
 
-* data, changed at the falling clock edge
-* codes: 0 0 255 0 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
+* data, changed at the falling clock edge, one code a period from 0 ns
+* 255 right after the operating point, 22 full-scale toggles, then the 39 codes of the code
+* check, whose endpoints are the last 0 and 255 (at 305 and 310 ns)
+* codes: 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165 0 255
 vd7 din7 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 27.65n 0 27.75n {vdd}
-+ 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd} 42.65n {vdd} 42.75n 0 92.65n 0 92.75n {vdd}
-+ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 112.65n {vdd} 112.75n 0
-+ 117.65n 0 117.75n {vdd} 122.65n {vdd} 122.75n 0 127.65n 0 127.75n {vdd}
-+ 132.65n {vdd} 132.75n 0 147.65n 0 147.75n {vdd} 177.65n {vdd} 177.75n 0
-+ 182.65n 0 182.75n {vdd} 187.65n {vdd} 187.75n 0 192.65n 0 192.75n {vdd}
-+ 197.65n {vdd} 197.75n 0 202.65n 0 202.75n {vdd})
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 112.65n {vdd} 112.75n 0 117.65n 0 117.75n {vdd}
++ 122.65n {vdd} 122.75n 0 127.65n 0 127.75n {vdd} 132.65n {vdd} 132.75n 0 182.65n 0 182.75n {vdd}
++ 192.65n {vdd} 192.75n 0 197.65n 0 197.75n {vdd} 202.65n {vdd} 202.75n 0 207.65n 0 207.75n {vdd}
++ 212.65n {vdd} 212.75n 0 217.65n 0 217.75n {vdd} 222.65n {vdd} 222.75n 0 237.65n 0 237.75n {vdd}
++ 267.65n {vdd} 267.75n 0 272.65n 0 272.75n {vdd} 277.65n {vdd} 277.75n 0 282.65n 0 282.75n {vdd}
++ 287.65n {vdd} 287.75n 0 292.65n 0 292.75n {vdd} 297.65n {vdd} 297.75n 0 302.65n 0 302.75n {vdd})
 vd6 din6 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 87.65n 0 87.75n {vdd}
-+ 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd} 107.65n {vdd} 107.75n 0
-+ 117.65n 0 117.75n {vdd} 127.65n {vdd} 127.75n 0 142.65n 0 142.75n {vdd}
-+ 147.65n {vdd} 147.75n 0 152.65n 0 152.75n {vdd} 172.65n {vdd} 172.75n 0
-+ 182.65n 0 182.75n {vdd} 187.65n {vdd} 187.75n 0 192.65n 0 192.75n {vdd}
-+ 197.65n {vdd} 197.75n 0)
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 177.65n 0 177.75n {vdd} 182.65n {vdd} 182.75n 0 187.65n 0 187.75n {vdd}
++ 197.65n {vdd} 197.75n 0 207.65n 0 207.75n {vdd} 217.65n {vdd} 217.75n 0 232.65n 0 232.75n {vdd}
++ 237.65n {vdd} 237.75n 0 242.65n 0 242.75n {vdd} 262.65n {vdd} 262.75n 0 272.65n 0 272.75n {vdd}
++ 277.65n {vdd} 277.75n 0 282.65n 0 282.75n {vdd} 287.65n {vdd} 287.75n 0 302.65n 0 302.75n {vdd})
 vd5 din5 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 77.65n 0 77.75n {vdd}
-+ 87.65n {vdd} 87.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0
-+ 122.65n 0 122.75n {vdd} 127.65n {vdd} 127.75n 0 137.65n 0 137.75n {vdd}
-+ 142.65n {vdd} 142.75n 0 152.65n 0 152.75n {vdd} 182.65n {vdd} 182.75n 0
-+ 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0 202.65n 0 202.75n {vdd})
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 167.65n 0 167.75n {vdd} 177.65n {vdd} 177.75n 0 197.65n 0 197.75n {vdd}
++ 207.65n {vdd} 207.75n 0 212.65n 0 212.75n {vdd} 217.65n {vdd} 217.75n 0 227.65n 0 227.75n {vdd}
++ 232.65n {vdd} 232.75n 0 242.65n 0 242.75n {vdd} 272.65n {vdd} 272.75n 0 282.65n 0 282.75n {vdd}
++ 287.65n {vdd} 287.75n 0 292.65n 0 292.75n {vdd} 297.65n {vdd} 297.75n 0 302.65n 0 302.75n {vdd})
 vd4 din4 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 72.65n 0 72.75n {vdd}
-+ 77.65n {vdd} 77.75n 0 82.65n 0 82.75n {vdd} 87.65n {vdd} 87.75n 0 102.65n 0 102.75n {vdd}
-+ 107.65n {vdd} 107.75n 0 112.65n 0 112.75n {vdd} 117.65n {vdd} 117.75n 0
-+ 127.65n 0 127.75n {vdd} 137.65n {vdd} 137.75n 0 152.65n 0 152.75n {vdd}
-+ 182.65n {vdd} 182.75n 0 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0)
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 162.65n 0 162.75n {vdd} 167.65n {vdd} 167.75n 0 172.65n 0 172.75n {vdd}
++ 177.65n {vdd} 177.75n 0 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0 202.65n 0 202.75n {vdd}
++ 207.65n {vdd} 207.75n 0 217.65n 0 217.75n {vdd} 227.65n {vdd} 227.75n 0 242.65n 0 242.75n {vdd}
++ 272.65n {vdd} 272.75n 0 282.65n 0 282.75n {vdd} 287.65n {vdd} 287.75n 0 302.65n 0 302.75n {vdd})
 vd3 din3 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 62.65n 0 62.75n {vdd}
-+ 72.65n {vdd} 72.75n 0 107.65n 0 107.75n {vdd} 112.65n {vdd} 112.75n 0
-+ 117.65n 0 117.75n {vdd} 122.65n {vdd} 122.75n 0 127.65n 0 127.75n {vdd}
-+ 132.65n {vdd} 132.75n 0 147.65n 0 147.75n {vdd} 182.65n {vdd} 182.75n 0
-+ 197.65n 0 197.75n {vdd} 202.65n {vdd} 202.75n 0)
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 152.65n 0 152.75n {vdd} 162.65n {vdd} 162.75n 0 197.65n 0 197.75n {vdd}
++ 202.65n {vdd} 202.75n 0 207.65n 0 207.75n {vdd} 212.65n {vdd} 212.75n 0 217.65n 0 217.75n {vdd}
++ 222.65n {vdd} 222.75n 0 237.65n 0 237.75n {vdd} 272.65n {vdd} 272.75n 0 287.65n 0 287.75n {vdd}
++ 292.65n {vdd} 292.75n 0 302.65n 0 302.75n {vdd})
 vd2 din2 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 57.65n 0 57.75n {vdd}
-+ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 102.65n 0 102.75n {vdd}
-+ 107.65n {vdd} 107.75n 0 117.65n 0 117.75n {vdd} 127.65n {vdd} 127.75n 0
-+ 142.65n 0 142.75n {vdd} 147.65n {vdd} 147.75n 0 152.65n 0 152.75n {vdd}
-+ 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd})
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 147.65n 0 147.75n {vdd} 152.65n {vdd} 152.75n 0 157.65n 0 157.75n {vdd}
++ 162.65n {vdd} 162.75n 0 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0 207.65n 0 207.75n {vdd}
++ 217.65n {vdd} 217.75n 0 232.65n 0 232.75n {vdd} 237.65n {vdd} 237.75n 0 242.65n 0 242.75n {vdd}
++ 272.65n {vdd} 272.75n 0 287.65n 0 287.75n {vdd} 297.65n {vdd} 297.75n 0 302.65n 0 302.75n {vdd})
 vd1 din1 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 47.65n 0 47.75n {vdd}
-+ 57.65n {vdd} 57.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0
-+ 122.65n 0 122.75n {vdd} 127.65n {vdd} 127.75n 0 137.65n 0 137.75n {vdd}
-+ 142.65n {vdd} 142.75n 0 152.65n 0 152.75n {vdd} 162.65n {vdd} 162.75n 0
-+ 172.65n 0 172.75n {vdd} 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd}
-+ 202.65n {vdd} 202.75n 0)
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 137.65n 0 137.75n {vdd} 147.65n {vdd} 147.75n 0 197.65n 0 197.75n {vdd}
++ 207.65n {vdd} 207.75n 0 212.65n 0 212.75n {vdd} 217.65n {vdd} 217.75n 0 227.65n 0 227.75n {vdd}
++ 232.65n {vdd} 232.75n 0 242.65n 0 242.75n {vdd} 252.65n {vdd} 252.75n 0 262.65n 0 262.75n {vdd}
++ 272.65n {vdd} 272.75n 0 287.65n 0 287.75n {vdd} 292.65n {vdd} 292.75n 0 302.65n 0 302.75n {vdd})
 vd0 din0 0 pwl(
-+ 0 0 12.65n 0 12.75n {vdd} 17.65n {vdd} 17.75n 0 22.65n 0 22.75n {vdd}
-+ 27.65n {vdd} 27.75n 0 32.65n 0 32.75n {vdd} 37.65n {vdd} 37.75n 0 42.65n 0 42.75n {vdd}
-+ 47.65n {vdd} 47.75n 0 52.65n 0 52.75n {vdd} 57.65n {vdd} 57.75n 0 102.65n 0 102.75n {vdd}
-+ 107.65n {vdd} 107.75n 0 112.65n 0 112.75n {vdd} 117.65n {vdd} 117.75n 0
-+ 127.65n 0 127.75n {vdd} 137.65n {vdd} 137.75n 0 152.65n 0 152.75n {vdd}
-+ 157.65n {vdd} 157.75n 0 162.65n 0 162.75n {vdd} 167.65n {vdd} 167.75n 0
-+ 172.65n 0 172.75n {vdd} 182.65n {vdd} 182.75n 0 197.65n 0 197.75n {vdd})
++ 0 {vdd} 2.65n {vdd} 2.75n 0 7.65n 0 7.75n {vdd} 12.65n {vdd} 12.75n 0 17.65n 0 17.75n {vdd}
++ 22.65n {vdd} 22.75n 0 27.65n 0 27.75n {vdd} 32.65n {vdd} 32.75n 0 37.65n 0 37.75n {vdd}
++ 42.65n {vdd} 42.75n 0 47.65n 0 47.75n {vdd} 52.65n {vdd} 52.75n 0 57.65n 0 57.75n {vdd}
++ 62.65n {vdd} 62.75n 0 67.65n 0 67.75n {vdd} 72.65n {vdd} 72.75n 0 77.65n 0 77.75n {vdd}
++ 82.65n {vdd} 82.75n 0 87.65n 0 87.75n {vdd} 92.65n {vdd} 92.75n 0 97.65n 0 97.75n {vdd}
++ 102.65n {vdd} 102.75n 0 107.65n 0 107.75n {vdd} 117.65n {vdd} 117.75n 0 122.65n 0 122.75n {vdd}
++ 127.65n {vdd} 127.75n 0 132.65n 0 132.75n {vdd} 137.65n {vdd} 137.75n 0 142.65n 0 142.75n {vdd}
++ 147.65n {vdd} 147.75n 0 192.65n 0 192.75n {vdd} 197.65n {vdd} 197.75n 0 202.65n 0 202.75n {vdd}
++ 207.65n {vdd} 207.75n 0 217.65n 0 217.75n {vdd} 227.65n {vdd} 227.75n 0 242.65n 0 242.75n {vdd}
++ 247.65n {vdd} 247.75n 0 252.65n 0 252.75n {vdd} 257.65n {vdd} 257.75n 0 262.65n 0 262.75n {vdd}
++ 272.65n {vdd} 272.75n 0 287.65n 0 287.75n {vdd} 297.65n {vdd} 297.75n 0 302.65n 0 302.75n {vdd})
+
+* register and gates holding the first code, 255, at the operating point
+* Left to itself the operating point rests the slave latches and the gates' cross-
+* coupled pairs balanced, with every sel net near mid-swing. The first clock edge
+* then throws every xk node and kicks vcas and vcs, and that recovery would read
+* as gain drift.
+* Newton needs more than its default 100 iterations to get there from these
+* guesses. When it gives up, gmin stepping lands on the balanced state instead.
+.options itl1=1000
+.nodeset v(xdut.q7)={vdd} v(xdut.qb7)={0.75*vdd}
+.nodeset v(xdut.q6)={vdd} v(xdut.qb6)={0.75*vdd}
+.nodeset v(xdut.q5)={vdd} v(xdut.qb5)={0.75*vdd}
+.nodeset v(xdut.q4)={vdd} v(xdut.qb4)={0.75*vdd}
+.nodeset v(xdut.q3)={vdd} v(xdut.qb3)={0.75*vdd}
+.nodeset v(xdut.q2)={vdd} v(xdut.qb2)={0.75*vdd}
+.nodeset v(xdut.q1)={vdd} v(xdut.qb1)={0.75*vdd}
+.nodeset v(xdut.q0)={vdd} v(xdut.qb0)={0.75*vdd}
+.nodeset v(xdut.sel_p0)={vdd} v(xdut.sel_n0)={0.75*vdd}
+.nodeset v(xdut.sel_p1)={vdd} v(xdut.sel_n1)={0.75*vdd}
+.nodeset v(xdut.sel_p2)={vdd} v(xdut.sel_n2)={0.75*vdd}
+.nodeset v(xdut.sel_p3)={vdd} v(xdut.sel_n3)={0.75*vdd}
+.nodeset v(xdut.sel_p4)={vdd} v(xdut.sel_n4)={0.75*vdd}
+.nodeset v(xdut.sel_p5)={vdd} v(xdut.sel_n5)={0.75*vdd}
+.nodeset v(xdut.sel_p6)={vdd} v(xdut.sel_n6)={0.75*vdd}
+.nodeset v(xdut.sel_p7)={vdd} v(xdut.sel_n7)={0.75*vdd}
+.nodeset v(xdut.sel_p8)={vdd} v(xdut.sel_n8)={0.75*vdd}
+.nodeset v(xdut.sel_p9)={vdd} v(xdut.sel_n9)={0.75*vdd}
+.nodeset v(xdut.sel_p10)={vdd} v(xdut.sel_n10)={0.75*vdd}
+.nodeset v(xdut.sel_p11)={vdd} v(xdut.sel_n11)={0.75*vdd}
 
 .control
-save all
+save v(avdd) vsupply#branch v(outp) v(outn)
+save v(xdut.sel_p0) v(xdut.sel_n0) v(xdut.sel_p1) v(xdut.sel_n1) v(xdut.sel_p2) v(xdut.sel_n2) v(xdut.sel_p3) v(xdut.sel_n3)
++ v(xdut.sel_p4) v(xdut.sel_n4) v(xdut.sel_p5) v(xdut.sel_n5) v(xdut.sel_p6) v(xdut.sel_n6) v(xdut.sel_p7) v(xdut.sel_n7)
++ v(xdut.sel_p8) v(xdut.sel_n8) v(xdut.sel_p9) v(xdut.sel_n9) v(xdut.sel_p10) v(xdut.sel_n10) v(xdut.sel_p11) v(xdut.sel_n11)
+save v(xdut.xarray.x0) v(xdut.xarray.xu0_0.cs) v(xdut.xarray.x1) v(xdut.xarray.xu1_0.cs) v(xdut.xarray.x2) v(xdut.xarray.xu2_0.cs)
++ v(xdut.xarray.x3) v(xdut.xarray.xu3_0.cs) v(xdut.xarray.x4) v(xdut.xarray.xu4_0.cs) v(xdut.xarray.x5) v(xdut.xarray.xu5_0.cs)
++ v(xdut.xarray.x6) v(xdut.xarray.xu6_0.cs) v(xdut.xarray.x7) v(xdut.xarray.xu7_0.cs) v(xdut.xarray.x8) v(xdut.xarray.xu8_0.cs)
++ v(xdut.xarray.x9) v(xdut.xarray.xu9_0.cs) v(xdut.xarray.x10) v(xdut.xarray.xu10_0.cs) v(xdut.xarray.x11) v(xdut.xarray.xu11_0.cs)
 save @m.xdut.xarray.xu0_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu1_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu2_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
@@ -84,7 +152,7 @@ save @m.xdut.xarray.xu8_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu9_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu10_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu11_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
-tran 5n 210n 0 50p
+tran 5n 310n 0 50p
 
 * per-segment cascode margin over the whole run
 let margin = 10
@@ -101,13 +169,13 @@ let m9 = v(xdut.xarray.x9) - v(xdut.xarray.xu9_0.cs) - @m.xdut.xarray.xu9_0.xcas
 let m10 = v(xdut.xarray.x10) - v(xdut.xarray.xu10_0.cs) - @m.xdut.xarray.xu10_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 let m11 = v(xdut.xarray.x11) - v(xdut.xarray.xu11_0.cs) - @m.xdut.xarray.xu11_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
-  meas tran mseg min m$k from=5n to=205n
+  meas tran mseg min m$k from=5n to=310n
   if mseg < margin
     let margin = mseg
   end
 end
 
-meas tran isupply avg i(vsupply) from=5n to=205n
+meas tran isupply avg i(vsupply) from=5n to=305n
 let power = -isupply * v(avdd)[0] * 1e3
 echo "power_mw = $&power"
 echo "cascode_margin_v = $&margin"
@@ -117,16 +185,26 @@ let idiff = (v(outn) - v(outp)) / 50
 linearize idiff v(xdut.sel_p0) v(xdut.sel_n0) v(xdut.sel_p1) v(xdut.sel_n1) v(xdut.sel_p2) v(xdut.sel_n2) v(xdut.sel_p3) v(xdut.sel_n3)
 + v(xdut.sel_p4) v(xdut.sel_n4) v(xdut.sel_p5) v(xdut.sel_n5) v(xdut.sel_p6) v(xdut.sel_n6) v(xdut.sel_p7) v(xdut.sel_n7)
 + v(xdut.sel_p8) v(xdut.sel_n8) v(xdut.sel_p9) v(xdut.sel_n9) v(xdut.sel_p10) v(xdut.sel_n10) v(xdut.sel_p11) v(xdut.sel_n11)
-compose codes values 0 0 255 0 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
+compose codes values 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0
++ 255 0 255 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85
++ 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
++ 0 255
 let count = length(codes)
 
-* endpoints from the first 0 and 255 (codes 1 and 2, samples 3 and 4)
-let zero = idiff[3]
-let lsb = (idiff[4] - zero) / 255
+* endpoints from the last 0 and 255, after 300 ns of activity
+let zero = idiff[count - 1]
+let full = idiff[count]
+let lsb = (full - zero) / 255
 let errors = 0
-let j = 1
+* endpoints that do not span the range count every code as missed
+if lsb < 4e-6
+  echo "code check: endpoints span only $&lsb A a code"
+  let lsb = 1
+  let zero = 1
+end
+let j = 0
 while j < count
-  let error = (idiff[j + 2] - zero) / lsb - codes[j]
+  let error = (idiff[j + 1] - zero) / lsb - codes[j]
   if abs(error) > 0.5
     let errors = errors + 1
     let code = codes[j]
@@ -134,12 +212,17 @@ while j < count
   end
   let j = j + 1
 end
-
 echo "code_errors = $&errors"
-let full_scale = idiff[4] * 1e3
+
+let full_scale = full * 1e3
 echo "full_scale_ma = $&full_scale"
+
+* code 255 at 5 ns against code 255 at 310 ns
+let drift = abs(full - idiff[1]) / lsb
+echo "gain_drift_lsb = $&drift"
+
 foreach net xdut.sel_p0 xdut.sel_n0 xdut.sel_p1 xdut.sel_n1 xdut.sel_p2 xdut.sel_n2 xdut.sel_p3 xdut.sel_n3 xdut.sel_p4 xdut.sel_n4 xdut.sel_p5 xdut.sel_n5 xdut.sel_p6 xdut.sel_n6 xdut.sel_p7 xdut.sel_n7 xdut.sel_p8 xdut.sel_n8 xdut.sel_p9 xdut.sel_n9 xdut.sel_p10 xdut.sel_n10 xdut.sel_p11 xdut.sel_n11
-  let settled = v($net)[3,42]
+  let settled = v($net)[1,count]
   let swing = vecmax(settled) - vecmin(settled)
   echo "swing_v = $&swing"
 end

@@ -16,12 +16,35 @@ Xsink1 pbias vcs vcas avss unit_source $ 8 uA copy
 Xsink2 pbias vcs vcas avss unit_source $ 8 uA copy
 Xpdiode pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA, long for matching
 
-* vcas from three stacked unit-sized devices at 8 uA
-* Vgs of the stack runs Vdsat + 0.05 V above what the units' cascodes need.
-Xpcas vcas pbias avdd avdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.5 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 8 uA, widened for its lower Vsd
-Xcas1 vcas vcas cas1 avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
-Xcas2 cas1 vcas cas2 avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
-Xcas3 cas2 vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+* vcas from eight stacks of three unit-sized devices, 8 uA each
+* Vgs of a stack runs Vdsat + 0.05 V above what the units' cascodes need. One
+* stack alone left vcas at about 19 kohm behind 2.7 pF of cascode gates, so a
+* kick from the array took 50 ns to recover. Eight in parallel cut that to 2.4 kohm.
+Xpcas vcas pbias avdd avdd sky130_fd_pr__pfet_01v8 w=73.5 l=0.5 ad=21.32 as=21.32 pd=147.58 ps=147.58 $ 64 uA, set for the single stack's vcas
+Xcas1a vcas vcas cas1a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas1b cas1a vcas cas1b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas1c cas1b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas2a vcas vcas cas2a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas2b cas2a vcas cas2b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas2c cas2b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas3a vcas vcas cas3a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas3b cas3a vcas cas3b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas3c cas3b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas4a vcas vcas cas4a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas4b cas4a vcas cas4b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas4c cas4b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas5a vcas vcas cas5a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas5b cas5a vcas cas5b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas5c cas5b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas6a vcas vcas cas6a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas6b cas6a vcas cas6b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas6c cas6b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas7a vcas vcas cas7a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas7b cas7a vcas cas7b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas7c cas7b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas8a vcas vcas cas8a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas8b cas8a vcas cas8b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas8c cas8b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 
 * start-up
 * With vcas at zero every cascode is off and iref has no path. This device
@@ -37,9 +60,12 @@ Xdcs avss vcs avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 
 Xdcas avss vcas avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 
-* replica gate half
-Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same tail as a gate
-Xrin replica avdd rtail avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same input as a gate
+* replica gate half, the low side of a gate with one parallel input on
+Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same tail as a gate
+Xrin replica avdd rpar avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same input as a gate
+Xron rpar avdd rtail avss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same always-on device
+Xrholdtail rhold vtail avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same cross-coupled tail
+Xrhold replica avdd rhold avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same cross-coupled device
 Xrload replica vload_sense avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.78 ps=8.78 $ same load as a gate
 
 * divider, tap at 3/4 avdd

@@ -20,9 +20,14 @@ Falling-edge kick at the output
    put about 70 fF of gate capacitance on every slave output (nfet W 4 um, L 2 um) and halved
    the clock pair of cml_latch, which halves the hold node's charge. The kick is now about
    0.36 LSB at ss_1v62_m40C, and full-scale settling is 1.61 to 1.76 ns over the corners in
-   the whole ``signoff run``. Note that this reduces the cause rather than removing it. A small
-   keep-alive current in the hold pair, which would hold its node near the operating point,
-   was not tried.
+   the whole ``signoff run``. Note that this reduces the cause rather than removing it.
+
+   The filter later had to shrink, because slow q edges deepen the dip of a held line (see
+   below). Without it the kick came back at every corner (full-scale settling 2.80 ns at
+   ss_1v62_m40C, with the slave at 250 uA). A keep-alive sink of 12 uA per size unit (nfet
+   W 1 um, L 1 um at vtail) on the hold node of cml_latch holds that node near its operating
+   point while the latch tracks. With it, a filter of half the area (W 4 um, L 1 um, about
+   35 fF) keeps the kick inside the band. A quarter of the area (L 0.5 um) did not.
 
 Slow falling sel edges
    The falling sel edge takes about 1.0 ns from 10 to 90%, twice the rising one. At the low
@@ -32,10 +37,54 @@ Slow falling sel edges
    delays per line type are printed by the settling bench for the model.
 
 Unequal line delays
-   The series side of the OR cell pulls down about 100 ps later than the parallel side,
-   because of its middle node and the lower Vgs of its top device. With series devices twice
-   as wide as the parallel ones, t1, t2 and t3 still differ by 30 to 90 ps between turning on
-   and turning off. The settling bench prints the six delays.
+   The OR cell turned a line on through one side and off through the other. Its parallel side
+   (two W 4 um devices on the tail) won against the series side (two W 8 um devices in series)
+   when all four inputs sat at the crossing level, and the series side also had to pull the
+   tail node down by the extra Vgs of its stack. The settling bench printed t1 rise 0.548 ns,
+   fall 0.710 ns and t3 rise 0.711 ns, fall 0.549 ns, a skew of 170 ps at tt_1v80_27C (155 ps
+   at ss_1v62_m40C and 209 ps at ff_1v98_85C) in ``signoff sim signoff/gasket_steer.toml
+   settling --corner CORNER``. This note first said 30 to 90 ps, which no run had printed.
+   Because the skew changes sign with the slope of the signal, it is second-harmonic
+   distortion of the differential output.
+
+   Both sides are now two-high stacks. The parallel pair sits on an always-on nfet with its
+   gate at avdd, so the tail node hardly moves when the current changes sides. With that
+   device as wide as the series ones (W 8 um) the skew fell only to 100 ps, because a device
+   with its gate at avdd is stronger than one at the crossing level. At W 4 um the gate was
+   balanced (21 ps) and at W 5 um the skew is 24 to 34 ps over the corners (see the table in
+   the design review), against 40 ps.
+
+Held lines dip at a group code 1 to 2 step
+   At 127 to 128 the top group goes from 1 to 2, so d7 rises while d6 falls and the OR line
+   (t1) and the AND line (t3) keep their state. Every gate input passes the crossing level at
+   the same moment, which is exactly the point where the C1 balance puts the trip point, so
+   the more evenly a gate trips, the deeper a held line dips. No register skew helps both
+   lines, because t1 needs the rising bit first and t3 the falling bit first, and ordering
+   the edges that way is the same thing as a line skew.
+
+   The settling bench prints hazard_v, the least sel difference of a held line over every
+   step. The landed circuit gave 0.236, 0.222 and 0.262 V at tt_1v80_27C, ss_1v62_m40C and
+   ff_1v98_85C. We compare it with the sel difference that steers 99.9% of a 64-unit segment
+   into one side (a leak of 1/16 LSB). A DC sweep of one 64-unit segment (64 unit sources,
+   the W 60 um switch pair with drains at avdd, and the real bias block) with the switch
+   gates at avdd - avdd/8 +- dV/2 gives 0.307, 0.267 and 0.338 V at the three corners (0.226,
+   0.198 and 0.249 V for 99%). So the held lines were not fully steered at any corner.
+
+   Balancing the gate alone made it worse (0.094 V at tt_1v80_27C with the always-on device
+   at W 4 um). What fixed it, measured on copies of the settling deck at tt_1v80_27C:
+
+   * a cross-coupled pair (W 16 um, 80 uA) on y and yb, taken out of the main tail, which
+     holds the output while the inputs sit balanced: from 0.094 V without it to 0.156 to
+     0.246 V with pairs of 40 to 80 uA and W 2 to 16 um;
+   * a faster slave latch, 250 uA instead of 150 uA, because the dip lasts as long as the q
+     edges take to leave the crossing level: about 0.03 V more;
+   * half the register filter, with the hold keep-alive above to keep the kick down: about
+     0.02 V more;
+   * the always-on device at W 5 um rather than W 4 um, which spends about 10 ps of the
+     skew budget on favouring the side that holds a line: about 0.01 V more.
+
+   The figures with everything in are in the design review table. The three held_line rows
+   hold hazard_v above the 99.9% voltage of their corner.
 
 Dummy loads sized by gate area
    Dummy inputs sized to the same gate area as the missing inputs made the lower bits about
@@ -52,7 +101,9 @@ Tails above their nominal current
    Each gate draws about 215 uA instead of 200 uA, because a W 16 um tail passes more than
    eight times the W 2 um reference at the same vtail. The swing is unaffected, since the
    replica has the same tail. Power is 13.03 mW at tt_1v80_27C in the whole ``signoff run``,
-   against 17 mW, so this is left as it is.
+   against 17 mW, so this is left as it is. With the cross-coupled pairs (whose current comes
+   out of the same W 16 um of tail), the 250 uA slaves and the keep-alive sinks it is
+   15.28 mW (``signoff sim signoff/gasket_steer.toml dac --corner tt_1v80_27C``).
 
 Unit array
 ----------
@@ -103,6 +154,33 @@ vcas generator
    A single narrow diode missed its target by 37 mV at ff_1v98_85C. A stack of three unit-sized
    devices at 8 uA tracks Vdsat of Mcs plus 0.05 V within 30 mV at every corner.
 
+vcas recovery and gain drift
+   In the dac bench the code-255 output fell by about 8 uA (0.5 LSB) over the first 200 ns at
+   ss_1v62_m40C, and the code check, with its endpoints at 15 and 20 ns, read that as INL.
+   A copy of the deck with 30 full-scale toggles showed the cause. The operating point rested
+   the slave latches balanced, with every sel net near mid-swing and every xk node low. The
+   first clock edge threw all xk nodes up, their cascodes' gate-drain capacitance kicked vcas
+   up by 6.3 mV, and vcas took about 200 ns to come back, because one stack at 8 uA drives it
+   through about 19 kOhm against 2.7 pF of cascode gates. A kit capacitor would only have
+   slowed the recovery further. With the register held at code 255 at the operating point
+   (see Benches), the landed bias still moved the output by 1.4 uA (0.09 LSB) over 165 ns of
+   activity, and vcs had not settled at 300 ns.
+
+   vcas now comes from eight stacks in parallel at 64 uA, which cuts its source impedance to
+   about 2.4 kOhm. The PMOS that feeds them had to be W 73.5 um rather than 8 x 8.5 um to keep
+   vcas where the single stack put it (1.180 V at ss_1v62_m40C), since the cascode margin
+   depends on it. On the same toggling copy, vcas then settles 0.46 mV above its operating
+   point within 60 ns and the code-255 output 0.93 uA (0.06 LSB) above. The dac bench prints
+   gain_drift_lsb between code 255 at 5 ns and at 310 ns, and a run of 1 us of toggling,
+   outside CI, gives the settled value (see the design review table).
+
+Replica of the new gate
+   The replica now copies the low side of a gate with one parallel input on: the W 4 um input
+   over the W 5 um always-on device on a W 10 um tail, and the cross-coupled device on its
+   own W 6 um tail, both into the replica load. A replica with the old single input on a
+   W 16 um tail would sit its tail at a different Vds from the gates' and set the swing
+   a few percent off.
+
 Benches
 -------
 
@@ -116,3 +194,22 @@ Figures lost after resampling
    The first dac run printed no power or cascode margin, because ``linearize`` makes a new
    plot and the vectors computed before it were no longer in scope. Both figures are now
    printed before the resampling.
+
+Operating point with balanced gates
+   The cross-coupled pairs make every gate bistable too, so an operating point with node guesses
+   on the register outputs alone still left the gates half steered (0.63 mA at code 255). The
+   dac and startup benches now also set guesses on all 24 sel nets for code 255. At
+   ff_1v98_85C that was still not enough: Newton gave up after its default 100 iterations,
+   gmin stepping found the balanced state, and the startup reference came out at 0.60 mA
+   (``signoff sim signoff/gasket_steer.toml startup --corner ff_1v98_85C``). With itl1 = 1000
+   Newton reaches the code-255 state from the guesses (2.041 mA).
+
+Code check and gain drift in one run
+   The dac bench starts at code 255 from the operating point, runs 22 full-scale toggles, then
+   the 39 codes of the code check, and ends with 0 and 255 at 305 and 310 ns. These last two
+   are the endpoints of the code check, taken where the bias has settled, and the final 255
+   is also the late sample of gain_drift_lsb. The run is 310 ns instead of 210 ns. It saves
+   only the output, the supply current, the 24 sel nets, the twelve xk and cs nodes and the
+   cascodes' Vdsat, where it used to save every node. A run whose endpoints span less than
+   4 uA a code counts every code as missed.
+

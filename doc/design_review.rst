@@ -113,3 +113,56 @@ in the design notes, and those in the last column from the runs that it names.
        startup_final_value row, and the planted fault startup_device_missing. Scratch copies
        of the startup deck at tt_1v80_27C with iref ramped over 8 us, and with iref settling
        at 23.5 uA (1.2 mA at code 255), both reported 6.1 us, with final_ratio 0.75 and 0.59.
+   * - C1
+     - Every line turned on and off about 160 ps apart (t1 rise 0.548 ns, fall 0.710 ns; t3
+       rise 0.711 ns, fall 0.549 ns at tt_1v80_27C), with opposite signs for the OR and AND
+       lines, because a line turned on through one side of cml_gate and off through the
+       other, and the series side was slower and moved the tail. The skew follows the slope
+       of the signal, so it is HD2 of the differential output.
+     - breaks sfdr_19mhz with mismatch
+     - Both sides of cml_gate are two-high stacks. The parallel pair sits on an always-on
+       nfet (W 5 um, gate at avdd), so the tail node stays put when the current changes
+       sides. ``signoff sim signoff/gasket_steer.toml settling`` now prints a skew of 26.3,
+       23.9 and 33.6 ps at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (170, 155 and 209 ps
+       before).
+     - settling prints line_skew_ps, held to 40 ps by the line_skew row at every corner; the
+       sfdr rows once the model is built
+   * - C2
+     - The code-255 output of the dac bench fell about 0.5 LSB over the first 200 ns at
+       ss_1v62_m40C, and the code check, with its endpoints at 15 and 20 ns, read it as INL.
+       The operating point left the latches balanced, the first clock edge kicked vcas up by
+       6.3 mV, and vcas, fed by one stack at 8 uA through about 19 kOhm against 2.7 pF of
+       cascode gates, took 200 ns to return.
+     - signal-dependent gain; function check margin nearly gone at ss
+     - vcas comes from eight stacks at 64 uA (about 2.4 kOhm). The bench sets the register
+       and gates to code 255 at the operating point and takes the code check's endpoints at
+       305 and 310 ns. gain_drift_lsb, code 255 at 5 ns against 310 ns, is 0.029, 0.046 and
+       GAINFF LSB at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (``signoff sim
+       signoff/gasket_steer.toml dac``). LONGRUN
+     - dac prints gain_drift_lsb, held to 0.1 LSB by the gain_drift row at every corner
+   * - C3
+     - At 127 to 128 the top group's OR line, which keeps its state, dipped from +0.45 V to
+       +0.24 V of sel difference, and its AND line rose from -0.45 V to -0.23 V, because d7
+       rises while d6 falls. A DC sweep of one 64-unit segment with the real bias needs 0.307,
+       0.267 and 0.338 V at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C to steer 99.9% of it,
+       and the landed circuit gave 0.236, 0.222 and 0.262 V.
+     - margin; a held 64-unit segment leaked up to about 1% during the step
+     - A cross-coupled pair in every gate (80 uA taken out of the main tail) holds the output
+       while the inputs sit balanced, the slave latches run at 250 uA, and the register filter
+       is halved, with a hold keep-alive in cml_latch to keep the falling-edge kick down.
+       hazard_v is now 0.319, 0.297 and 0.343 V.
+     - settling prints hazard_v; the held_line_tt, held_line_ss and held_line_ff rows hold it
+       above the 99.9% voltage of each corner
+   * - C4
+     - The line-delay test had equal rise and fall delays, so a rise read as a fall passed.
+     - a test that cannot fail
+     - The test sets six unequal delays and runs them in both orders. line_skew_ps and
+       hazard_v have tests of the same kind: known answers, a doubled spread or dip, either
+       held line the worst, a held line crossing over (negative), and a missing sel line.
+     - tests/test_settling.py
+   * - C7
+     - The dac bench saved every node.
+     - slower and larger runs
+     - It saves the output, the supply current, the 24 sel nets, the twelve xk and cs nodes
+       and the cascodes' Vdsat, which are all that its figures use.
+     - dac bench
