@@ -86,6 +86,16 @@ Held lines dip at a group code 1 to 2 step
    The figures with everything in are in the design review table. The three held_line rows
    hold hazard_v above the 99.9% voltage of their corner.
 
+Held lines at the hot, low-supply crossings
+   Hot silicon needs more sel difference to steer 99.9% of a segment, and a 1.62 V supply
+   gives the least swing. The same sweep needs 0.347 V at ss, 1.62 V, 85 C and 0.340 V at
+   ff, 1.62 V, 85 C, while ``signoff sim signoff/gasket_steer.toml settling --corner
+   ss_1v62_m40C --at temp=85`` and ``--corner ff_1v98_85C --at vdd=1.62`` print hazard_v of
+   0.273 and 0.279 V (line skew 10 and 32 ps, settling within 1.79 ns). The held line still
+   steers more than 99% there (0.249 and 0.251 V), but not 99.9%. This is not mended and
+   stays listed as open. A mend needs a larger swing or q edges much faster than a 250 uA
+   slave with its filter can give.
+
 Dummy loads sized by gate area
    Dummy inputs sized to the same gate area as the missing inputs made the lower bits about
    20 ps slower, because a dummy with its channel tied to avss stays inverted and loads more
@@ -155,24 +165,30 @@ vcas generator
    devices at 8 uA tracks Vdsat of Mcs plus 0.05 V within 30 mV at every corner.
 
 vcas recovery and gain drift
-   In the dac bench the code-255 output fell by about 8 uA (0.5 LSB) over the first 200 ns at
-   ss_1v62_m40C, and the code check, with its endpoints at 15 and 20 ns, read that as INL.
-   A copy of the deck with 30 full-scale toggles showed the cause. The operating point rested
-   the slave latches balanced, with every sel net near mid-swing and every xk node low. The
-   first clock edge threw all xk nodes up, their cascodes' gate-drain capacitance kicked vcas
-   up by 6.3 mV, and vcas took about 200 ns to come back, because one stack at 8 uA drives it
-   through about 19 kOhm against 2.7 pF of cascode gates. A kit capacitor would only have
+   In a copy of the dac deck with 30 full-scale toggles after the operating point, the
+   code-255 output fell by about 8 uA (0.5 LSB) over the first 160 ns at ss_1v62_m40C, and
+   the dac bench, whose code check took its endpoints at 15 and 20 ns, read such a drift as
+   INL. The copy showed the cause. The operating point rested the slave latches balanced,
+   with every sel net near mid-swing and every xk node low. The first clock edge threw all
+   xk nodes up, their cascodes' gate-drain capacitance kicked vcas up by 6.3 mV, and vcas
+   took about 200 ns to come back, because one stack at 8 uA drives it through about
+   19 kOhm against 2.7 pF of cascode gates. A kit capacitor would only have
    slowed the recovery further. With the register held at code 255 at the operating point
    (see Benches), the landed bias still moved the output by 1.4 uA (0.09 LSB) over 165 ns of
-   activity, and vcs had not settled at 300 ns.
+   activity, and it was still moving at 300 ns.
 
    vcas now comes from eight stacks in parallel at 64 uA, which cuts its source impedance to
    about 2.4 kOhm. The PMOS that feeds them had to be W 73.5 um rather than 8 x 8.5 um to keep
    vcas where the single stack put it (1.180 V at ss_1v62_m40C), since the cascode margin
    depends on it. On the same toggling copy, vcas then settles 0.46 mV above its operating
    point within 60 ns and the code-255 output 0.93 uA (0.06 LSB) above. The dac bench prints
-   gain_drift_lsb between code 255 at 5 ns and at 310 ns, and a run of 1 us of toggling,
-   outside CI, gives the settled value (see the design review table).
+   gain_drift_lsb between code 255 at 5 ns and at 310 ns.
+
+   To see the long-run value we ran a copy of the final dac deck at ss_1v62_m40C outside CI
+   with 100 full-scale toggles after the operating point (1 us). The code-255 output settles
+   0.98 uA (0.061 LSB) above its 5 ns value by 165 ns, vcas 0.60 mV and vcs 0.05 mV above
+   their operating points, and none of the three moves further between 325 ns and 1 us
+   (under 0.01 uA). So the 310 ns of the bench see the whole shift.
 
 Replica of the new gate
    The replica now copies the low side of a gate with one parallel input on: the W 4 um input
@@ -180,6 +196,14 @@ Replica of the new gate
    own W 6 um tail, both into the replica load. A replica with the old single input on a
    W 16 um tail would sit its tail at a different Vds from the gates' and set the swing
    a few percent off.
+
+   The two thin margins of the corner crossings moved a little with this. The load's triode
+   margin is 0.018 V at ff, 1.98 V, -40 C (0.021 V before) and 0.042 V at ss, 1.98 V, -40 C,
+   with 80 degrees of phase margin (``signoff sim signoff/gasket_steer.toml replica_loop
+   --corner ff_1v98_85C --at temp=-40`` and ``--corner ss_1v62_m40C --at vdd=1.98``). The
+   cascode margin at ss, 1.62 V, 85 C is 0.046 V (0.052 V before), with no code error and a
+   gain drift of 0.031 LSB (``signoff sim signoff/gasket_steer.toml dac --corner
+   ss_1v62_m40C --at temp=85``).
 
 Benches
 -------
