@@ -219,6 +219,17 @@ Figures lost after resampling
    plot and the vectors computed before it were no longer in scope. Both figures are now
    printed before the resampling.
 
+Unit matching after the bias change
+   With the eight vcas stacks and the new replica, the unit_matching row read 1.346% on its
+   30 fixed samples at ss_1v62_m40C, against 1.3% and the 1.072% of the landed bias
+   (``signoff sim signoff/gasket_steer.toml unit_match --corner ss_1v62_m40C --samples 30``).
+   The kit draws mismatch per device in netlist order, so 24 more devices in the bias ahead of
+   the unit hand the unit other random numbers. On 300 samples the unit reads 1.078%, and the
+   landed bias 0.994%. The two differ by 8%, about 1.4 times the standard error of their
+   difference, while a 30-sample estimate has a spread of about 13%. vcs and the reference
+   units are unchanged, and vcas sits where it did. This row is open: we left the bench and
+   the row as they are rather than look for a netlist order whose 30 draws pass.
+
 Operating point with balanced gates
    The cross-coupled pairs make every gate bistable too, so an operating point with node guesses
    on the register outputs alone still left the gates half steered (0.63 mA at code 255). The
