@@ -11,8 +11,13 @@ requirements:
 pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/gasket_steer.toml
+# every configuration runs, and the target fails if any of them did
+signoff: gds
+	status=0; \
+	for config in signoff/unit_array.toml signoff/gasket_steer.toml; do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # drawn unit array, needs klayout.db (PYTHON_EXE has it on the design machines)
 gds:

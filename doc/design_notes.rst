@@ -16,11 +16,12 @@ Falling-edge kick at the output
    60 to 90 mV for about 100 ps. Through the decoder gates this lifts the high sel level by
    about 1 mV, every xk node follows its on switch, and the charge on the xk capacitance
    moved the total output current by up to 0.5 LSB at 2.7 ns. Faster or slower clock drivers,
-   a wider hold pair and more decoupling on vtail, vload, vcs and vcas did not help. We now
-   put about 70 fF of gate capacitance on every slave output (nfet W 4 um, L 2 um) and halved
-   the clock pair of cml_latch, which halves the hold node's charge. The kick is now about
-   0.36 LSB at ss_1v62_m40C, and full-scale settling is 1.61 to 1.76 ns over the corners in
-   the whole ``signoff run``. Note that this reduces the cause rather than removing it.
+   a wider hold pair and more decoupling on vtail, vload, vcs and vcas did not help. About
+   70 fF of gate capacitance on every slave output (nfet W 4 um, L 2 um) and a clock pair of
+   half the width, which halves the hold node's charge, brought the kick to about 0.36 LSB at
+   ss_1v62_m40C, and full-scale settling to 1.61 to 1.76 ns over the corners in the whole
+   ``signoff run`` of the first circuit. Note that this reduced the cause rather than
+   removing it.
 
    The filter later had to shrink, because slow q edges deepen the dip of a held line (see
    below). Without it the kick came back at every corner (full-scale settling 2.80 ns at

@@ -161,6 +161,23 @@ in the design notes, and those in the last column from the runs that it names.
        hazard_v have tests of the same kind: known answers, a doubled spread or dip, either
        held line the worst, a held line crossing over (negative), and a missing sel line.
      - tests/test_settling.py
+   * - C5
+     - The documents disagreed with the runs. The design notes gave 30 to 90 ps of line skew
+       where the settling bench printed 160 ps, the corner crossings said that the triode
+       margin had no row although load_triode_margin exists, and a note said what had been
+       done rather than what the design does.
+     - misleads the next designer
+     - The line-skew note now gives the printed figures and names the run, the corner
+       crossings name both margin rows, and the notes describe the design as it stands.
+     - doc/design_notes.rst and doc/corner_crossings.rst, read against the runs they name
+   * - C6
+     - ``make test`` on a fresh machine lacked pytest and numpy, which only .ci/run
+       installed.
+     - the README's two commands did not set up
+     - One requirements file (numpy, scipy, pytest). ``make test`` installs it before pytest
+       and the sign-off, and .ci/run only adds make where it is missing and calls
+       ``make test``.
+     - .ci/run on a clean clone with an empty HOME
    * - C7
      - The dac bench saved every node.
      - slower and larger runs
