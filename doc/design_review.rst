@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification, the plan and the PDK. They worked concrete cases by hand and reported only
-faults that they could show. A second reading of the plan added the start-up case S1. The
-table keeps each fault, how serious it was, what the design does about it and which run
-shows that the fix holds. Where the covering part is not built yet, the last column names
-it and the item stands in ``signoff/pending``. Figures in the Fix column come from the stand-alone runs kept
-in the design notes, and those in the last column from the runs that it names.
+faults that they could show. A second reading of the plan added the start-up case S1, and a
+review of the first whole circuit, made by reading its netlists and waveforms and by runs of
+its benches, added the cases C1 to C7. The table keeps each fault, how serious it was, what
+the design does about it and which run shows that the fix holds. Where the covering part is
+not built yet, the last column names it and the item stands in ``signoff/pending``. Figures
+in the Fix column come from the stand-alone runs kept in the design notes, and those in the
+last column from the runs that it names.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +51,9 @@ in the design notes, and those in the last column from the runs that it names.
      - erodes the dnl row
      - Units sized for 1.3% at ss_1v62_m40C (W 1.8 um, L 3.3 um, 5.9 um2).
      - the unit_matching row (30 mismatch samples of one unit with the real bias at
-       ss_1v62_m40C); the dnl row, pending with the model
+       ss_1v62_m40C), which reads 1.346% and is listed as missed (1.078% on 300 samples, see
+       doc/attempts); the dnl row, from the model on the extracted array, five samples at
+       every corner
    * - R5
      - ck and ckb crossing at avdd/2 sit near the clock devices' threshold at ss_1v62_m40C,
        so every latch tail starves through the edge and the falling edge kicks the held
@@ -71,9 +75,9 @@ in the design notes, and those in the last column from the runs that it names.
      - A padded sel net carries about 100 fF and an xk track laid over every row about
        150 fF, so edges take about 0.5 ns and a 1-unit xk recovers slowly.
      - erodes settling margin
-     - Each xk runs only over its own rows once drawn, and the timing budget carries the sel
+     - Each xk runs only over its own rows, and the timing budget carries the sel
        time constant and C_x / gm.
-     - settling rows (schematic wire estimates now, the extracted array once drawn)
+     - settling rows on the extracted array
    * - R8
      - Once the array is drawn, its extraction is simulated, so a fault planted in the
        array's schematic would move no model figure, and an analog configuration cannot
@@ -81,7 +85,8 @@ in the design notes, and those in the last column from the runs that it names.
      - the model fault would never be caught
      - The model-moving fault sits in the decoder (weak_gate_swing), and unit_array gets a
        configuration of kind analog with its own corners and one row.
-     - pending with the model and the layout
+     - the fault weak_gate_swing (fails dnl), and signoff/unit_array.toml with its
+       full_scale row on the extraction
    * - R9
      - A MOS capacitor on vload is depleted at one corner and inverted at another, which moves
        the dominant pole and the phase margin with it.
@@ -100,7 +105,8 @@ in the design notes, and those in the last column from the runs that it names.
      - breaks dnl in silicon while CI passes
      - An avss mesh in two metals with less than 0.1 mV between any two units' sources,
        printed by the layout script.
-     - pending with the layout
+     - layout/unit_array.py prints the worst drop when it builds the GDS (65.2 uV at
+       full scale, from the kit's highest sheet resistances)
    * - S1
      - The start-up run ended 2.1 to 3.1 us after the supply reached 90%, and its final value
        was the output at the end of the run. A start that takes 8 us, or one stuck at 1.2 mA
