@@ -16,11 +16,12 @@ Xsink1 pbias vcs vcas avss unit_source $ 8 uA copy
 Xsink2 pbias vcs vcas avss unit_source $ 8 uA copy
 Xpdiode pbias pbias avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA, long for matching
 
-* vcas from eight stacks of three unit-sized devices, 8 uA each
+* vcas from sixteen stacks of three unit-sized devices, 8 uA each
 * Vgs of a stack runs Vdsat + 0.05 V above what the units' cascodes need. One
 * stack alone left vcas at about 19 kohm behind 2.7 pF of cascode gates, so a
-* kick from the array took 50 ns to recover. Eight in parallel cut that to 2.4 kohm.
-Xpcas vcas pbias avdd avdd sky130_fd_pr__pfet_01v8 w=73.5 l=0.5 ad=21.32 as=21.32 pd=147.58 ps=147.58 $ 64 uA, set for the single stack's vcas
+* kick from the array took 50 ns to recover. Sixteen in parallel cut that to
+* about 1.2 kohm, which also lowers the shift that steady switching pumps into vcas.
+Xpcas vcas pbias avdd avdd sky130_fd_pr__pfet_01v8 w=147 l=0.5 ad=42.63 as=42.63 pd=294.58 ps=294.58 $ 128 uA, set for the single stack's vcas
 Xcas1a vcas vcas cas1a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 Xcas1b cas1a vcas cas1b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 Xcas1c cas1b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
@@ -45,6 +46,30 @@ Xcas7c cas7b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 
 Xcas8a vcas vcas cas8a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 Xcas8b cas8a vcas cas8b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 Xcas8c cas8b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas9a vcas vcas cas9a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas9b cas9a vcas cas9b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas9c cas9b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas10a vcas vcas cas10a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas10b cas10a vcas cas10b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas10c cas10b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas11a vcas vcas cas11a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas11b cas11a vcas cas11b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas11c cas11b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas12a vcas vcas cas12a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas12b cas12a vcas cas12b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas12c cas12b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas13a vcas vcas cas13a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas13b cas13a vcas cas13b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas13c cas13b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas14a vcas vcas cas14a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas14b cas14a vcas cas14b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas14c cas14b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas15a vcas vcas cas15a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas15b cas15a vcas cas15b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas15c cas15b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas16a vcas vcas cas16a avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas16b cas16a vcas cas16b avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
+Xcas16c cas16b vcas avss avss sky130_fd_pr__nfet_01v8 w=1.8 l=3.3 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ unit-sized, tracks Mcs
 
 * start-up
 * With vcas at zero every cascode is off and iref has no path. This device
@@ -62,7 +87,8 @@ Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20
 
 * replica gate half, the low side of a gate with one parallel input on
 Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same tail as a gate
-Xrin replica avdd rpar avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same input as a gate
+Xrcas replica avdd rbelow avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same output cascode
+Xrin rbelow avdd rpar avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same input as a gate
 Xron rpar avdd rtail avss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same always-on device
 Xrholdtail rhold vtail avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same cross-coupled tail
 Xrhold replica avdd rhold avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same cross-coupled device
