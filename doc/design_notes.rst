@@ -30,6 +30,75 @@ Falling-edge kick at the output
    point while the latch tracks. With it, a filter of half the area (W 4 um, L 1 um, about
    35 fF) keeps the kick inside the band. A quarter of the area (L 0.5 um) did not.
 
+Falling-edge kick on the extracted array
+   With the array's extraction in the benches, ``signoff sim signoff/gasket_steer.toml
+   settling --corner CORNER`` gave full-scale settling of 2.72, 2.81 and 1.71 ns at
+   tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C against 2.5 ns. The output had settled by about
+   2.4 ns and then left the band 0.3 ns after the falling clock edge, by 0.50 to 0.58 LSB at
+   codes 0 and 255 alike and by about 0.1 LSB at 127 and 128. This is the kick above. In a
+   copy of the deck at ss_1v62_m40C the slave's hold node fell 0.17 V and its tail dipped
+   0.14 V at the handover, the low q output rose 45 mV for about 100 ps, the high sel level
+   rose 0.9 mV and every xk node followed it. The extraction carries about three times the
+   estimated xk capacitance (334 to 373 fF on each 64-unit track), so the same kick now
+   moved the output three times as far. At midscale the segments sit on both sides and the
+   charge cancels.
+
+   We looked for where the kick enters the gates. Replaying the recorded q and vtail
+   waveforms into one cml_gate that drives a 64-unit switch pair gave 0.86 mV on the high
+   sel level from the q outputs alone and 0.31 mV from vtail alone, which the latch tails
+   pull down by 4 mV through their gate-drain capacitance. The q part passes through the
+   gate-drain capacitance of the off input devices, whose drains were y and yb. Fixes in the
+   register did less. Three times the keep-alive brought the full-scale figure to 1.78 ns
+   but opened the q swing from 0.56 to 0.98 V, slowed every line by 150 ps and cut hazard_v
+   at ss_1v62_m40C from 0.294 to 0.274 V. A capacitor of 2 fF per size unit from ck to the
+   hold node only cut the peak from 0.58 to 0.44 LSB.
+
+   Each side of cml_gate now reaches its output through an nfet with its gate at avdd
+   (W 8 um, the same drain area as the inputs that it replaces), and the replica in the bias
+   has the same cascode, so the swing is unchanged. In the replay the high level then moves
+   0.23 mV, nearly all of it from vtail, and at code 0 the kick at the output falls from
+   0.50 to 0.17 LSB. The line delays grew by about 50 ps.
+
+   The cascode made the high sel level approach its final value more slowly. The source of
+   a cascode that turns off floats up by about 0.4 V on subthreshold current drawn from the
+   output, and 4.8 ns after a step the high level still sat 0.15 mV low (0.07 mV before).
+   That took gain_drift_lsb at ss_1v62_m40C from 0.0997 to 0.1075 (``signoff sim
+   signoff/gasket_steer.toml dac --corner ss_1v62_m40C``). Most of that figure is the shift
+   that steady switching pumps into vcas (0.66 mV) and vcs (0.11 mV), so vcas now comes from
+   sixteen stacks at 128 uA instead of eight at 64 uA. This cut the vcas shift to 0.46 mV
+   and the figure to 0.084, for 0.12 mW. A small sink on each cascode source (W 0.42 um,
+   L 4 um at vtail) also removed the slow approach, but it opened a path from vtail into the
+   high level again and gained only 0.003 LSB, so it was left out.
+
+   The settling bench now sets node guesses for code 0 on the register outputs and the sel
+   nets, as the dac and startup benches do for code 255. Without them the operating point
+   of the cascoded gates came out half steered, and the first clock edge threw every xk
+   node and left the full-scale output drifting by about 0.5 LSB through the steps.
+
+   The figures after the change, from ``signoff sim signoff/gasket_steer.toml BENCH
+   --corner CORNER`` on the extraction, with the figures before in parentheses:
+
+   =============  ===============  ===========  ============  ===============  ==========
+   Corner         full scale (ns)  midscale     line skew     hazard_v (V)     gain drift
+                                   (ns)         (ps)                           (LSB)
+   =============  ===============  ===========  ============  ===============  ==========
+   tt_1v80_27C    1.742 (2.717)    1.521        16.7 (26.8)   0.3195 (0.3156)  0.068
+   ss_1v62_m40C   1.708 (2.809)    1.472        14.8 (24.5)   0.2983 (0.2940)  0.084
+   ff_1v98_85C    1.805 (1.713)    1.573        21.9 (34.1)   0.3410 (0.3395)  0.062
+   =============  ===============  ===========  ============  ===============  ==========
+
+   Power at tt_1v80_27C is 15.39 mW (15.28 mW before). The 400 MS/s stretch figure at
+   tt_1v80_27C went from 1.59 to 1.68 ns, and that row stays unmet. At the two hot,
+   low-supply crossings of the note on held lines below (``--corner ss_1v62_m40C --at
+   temp=85`` and ``--corner ff_1v98_85C --at vdd=1.62``) the extraction gives hazard_v of
+   0.270 and 0.272 V, line skew of 5 and 19 ps and settling within 1.83 ns.
+
+   The 25 devices added to the bias change the mismatch draws of the unit in the unit_match
+   bench (see Unit matching after the bias change). Its 30 fixed samples at ss_1v62_m40C now
+   read 1.072% (1.346% before) and 300 samples read 1.005% (1.078% before, same seed). That
+   difference is within the spread of such estimates, so we do not read it as better
+   matching.
+
 Slow falling sel edges
    The falling sel edge takes about 1.0 ns from 10 to 90%, twice the rising one. At the low
    level the triode load at L 0.15 um is close to saturation (about 4.7 kOhm small-signal
