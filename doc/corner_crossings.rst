@@ -3,9 +3,11 @@ Corner crossings
 
 Besides the three sign-off corners, each block's shortest bench was run once at the crossings
 that the supply and temperature ranges allow, and the bias loop once with its passives at the
-opposite extreme to its transistors. Every row held. The runs were made outside CI with
-``signoff sim signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE`` on the
-schematic. The passive crossings used copies of the replica_loop deck from that command with
+opposite extreme to its transistors. The runs were made outside CI with
+``signoff sim signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE``. The
+table just below comes from the first circuit on the schematic, where every row held. The
+settling bench was run again on the present circuit with the drawn array's extraction (see
+the last section), and there the held-line margin misses at two crossings. The passive crossings used copies of the replica_loop deck from that command with
 the kit's resistor and capacitor parameter files swapped.
 
 The dac bench covers the register, the decoder and the array, replica_loop covers the bias
@@ -48,3 +50,49 @@ the switch threshold is lowest relative to the cascode's needs, and the load's t
 falls to 21 mV when fast and cold at high supply, where vload is high. Both stay positive. The
 cascode margin is held by the cascode_headroom row and the triode margin by the
 load_triode_margin row, both at the three sign-off corners only.
+
+Settling on the extracted array
+-------------------------------
+
+After the gate repairs and with the drawn array's Magic extraction in the bench, the settling
+bench was run once at each supply and temperature crossing, outside CI, with ``signoff sim
+signoff/gasket_steer.toml settling --corner CORNER --at PARAMETER=VALUE`` on the commit that
+also carries this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Midscale (ns)
+     - Full scale (ns)
+     - Line skew (ps)
+     - hazard_v (V)
+   * - ss, 1.98 V, -40 C (``--corner ss_1v62_m40C --at vdd=1.98``)
+     - 1.54
+     - 1.68
+     - 15.4
+     - 0.357
+   * - ss, 1.62 V, 85 C (``--corner ss_1v62_m40C --at temp=85``)
+     - 1.23
+     - 1.82
+     - 5.1
+     - 0.270
+   * - ff, 1.62 V, 85 C (``--corner ff_1v98_85C --at vdd=1.62``)
+     - 1.18
+     - 1.78
+     - 19.1
+     - 0.272
+   * - ff, 1.98 V, -40 C (``--corner ff_1v98_85C --at temp=-40``)
+     - 1.50
+     - 1.68
+     - 25.5
+     - 0.376
+
+Both settling figures and the line skew hold at every crossing. The held-line margin does
+not hold at the two hot, low-supply crossings. There a 64-unit switch pair needs 0.347 V
+(ss) and 0.340 V (ff) of sel difference to steer 99.9% of its segment, from the same DC sweep
+as the held_line rows, and the held lines reach only 0.270 and 0.272 V, which still steers
+more than 99%. The low supply gives the smallest swing and the heat the softest switches. A
+fix would need a larger swing or faster register edges, and this case is listed in
+``signoff/pending``. The full-steering voltage was not swept at the two cold, high-supply
+crossings, where hazard_v is highest.

@@ -51,8 +51,7 @@ last column from the runs that it names.
      - erodes the dnl row
      - Units sized for 1.3% at ss_1v62_m40C (W 1.8 um, L 3.3 um, 5.9 um2).
      - the unit_matching row (30 mismatch samples of one unit with the real bias at
-       ss_1v62_m40C), which reads 1.346% and is listed as missed (1.078% on 300 samples, see
-       doc/attempts); the dnl row, from the model on the extracted array, five samples at
+       ss_1v62_m40C); the dnl row, from the model on the extracted array, five samples at
        every corner
    * - R5
      - ck and ckb crossing at avdd/2 sit near the clock devices' threshold at ss_1v62_m40C,

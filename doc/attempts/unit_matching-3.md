@@ -25,5 +25,11 @@ The row estimates a sigma from 30 fixed samples, and such an estimate spreads by
 (one standard deviation). On 300 samples the landed unit reads 1.078%, and two units on one
 bias differ by 1.009% each (the bias's own mismatch adds about 8% of the variance). The 30
 fixed samples read 1.346%, about 1.25 times the 300-sample figure, which a 30-sample estimate
-reaches about one time in 30. The row stays printed and is listed as missed in
-signoff/pending, with 1.346% as its figure.
+reaches about one time in 30.
+
+A later change to the bias (sixteen vcas stacks and a cascode in the replica, made for the
+full-scale settling on the extraction) put 25 more devices ahead of the bench's unit, so the
+kit hands that unit other random numbers. The row's 30 samples then read 1.072%, and 300
+samples 1.005% (`signoff sim signoff/gasket_steer.toml unit_match --corner ss_1v62_m40C`).
+The row is met again, but this is a new draw of the same unit, not better matching. The
+three attempts above stay as the record of what moves the unit's spread and what does not.
