@@ -75,8 +75,8 @@ def deck(template, probes, header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
-def run(folder, text, root):
-    path = folder / "dac.sp"
+def run(folder, text, root, name="dac.sp"):
+    path = folder / name
     path.write_text(text)
     # the shared fixture includes the upper cells through $ROOT
     environ = dict(os.environ, ROOT=str(root))

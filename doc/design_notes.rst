@@ -225,8 +225,11 @@ Implant gaps in the switch row
 Full-scale row judged on the schematic
    With bias listed as a cell of the full_scale bench, ``signoff run
    signoff/unit_array.toml`` failed the row with "bias has no layout yet; met on the
-   schematic". The bench deck now includes the bias, ota5 and unit_source schematics
-   itself, so the only cell that signoff supplies is the extracted array.
+   schematic". The same happened with the bench as a plain deck, because the configuration
+   then supplied unit_source (listed for LVS) to the bias as a schematic cell. The bench is
+   now a command (benches/array_full_scale.py) that includes the bias, ota5 and unit_source
+   schematics itself as the bench's fixture, so the only cell that signoff supplies is the
+   extracted array.
 
 Coupling between xk tracks
    With the tracks of a column at the minimum pitch of 0.46 um, ``signoff extract
@@ -245,9 +248,11 @@ Inner probes on the extraction
    that of every other unit is named from its position (net_60_6_44_2 for a unit of segment
    3), and the cascodes are numbered by Magic (X440 for the segment 0 unit, read as
    @m.xdut.xarray.x440.msky130_fd_pr__nfet_01v8[vdsat]), so these names move with any edit of
-   the layout. The settling bench probes only top-level nets and runs on the extraction. The
-   dac bench must move to such names, or to labelled nets, before the extraction can replace
-   the schematic in the whole-DAC benches.
+   the layout. The settling bench probes only top-level nets and runs on the extraction as it
+   is. The dac bench is now a command bench (benches/dac_bench.py) that reads the array from
+   the netlist of each run, takes the first cascode on each xk (gate on vcas) and its source
+   net, and writes those names into the deck in place of the schematic's, so the cascode
+   margin is formed on the extraction too.
 
 Bias and replica loop
 ---------------------

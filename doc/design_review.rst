@@ -127,9 +127,11 @@ last column from the runs that it names.
      - breaks sfdr_19mhz with mismatch
      - Both sides of cml_gate are two-high stacks. The parallel pair sits on an always-on
        nfet (W 5 um, gate at avdd), so the tail node stays put when the current changes
-       sides. ``signoff sim signoff/gasket_steer.toml settling`` now prints a skew of 26.3,
-       23.9 and 33.6 ps at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (170, 155 and 209 ps
-       before).
+       sides. On the schematic array ``signoff sim signoff/gasket_steer.toml settling``
+       printed a skew of 26.3, 23.9 and 33.6 ps at tt_1v80_27C, ss_1v62_m40C and
+       ff_1v98_85C (170, 155 and 209 ps before). With the output cascodes added later (see
+       the design notes) and the extracted array, the whole run of .ci/run on 2026-12-23
+       gives 16.7, 14.8 and 21.9 ps.
      - settling prints line_skew_ps, held to 40 ps by the line_skew row at every corner; the
        sfdr rows once the model is built
    * - C2
@@ -139,12 +141,14 @@ last column from the runs that it names.
        6.3 mV, and vcas, fed by one stack at 8 uA through about 19 kOhm against 2.7 pF of
        cascode gates, took 200 ns to return.
      - signal-dependent gain; function check margin nearly gone at ss
-     - vcas comes from eight stacks at 64 uA (about 2.4 kOhm). The bench sets the register
-       and gates to code 255 at the operating point and takes the code check's endpoints at
-       305 and 310 ns. gain_drift_lsb, code 255 at 5 ns against 310 ns, is 0.029, 0.046 and
-       0.023 LSB at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (``signoff sim
-       signoff/gasket_steer.toml dac``). A 1 us run outside CI at ss_1v62_m40C settles
-       0.061 LSB above the 5 ns value by 165 ns and stays there.
+     - vcas comes from parallel stacks, first eight at 64 uA (about 2.4 kOhm) and, since the
+       output cascodes of the gate, sixteen at 128 uA. The bench sets the register and gates
+       to code 255 at the operating point and takes the code check's endpoints at 305 and
+       310 ns. gain_drift_lsb, code 255 at 5 ns against 310 ns, is 0.068, 0.084 and 0.062 LSB
+       at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C on the extracted array in the whole run
+       of .ci/run on 2026-12-23. A 1 us run outside CI at ss_1v62_m40C, with eight stacks on
+       the schematic array, settled 0.061 LSB above the 5 ns value by 165 ns and stayed
+       there.
      - dac prints gain_drift_lsb, held to 0.1 LSB by the gain_drift row at every corner
    * - C3
      - At 127 to 128 the top group's OR line, which keeps its state, dipped from +0.45 V to
@@ -156,7 +160,9 @@ last column from the runs that it names.
      - A cross-coupled pair in every gate (80 uA taken out of the main tail) holds the output
        while the inputs sit balanced, the slave latches run at 250 uA, and the register filter
        is halved, with a hold keep-alive in cml_latch to keep the falling-edge kick down.
-       hazard_v is now 0.319, 0.297 and 0.343 V.
+       hazard_v is 0.3195, 0.2983 and 0.3410 V on the extracted array in the whole run of
+       .ci/run on 2026-12-23. It stays short of the 99.9% voltage at the two hot, low-supply
+       crossings (doc/corner_crossings.rst), which is listed in ``signoff/pending``.
      - settling prints hazard_v; the held_line_tt, held_line_ss and held_line_ff rows hold it
        above the 99.9% voltage of each corner
    * - C4

@@ -23,34 +23,63 @@ avdd/4.
 
 ## Results
 
-All figures below come from one whole run of `signoff run signoff/gasket_steer.toml` on
-2026-12-23 (its build/signoff/gasket_steer/spec/table.md), on schematic transistors with junction areas and
-estimated wire loads at the three corners tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. No layout
-is drawn yet, so no figure comes from an extracted netlist, and the model rows are not built.
+All figures below come from one whole run of `.ci/run` on a clean clone with an empty HOME on
+2026-12-23 (its build/signoff/gasket_steer/spec/table.md and values.csv, and
+build/signoff/unit_array for the array), at the three corners tt_1v80_27C, ss_1v62_m40C and
+ff_1v98_85C. The unit array is drawn (layout/unit_array.py) and every bench that holds it
+simulates its Magic extraction with wire capacitance. The register, decoder and bias are
+schematic transistors with junction areas and estimated wire loads. The DNL and INL come from
+the model's static part, fed by DC solutions of the decoder, the extracted array and the bias
+at each corner and mismatch sample.
 
 | Row | Limit | Result (worst corner) | Range over corners | Source |
 |---|---|---|---|---|
-| function_typ: code errors, 40 codes at 200 MS/s | 0 at tt | 0 | 0 | schematic |
-| function: code errors | 0 | 0 | 0 at every corner | schematic |
-| full_scale | 1.877 to 2.203 mA | 2.045 mA (ss_1v62_m40C) | 2.040 to 2.045 mA | schematic |
-| decoder_swing, 24 sel nets | 0.3 to 0.6 V | 0.494 V (ff_1v98_85C) | 0.425 to 0.494 V | schematic |
-| power at 200 MS/s | 17 mW at tt | 13.03 mW | tt only | schematic |
-| settling_midscale | 2.5 ns | 1.57 ns (ff_1v98_85C) | 1.46 to 1.57 ns | schematic |
-| settling_full_scale | 2.5 ns | 1.76 ns (ff_1v98_85C) | 1.61 to 1.76 ns | schematic |
-| settling_400 (stretch, 400 MS/s) | 1.25 ns at tt | 1.56 ns, missed | tt only | schematic |
-| replica_phase_margin | 45 deg | 84.5 deg (ff_1v98_85C) | 84.5 to 86.1 deg | schematic |
-| startup | 5 us | 0.52 us (ss_1v62_m40C) | 0.35 to 0.52 us | schematic |
-| startup_final_value (own row) | 0.99 to 1.01 | 1.000 | 1.000 | schematic |
-| cascode_headroom (own row) | above 0 V | 0.178 V (ss_1v62_m40C) | 0.178 to 0.456 V | schematic |
-| load_triode_margin (own row) | above 0 V | 0.121 V (ss_1v62_m40C) | 0.121 to 0.190 V | schematic |
-| unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 1.07% | ss only | schematic |
-| dnl, inl, sfdr_19mhz, agreement | | not built | | model, pending |
+| function_typ: code errors, 62 codes at 200 MS/s | 0 at tt | 0 | 0 | extracted array, schematic decoder |
+| function: code errors | 0 | 0 | 0 at every corner | extracted array, schematic decoder |
+| full_scale | 1.877 to 2.203 mA | 2.042 mA (ff_1v98_85C) | 2.040 to 2.042 mA | extracted array, schematic decoder |
+| decoder_swing, 24 sel nets | 0.3 to 0.6 V | 0.489 V (ff_1v98_85C) | 0.425 to 0.489 V | schematic decoder |
+| power at 200 MS/s | 17 mW at tt | 15.39 mW | tt only | schematic, extracted array |
+| settling_midscale | 2.5 ns | 1.57 ns (ff_1v98_85C) | 1.47 to 1.57 ns | extracted array, schematic decoder |
+| settling_full_scale | 2.5 ns | 1.81 ns (ff_1v98_85C) | 1.71 to 1.81 ns | extracted array, schematic decoder |
+| settling_400 (stretch, 400 MS/s) | 1.25 ns at tt | 1.68 ns, missed | tt only | extracted array, schematic decoder |
+| replica_phase_margin | 45 deg | 84.2 deg (ff_1v98_85C) | 84.2 to 85.2 deg | schematic |
+| startup | 5 us | 0.56 us (ss_1v62_m40C) | 0.38 to 0.56 us | extracted array, schematic |
+| dnl, 5 samples at each corner | 0.5 LSB | 0.169 LSB (ss_1v62_m40C) | 0.049 to 0.169 LSB | model on the extracted array |
+| inl, 5 samples at each corner | 0.75 LSB | 0.153 LSB (ss_1v62_m40C) | 0.073 to 0.153 LSB | model on the extracted array |
+| sfdr_19mhz, agreement | | not built | | model, pending |
 | sfdr_90mhz (stretch) | | not built | | model |
+| full_scale of the array alone (unit_array.toml) | 1.877 to 2.203 mA | 2.039 mA (ss_1v62_m40C) | 2.039 to 2.041 mA | extracted array, schematic bias |
+| line_skew (own row) | 40 ps | 21.9 ps (ff_1v98_85C) | 14.8 to 21.9 ps | extracted array, schematic decoder |
+| gain_drift (own row) | 0.1 LSB | 0.084 LSB (ss_1v62_m40C) | 0.062 to 0.084 LSB | extracted array, schematic decoder |
+| held_line_tt, _ss, _ff (own rows) | 0.307, 0.267, 0.338 V | 0.3195, 0.2983, 0.3410 V | one corner each | extracted array, schematic decoder |
+| cascode_headroom (own row) | above 0 V | 0.184 V (ss_1v62_m40C) | 0.184 to 0.464 V | extracted array |
+| startup_final_value (own row) | 0.99 to 1.01 | 1.000 | 1.000 | extracted array, schematic |
+| load_triode_margin (own row) | above 0 V | 0.114 V (ss_1v62_m40C) | 0.114 to 0.187 V | schematic |
+| unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 1.07% | ss only | schematic |
 
-The verdict of that run is SIGNOFF OPEN. Every binding row measured on transistors is met,
-the 400 MS/s stretch row is missed, and the open items are the rows and parts listed in
-`signoff/pending` (the numpy model, the drawn array, two of the planted faults and the
-datasheet).
+The drawn array is 114.80 x 133.68 um, 15,346 um2 (the lvs figure unit_array.area_um2), with
+2,139 fF of extracted wiring. It passes the kit's KLayout DRC deck, Magic's full rules and LVS
+(signoff/unit_array.toml ends in SIGNOFF PASS), and the layout script prints a worst avss drop
+between unit sources of 65.2 uV at full scale. The sign-off report prints a row as "met on the
+schematic" whenever any block of its bench is a schematic, so its rows that hold the array
+carry that label too. The report's own notes list the blocks simulated from SPICE netlists
+(cml_gate, cml_latch, unit_source and ota5), and unit_array is not among them.
+
+The verdicts of that run are SIGNOFF PASS for unit_array and SIGNOFF OPEN for gasket_steer.
+Every binding row that is built is met, the 400 MS/s stretch row is missed, and the open
+items are those in `signoff/pending`: the SFDR and agreement rows and the datasheet, which
+come with the model's dynamic part, and the held-line margin at two supply and temperature
+crossings outside the sign-off corners (doc/corner_crossings.rst). All five planted faults
+are caught. The whole of `.ci/run` took 8.5 minutes on eight cores.
+
+![Unit array layout](doc/layout.png)
+
+The design has moved from the plan in a few places, each with its reason in
+doc/design_notes.rst. Every decoder gate has a cross-coupled pair that holds a line through a
+group code 1 to 2 step, and an output cascode on each side that keeps the register's
+falling-edge kick off the sel nets. Both sides of a gate are two-high stacks, so its rising and
+falling delays match. The slave latches run at 250 uA with a hold keep-alive, and vcas comes
+from sixteen parallel stacks so that switching activity does not move it.
 
 ## Sign-off and tests
 
@@ -60,19 +89,21 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 
 | Command | Does |
 |---|---|
-| `make signoff` | `signoff run signoff/gasket_steer.toml`, every bench at every corner and the planted faults |
-| `make test` | pytest on the project's own Python, then `make signoff` |
+| `make signoff` | builds the array's GDS, then `signoff run` on signoff/unit_array.toml and signoff/gasket_steer.toml, every bench at every corner and the planted faults |
+| `make test` | installs requirements.txt (numpy, scipy, pytest), runs pytest on the project's own Python, then `make signoff` |
+| `make gds` | build/gds/unit_array.gds from layout/unit_array.py |
 
-CI runs `.ci/run`, which installs what the tests use, prints `signoff/pending` and calls
-`make test`. A whole run took about four minutes on eight cores.
+CI runs `.ci/run`, which installs make where it is missing, prints `signoff/pending` and calls
+`make test`.
 
 ## Contents
 
 | Path | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
-| benches/ | ngspice testbenches: dac, settling, replica_loop, startup, unit_match |
-| model/ | the settling extractor used by the settling bench (the numpy DAC model will join it) |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
-| tests/ | pytest tests, and the planted faults in tests/faults |
-| doc/ | the design review table, the design notes and the corner crossings |
+| benches/ | ngspice testbenches (dac, settling, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, full_scale) |
+| model/ | the static DAC model (segment currents, transfer curve), the DNL and INL extractor and the settling extractor |
+| layout/ | unit_array.py, the klayout.db script that draws the array |
+| signoff/ | the locked limits, the configurations of the whole DAC and of the drawn array, and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | the design review table, the design notes, the corner crossings, the attempt records and the layout picture |
