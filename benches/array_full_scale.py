@@ -1,9 +1,8 @@
 """unit_array alone on its extraction, with the schematic bias as the bench's fixture."""
 
-import sys
 from pathlib import Path
 
-from dac_bench import BenchError, environment, run
+from dac_bench import command, environment, run
 
 DECK = Path(__file__).resolve().parent / "array_full_scale.sp"
 
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError) as error:
-        print(f"full_scale: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("full_scale", main)

@@ -2,6 +2,8 @@
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
+* first code 255
+.param first_high=1
 .include $ROOT/benches/dac_fixture.spice
 
 * clock, rising 50% point at 0.2 ns past each 5 ns boundary
@@ -101,35 +103,6 @@ vd0 din0 0 pwl(
 + 207.65n {vdd} 207.75n 0 217.65n 0 217.75n {vdd} 227.65n {vdd} 227.75n 0 242.65n 0 242.75n {vdd}
 + 247.65n {vdd} 247.75n 0 252.65n 0 252.75n {vdd} 257.65n {vdd} 257.75n 0 262.65n 0 262.75n {vdd}
 + 272.65n {vdd} 272.75n 0 287.65n 0 287.75n {vdd} 297.65n {vdd} 297.75n 0 302.65n 0 302.75n {vdd})
-
-* register and gates holding the first code, 255, at the operating point
-* Left to itself the operating point rests the slave latches and the gates' cross-
-* coupled pairs balanced, with every sel net near mid-swing. The first clock edge
-* then throws every xk node and kicks vcas and vcs, and that recovery would read
-* as gain drift.
-* Newton needs more than its default 100 iterations to get there from these
-* guesses. When it gives up, gmin stepping lands on the balanced state instead.
-.options itl1=1000
-.nodeset v(xdut.q7)={vdd} v(xdut.qb7)={0.75*vdd}
-.nodeset v(xdut.q6)={vdd} v(xdut.qb6)={0.75*vdd}
-.nodeset v(xdut.q5)={vdd} v(xdut.qb5)={0.75*vdd}
-.nodeset v(xdut.q4)={vdd} v(xdut.qb4)={0.75*vdd}
-.nodeset v(xdut.q3)={vdd} v(xdut.qb3)={0.75*vdd}
-.nodeset v(xdut.q2)={vdd} v(xdut.qb2)={0.75*vdd}
-.nodeset v(xdut.q1)={vdd} v(xdut.qb1)={0.75*vdd}
-.nodeset v(xdut.q0)={vdd} v(xdut.qb0)={0.75*vdd}
-.nodeset v(xdut.sel_p0)={vdd} v(xdut.sel_n0)={0.75*vdd}
-.nodeset v(xdut.sel_p1)={vdd} v(xdut.sel_n1)={0.75*vdd}
-.nodeset v(xdut.sel_p2)={vdd} v(xdut.sel_n2)={0.75*vdd}
-.nodeset v(xdut.sel_p3)={vdd} v(xdut.sel_n3)={0.75*vdd}
-.nodeset v(xdut.sel_p4)={vdd} v(xdut.sel_n4)={0.75*vdd}
-.nodeset v(xdut.sel_p5)={vdd} v(xdut.sel_n5)={0.75*vdd}
-.nodeset v(xdut.sel_p6)={vdd} v(xdut.sel_n6)={0.75*vdd}
-.nodeset v(xdut.sel_p7)={vdd} v(xdut.sel_n7)={0.75*vdd}
-.nodeset v(xdut.sel_p8)={vdd} v(xdut.sel_n8)={0.75*vdd}
-.nodeset v(xdut.sel_p9)={vdd} v(xdut.sel_n9)={0.75*vdd}
-.nodeset v(xdut.sel_p10)={vdd} v(xdut.sel_n10)={0.75*vdd}
-.nodeset v(xdut.sel_p11)={vdd} v(xdut.sel_n11)={0.75*vdd}
 
 .control
 save v(avdd) vsupply#branch v(outp) v(outn)

@@ -105,9 +105,14 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def command(label, main):
+    """Exit with main's status, or print why the bench failed and exit with 1."""
     try:
         sys.exit(main())
     except (BenchError, OSError) as error:
-        print(f"dac: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command("dac", main)

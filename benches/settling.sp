@@ -3,6 +3,8 @@
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
+* first code 0
+.param first_high=0
 .include $ROOT/benches/dac_fixture.spice
 
 * clock, rising 50% point at 0.2 ns past each period boundary
@@ -50,34 +52,6 @@ vd0 din0 0 pwl(
 + {4.5*per+0.15n} 0 {4.5*per+0.25n} {vdd} {5.5*per+0.15n} {vdd} {5.5*per+0.25n} 0
 + {7.5*per+0.15n} 0 {7.5*per+0.25n} {vdd} {8.5*per+0.15n} {vdd} {8.5*per+0.25n} 0
 + {9.5*per+0.15n} 0 {9.5*per+0.25n} {vdd} {10.5*per+0.15n} {vdd} {10.5*per+0.25n} 0)
-
-* register and gates holding code 0 at the operating point
-* The slave latches and the gates' cross-coupled pairs can rest balanced, and
-* the first edge would then throw every xk node and leave vcas recovering
-* through the steps. Newton needs more than its default 100 iterations here.
-.options itl1=1000
-.nodeset v(xdut.q7)={0.75*vdd} v(xdut.qb7)={vdd}
-.nodeset v(xdut.q6)={0.75*vdd} v(xdut.qb6)={vdd}
-.nodeset v(xdut.q5)={0.75*vdd} v(xdut.qb5)={vdd}
-.nodeset v(xdut.q4)={0.75*vdd} v(xdut.qb4)={vdd}
-.nodeset v(xdut.q3)={0.75*vdd} v(xdut.qb3)={vdd}
-.nodeset v(xdut.q2)={0.75*vdd} v(xdut.qb2)={vdd}
-.nodeset v(xdut.q1)={0.75*vdd} v(xdut.qb1)={vdd}
-.nodeset v(xdut.q0)={0.75*vdd} v(xdut.qb0)={vdd}
-
-* gates, whose cross-coupled pairs can also rest balanced
-.nodeset v(xdut.sel_p0)={0.75*vdd} v(xdut.sel_n0)={vdd}
-.nodeset v(xdut.sel_p1)={0.75*vdd} v(xdut.sel_n1)={vdd}
-.nodeset v(xdut.sel_p2)={0.75*vdd} v(xdut.sel_n2)={vdd}
-.nodeset v(xdut.sel_p3)={0.75*vdd} v(xdut.sel_n3)={vdd}
-.nodeset v(xdut.sel_p4)={0.75*vdd} v(xdut.sel_n4)={vdd}
-.nodeset v(xdut.sel_p5)={0.75*vdd} v(xdut.sel_n5)={vdd}
-.nodeset v(xdut.sel_p6)={0.75*vdd} v(xdut.sel_n6)={vdd}
-.nodeset v(xdut.sel_p7)={0.75*vdd} v(xdut.sel_n7)={vdd}
-.nodeset v(xdut.sel_p8)={0.75*vdd} v(xdut.sel_n8)={vdd}
-.nodeset v(xdut.sel_p9)={0.75*vdd} v(xdut.sel_n9)={vdd}
-.nodeset v(xdut.sel_p10)={0.75*vdd} v(xdut.sel_n10)={vdd}
-.nodeset v(xdut.sel_p11)={0.75*vdd} v(xdut.sel_n11)={vdd}
 
 .tran 10p {12*per} 0 10p
 

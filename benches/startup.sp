@@ -11,37 +11,12 @@ vdata1 din1 0 dc {vdd} pwl(0 0 1u {vdd})
 vdata0 din0 0 dc {vdd} pwl(0 0 1u {vdd})
 iref avdd iref 40u
 
+* code 255 held for the reference operating point
+.param first_high=1
 .include $ROOT/benches/dac_fixture.spice
 
 * one clock pulse every 100 ns from 1 us to 4 us, then none
 vclk clk 0 dc 0 pulse(0 {vdd} 1u 100p 100p 50n 100n 30)
-
-* register holding code 255 for the reference operating point
-* Newton needs more than its default 100 iterations to get there from these
-* guesses. When it gives up, gmin stepping lands on the balanced state instead.
-.options itl1=1000
-.nodeset v(xdut.q7)={vdd} v(xdut.qb7)={0.75*vdd}
-.nodeset v(xdut.q6)={vdd} v(xdut.qb6)={0.75*vdd}
-.nodeset v(xdut.q5)={vdd} v(xdut.qb5)={0.75*vdd}
-.nodeset v(xdut.q4)={vdd} v(xdut.qb4)={0.75*vdd}
-.nodeset v(xdut.q3)={vdd} v(xdut.qb3)={0.75*vdd}
-.nodeset v(xdut.q2)={vdd} v(xdut.qb2)={0.75*vdd}
-.nodeset v(xdut.q1)={vdd} v(xdut.qb1)={0.75*vdd}
-.nodeset v(xdut.q0)={vdd} v(xdut.qb0)={0.75*vdd}
-
-* gates, whose cross-coupled pairs can also rest balanced
-.nodeset v(xdut.sel_p0)={vdd} v(xdut.sel_n0)={0.75*vdd}
-.nodeset v(xdut.sel_p1)={vdd} v(xdut.sel_n1)={0.75*vdd}
-.nodeset v(xdut.sel_p2)={vdd} v(xdut.sel_n2)={0.75*vdd}
-.nodeset v(xdut.sel_p3)={vdd} v(xdut.sel_n3)={0.75*vdd}
-.nodeset v(xdut.sel_p4)={vdd} v(xdut.sel_n4)={0.75*vdd}
-.nodeset v(xdut.sel_p5)={vdd} v(xdut.sel_n5)={0.75*vdd}
-.nodeset v(xdut.sel_p6)={vdd} v(xdut.sel_n6)={0.75*vdd}
-.nodeset v(xdut.sel_p7)={vdd} v(xdut.sel_n7)={0.75*vdd}
-.nodeset v(xdut.sel_p8)={vdd} v(xdut.sel_n8)={0.75*vdd}
-.nodeset v(xdut.sel_p9)={vdd} v(xdut.sel_n9)={0.75*vdd}
-.nodeset v(xdut.sel_p10)={vdd} v(xdut.sel_n10)={0.75*vdd}
-.nodeset v(xdut.sel_p11)={vdd} v(xdut.sel_n11)={0.75*vdd}
 
 .control
 * reference: the settled code-255 output of a separate operating point

@@ -7,9 +7,9 @@ Xloadyb yb vload avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.21
 
 * parallel side over an always-on device
 * Both sides are two-high under their cascodes, so the tail node stays put when
-* the current changes sides. Xon is narrower than Xbb because its gate sits at avdd, not at the
-* crossing level, and this width puts the trip point where rise and fall
-* delays match within about 30 ps.
+* the current changes sides. Xon is narrower than Xbb because its gate sits at
+* avdd, not at the crossing level, and this width puts the trip point where rise
+* and fall delays match within about 30 ps.
 Xa below_yb a par avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
 Xb below_yb b par avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
 Xon par avdd tail avss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ evens the stacks
