@@ -358,7 +358,9 @@ Operating point with balanced gates
    ff_1v98_85C that was still not enough: Newton gave up after its default 100 iterations,
    gmin stepping found the balanced state, and the startup reference came out at 0.60 mA
    (``signoff sim signoff/gasket_steer.toml startup --corner ff_1v98_85C``). With itl1 = 1000
-   Newton reaches the code-255 state from the guesses (2.041 mA).
+   Newton reaches the code-255 state from the guesses (2.041 mA). The guesses and the
+   itl1 option sit in benches/dac_fixture.spice, and each bench picks its first code with
+   first_high (1 for code 255 in dac and startup, 0 for code 0 in settling).
 
 Code check and gain drift in one run
    The dac bench starts at code 255 from the operating point, runs 22 full-scale toggles, then
