@@ -70,7 +70,7 @@ Every binding row that is built is met, the 400 MS/s stretch row is missed, and 
 items are those in `signoff/pending`: the SFDR and agreement rows and the datasheet, which
 come with the model's dynamic part, and the held-line margin at two supply and temperature
 crossings outside the sign-off corners (doc/corner_crossings.rst). All five planted faults
-are caught. The whole of `.ci/run` took 8.0 minutes on eight cores.
+are caught. The whole of `.ci/run` took about 8 minutes on eight cores (7.9 minutes in the last run).
 
 ![Unit array layout](doc/layout.png)
 
