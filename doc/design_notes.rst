@@ -398,3 +398,11 @@ unit_source defined twice
    once as a cell of its own for the bias, and ngspice warns that it ignores the second
    definition. Both come from cells/unit_source.spice, so the warning is harmless. The bias
    needs its own copy, because the extracted unit_array will be flat and carry none.
+
+Register drivers of the wrong size
+   The model bench's transparent latches were still size 1.5 after the register's slaves went
+   to size 2.5, so the decoder saw slightly different input levels from the ones it sees in
+   the DAC. They are now size 2.5. The worst DNL and INL at ss_1v62_m40C over the five samples
+   did not move in the printed digits (INL 0.152651 LSB at sample 4, ``signoff sim
+   signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 5``), because the gates
+   regenerate their inputs.
