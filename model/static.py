@@ -65,6 +65,20 @@ def static_output(i_p, i_n, idle_p=0.0, idle_n=0.0, codes=range(CODES)):
     return ip, in_
 
 
+def tone_codes(cycles, samples):
+    """Codes of a full-scale sine of `cycles` periods in `samples` samples.
+
+    The quarter-sample phase keeps every sample off a rounding tie at mid-scale.
+    """
+    if samples < 4 or not 0 < cycles < samples / 2:
+        raise ModelError(f"{cycles} cycles in {samples} samples is not a tone below fs/2")
+    if np.gcd(int(cycles), int(samples)) != 1:
+        raise ModelError(f"{cycles} cycles in {samples} samples repeat within the record")
+    n = np.arange(samples)
+    half = (CODES - 1) / 2
+    return np.rint(half + half * np.sin(2 * np.pi * cycles * (n + 0.25) / samples)).astype(int)
+
+
 def differential(i_p, i_n, idle_p=0.0, idle_n=0.0):
     """Ip - In at every code."""
     ip, in_ = static_output(i_p, i_n, idle_p, idle_n)

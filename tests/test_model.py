@@ -186,3 +186,16 @@ def test_bench_refuses_bad_log(old, new):
 def test_bench_refuses_empty_log():
     with pytest.raises(bench.BenchError):
         bench.figures(bench.records(""))
+
+
+def test_tone_codes_span_full_scale_once_a_cycle():
+    codes = static.tone_codes(97, 1024)
+    assert codes.min() == 0 and codes.max() == 255
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean()))
+    assert np.argmax(spectrum) == 97
+
+
+@pytest.mark.parametrize("cycles, samples", [(96, 1024), (0, 1024), (600, 1024), (97, 2)])
+def test_tone_codes_refuse_repeating_or_aliased_tones(cycles, samples):
+    with pytest.raises(static.ModelError):
+        static.tone_codes(cycles, samples)
