@@ -162,9 +162,12 @@ Held lines at the hot, low-supply crossings
    ff, 1.62 V, 85 C, while ``signoff sim signoff/gasket_steer.toml settling --corner
    ss_1v62_m40C --at temp=85`` and ``--corner ff_1v98_85C --at vdd=1.62`` print hazard_v of
    0.273 and 0.279 V (line skew 10 and 32 ps, settling within 1.79 ns). The held line still
-   steers more than 99% there (0.249 and 0.251 V), but not 99.9%. This is not mended and
-   stays listed as open. A mend needs a larger swing or q edges much faster than a 250 uA
-   slave with its filter can give.
+   steers more than 99% there (0.249 and 0.251 V), but not 99.9%. Three attempts are
+   recorded in doc/attempts/held_line_crossings-1..3.md: more current in the cross-coupled
+   pair (0.307 V), a swing of 2/7 of avdd (0.321 V), and both in moderation (0.341 V at ss
+   and 0.342 V at ff, 1.62 V, 85 C). The last meets the fast crossing, but its swing takes
+   the loads out of triode at ff, 1.98 V, -40 C (margin -0.053 V), so none was adopted and
+   the case stays listed as open.
 
 Dummy loads sized by gate area
    Dummy inputs sized to the same gate area as the missing inputs made the lower bits about
