@@ -92,7 +92,7 @@ Both settling figures and the line skew hold at every crossing. The held-line ma
 not hold at the two hot, low-supply crossings. There a 64-unit switch pair needs 0.347 V
 (ss) and 0.340 V (ff) of sel difference to steer 99.9% of its segment, from the same DC sweep
 as the held_line rows, and the held lines reach only 0.270 and 0.272 V, which still steers
-more than 99%. The low supply gives the smallest swing and the heat the softest switches. A
-fix would need a larger swing or faster register edges, and this case is listed in
-``signoff/pending``. The full-steering voltage was not swept at the two cold, high-supply
+more than 99%. The low supply gives the smallest swing and the heat the softest switches. Three
+attempts at a fix are recorded in doc/attempts (held_line_crossings-1 to -3), and none was
+adopted, so this case is listed in ``signoff/pending`` with its best figure. The full-steering voltage was not swept at the two cold, high-supply
 crossings, where hazard_v is highest.
