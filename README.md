@@ -46,7 +46,8 @@ at each corner and mismatch sample.
 | startup | 5 us | 0.56 us (ss_1v62_m40C) | 0.38 to 0.56 us | extracted array, schematic |
 | dnl, 5 samples at each corner | 0.5 LSB | 0.169 LSB (ss_1v62_m40C) | 0.049 to 0.169 LSB | model on the extracted array |
 | inl, 5 samples at each corner | 0.75 LSB | 0.153 LSB (ss_1v62_m40C) | 0.073 to 0.153 LSB | model on the extracted array |
-| sfdr_19mhz, agreement | | not built | | model, pending |
+| sfdr_19mhz | | not built | | model, pending |
+| agreement, 64-code ramp (see below) | 0.3 LSB | 0.0131 LSB (ff_1v98_85C) | 0.0107 to 0.0131 LSB | model against extracted array, schematic decoder |
 | sfdr_90mhz (stretch) | | not built | | model |
 | full_scale of the array alone (unit_array.toml) | 1.877 to 2.203 mA | 2.039 mA (ss_1v62_m40C) | 2.039 to 2.041 mA | extracted array, schematic bias |
 | line_skew (own row) | 40 ps | 21.9 ps (ff_1v98_85C) | 14.8 to 21.9 ps | extracted array, schematic decoder |
@@ -56,6 +57,18 @@ at each corner and mismatch sample.
 | startup_final_value (own row) | 0.99 to 1.01 | 1.000 | 1.000 | extracted array, schematic |
 | load_triode_margin (own row) | above 0 V | 0.114 V (ss_1v62_m40C) | 0.114 to 0.187 V | schematic |
 | unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 1.07% | ss only | schematic |
+
+The agreement row is newer than that run. Its figures come from `signoff sim
+signoff/gasket_steer.toml agreement --corner CORNER` at each of the three corners, where the
+bench's own DC states of decoder, array and bias give the model's settled output and the
+whole DAC runs the ramp 0, 4, 8, ... 255 at 200 MS/s. The errors are absolute currents in the
+model's LSB, with no gain correction.
+
+| Corner | max error (LSB) | mean (LSB) | code 0 (LSB) | code 255 (LSB) | worst code | run time |
+|---|---|---|---|---|---|---|
+| tt_1v80_27C | 0.0107 | -0.0025 | 0.0002 | -0.0085 | 32 | 3.1 min |
+| ss_1v62_m40C | 0.0108 | -0.0019 | 0.0001 | -0.0056 | 65 | 3.4 min |
+| ff_1v98_85C | 0.0131 | -0.0035 | 0.0003 | -0.0129 | 32 | 3.2 min |
 
 The drawn array is 114.80 x 133.68 um, 15,346 um2 (the lvs figure unit_array.area_um2), with
 2,139 fF of extracted wiring. It passes the kit's KLayout DRC deck, Magic's full rules and LVS
@@ -67,8 +80,8 @@ carry that label too. The report's own notes list the blocks simulated from SPIC
 
 The verdicts of that run are SIGNOFF PASS for unit_array and SIGNOFF OPEN for gasket_steer.
 Every binding row that is built is met, the 400 MS/s stretch row is missed, and the open
-items are those in `signoff/pending`: the SFDR and agreement rows and the datasheet, which
-come with the model's dynamic part, and the held-line margin at two supply and temperature
+items were the SFDR and agreement rows and the datasheet, which come with the model's dynamic
+part, and the held-line margin at two supply and temperature
 crossings outside the sign-off corners (doc/corner_crossings.rst). All five planted faults
 are caught. The whole of `.ci/run` took about 8 minutes on eight cores (7.9 minutes in the last run).
 
@@ -101,7 +114,7 @@ CI runs `.ci/run`, which installs make where it is missing, prints `signoff/pend
 | Path | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
-| benches/ | ngspice testbenches (dac, settling, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, full_scale) |
+| benches/ | ngspice testbenches (dac, settling, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, agreement, full_scale) |
 | model/ | the static DAC model (segment currents, transfer curve), the DNL and INL extractor and the settling extractor |
 | layout/ | unit_array.py, the klayout.db script that draws the array |
 | signoff/ | the locked limits, the configurations of the whole DAC and of the drawn array, and the pending list |
