@@ -69,7 +69,9 @@ last column from the runs that it names.
      - erodes SFDR margin, model optimistic
      - Series devices twice as wide as the parallel ones, dummy gate area that evens the
        true and complement loads, and a rise and a fall delay per line type.
-     - the settling bench prints the six line delays; agreement and sfdr rows with the model
+     - the settling bench prints the six line delays, and the model bench measures each
+       line's own rise and fall delay for the sfdr rows (agreement compares settled samples
+       only, so it cannot see them)
    * - R7
      - A padded sel net carries about 100 fF and an xk track laid over every row about
        150 fF, so edges take about 0.5 ns and a 1-unit xk recovers slowly.
