@@ -7,15 +7,39 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import linearity, static  # noqa: E402
+from model import dynamic, linearity, settling, spectrum, static  # noqa: E402
 
 BITS = 8
 RECORD = re.compile(r"^([a-z]+\d*)_(\d+) = (\S+)$")
 # A failed operating point can fall back to a transient one, and a failed op leaves the
 # previous plot's vectors in place, so both are refused.
 FAILURES = re.compile(r"error|abort|singular|too small|transient op|iteration limit", re.IGNORECASE)
+
+
+# steps of the transient, 50% points of the data edges at the sources
+STEP_UP = 1e-9
+STEP_DOWN = 11e-9
+STOP = 21e-9
+AC_LOW = 10e6
+AC_HIGH = 100e6
+NOISE_CODE = 128
+NOISE_LOW = 1e3
+NOISE_HIGH = 100e6
+# above the flicker corner of the unit sources
+WHITE_LOW = 10e6
+NOISE_FILE = "model_noise.txt"
+STEP_FILE = "model_steps.txt"
+PARAMETER_FILE = "model_parameters.json"
+LOAD = 50.0
+PERIOD = 5e-9
+SAMPLES = 1024
+POINTS = 32
+SEED = 1
+TONES = (("sfdr_19mhz", 97), ("sfdr_90mhz", 461))
 
 
 class BenchError(RuntimeError):
@@ -29,12 +53,17 @@ def environment(name):
     return value
 
 
-def state_block(index, code, vdd):
-    lines = [f"* state {index}, code {code}"]
+def register_at(code, vdd):
+    lines = []
     for bit in range(BITS):
         high = (code >> bit) & 1
         lines.append(f"alter vd{bit} dc={vdd if high else 0}")
         lines.append(f"alter vdb{bit} dc={0 if high else vdd}")
+    return lines
+
+
+def state_block(index, code, vdd):
+    lines = [f"* state {index}, code {code}"] + register_at(code, vdd)
     lines += [
         "op",
         f'echo "plot_{index} = $curplot"',
@@ -51,9 +80,46 @@ def state_block(index, code, vdd):
     return lines
 
 
-def deck(root, header, netlist, vdd):
+def admittance_block(index):
+    """Y of each output into the array, from the ammeter current over the node voltage."""
+    lines = [f"ac dec 1 {AC_LOW:g} {AC_HIGH:g}"]
+    for side in ("p", "n"):
+        lines += [
+            f"let y{side} = vsense{side}#branch / v(out{side})",
+            f"let g{side}_{index} = real(y{side}[0])",
+            f"let c{side}low_{index} = imag(y{side}[0]) / (2 * pi * {AC_LOW:g})",
+            f"let c{side}high_{index} = imag(y{side}[1]) / (2 * pi * {AC_HIGH:g})",
+        ]
+    lines.append(f"print gp_{index} cplow_{index} cphigh_{index} gn_{index} cnlow_{index} cnhigh_{index}")
+    return lines
+
+
+def noise_block(vdd):
+    return [f"* noise at code {NOISE_CODE}"] + register_at(NOISE_CODE, vdd) + [
+        f"noise v(outp, outn) iprobep dec 10 {NOISE_LOW:g} {NOISE_HIGH:g}",
+        "let noisetotal_0 = onoise_total",
+        "print noisetotal_0",
+        "setplot previous",
+        f"wrdata {NOISE_FILE} onoise_spectrum",
+    ]
+
+
+def step_block():
+    """Code 0 to 255 at step_up and back at step_down, from the sources' own waveforms."""
+    sels = " ".join(f"v(sel_p{line}) v(sel_n{line})" for line in range(static.LINES))
+    lines = ["* steps", f"save v(outp) v(outn) {sels}", f"tran 10p {STOP * 1e9:g}n 0 10p",
+             "let idiff = (v(outn) - v(outp)) / 50"]
+    lines += [f"let line{line} = v(sel_p{line}) - v(sel_n{line})" for line in range(static.LINES)]
+    lines.append(f"wrdata {STEP_FILE} idiff " + " ".join(f"line{line}" for line in range(static.LINES)))
+    return lines
+
+
+def deck(root, header, netlist, vdd, dynamic=False):
+    """The 13 DC states, and with dynamic their .ac, then .noise and the steps, all in one deck
+    so that every analysis sees the same mismatch draw."""
     text = [
         "* Gasket-Steer model bench, DC states of decoder, array and bias",
+        f".param step_up={STEP_UP * 1e9:g}n step_down={STEP_DOWN * 1e9:g}n",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/cells/cml_decoder.spice",
@@ -62,8 +128,14 @@ def deck(root, header, netlist, vdd):
         "",
         ".control",
     ]
+    if dynamic:
+        # The output swings differentially, so outn is driven in antiphase while Y_p is read,
+        # which takes the coupling between the two outputs in.
+        text += ["alter iprobep acmag=1", "alter iproben acmag=1", "alter iproben acphase=180", ""]
     for index, code in enumerate(static.STATE_CODES):
-        text += state_block(index, int(code), vdd) + [""]
+        text += state_block(index, int(code), vdd) + (admittance_block(index) if dynamic else []) + [""]
+    if dynamic:
+        text += noise_block(vdd) + [""] + step_block()
     text += [".endc", ".end", ""]
     return "\n".join(text)
 
@@ -141,11 +213,109 @@ def figures(table):
     return result
 
 
+def scalar(table, name):
+    values = table.get(name, {})
+    if list(values) != [0]:
+        raise BenchError(f"{name}: printed {len(values)} times, expected once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"{name}: unreadable value {values[0]}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name}: non-finite value")
+    return value
+
+
+def noise(folder, table):
+    """White density of Ip - In and its total from NOISE_LOW to fs/2, both estimates from .noise.
+
+    The loads are noiseless and about 50 ohm up to fs/2, so the differential output voltage
+    over 50 ohm is the DAC's own current noise.
+    """
+    frequency, (density,) = settling.read_wrdata(folder / NOISE_FILE, 1)
+    band = frequency >= WHITE_LOW
+    if np.count_nonzero(band) < 3:
+        raise BenchError(f"{NOISE_FILE}: {np.count_nonzero(band)} points above {WHITE_LOW:g} Hz")
+    return float(np.sqrt(np.mean(density[band] ** 2))) / LOAD, scalar(table, "noisetotal") / LOAD
+
+
+def parameters(folder, table):
+    """The model's parameters of this run, from the states, their .ac, the .noise and the steps."""
+    i_p, i_n, idle_p, idle_n = static.segment_currents(numbers(table, "ip"), numbers(table, "in"))
+    g_p, g_n, g_idle_p, g_idle_n = dynamic.segment_terms(numbers(table, "gp"), numbers(table, "gn"))
+    c_p, c_n, c_idle_p, c_idle_n = dynamic.segment_terms(numbers(table, "cphigh"), numbers(table, "cnhigh"))
+
+    time, vectors = settling.read_wrdata(folder / STEP_FILE, 1 + static.LINES)
+    output, lines = vectors[0], vectors[1:]
+    end = min(STOP, time[-1])
+    rise, fall = dynamic.line_delays(time, lines, STEP_UP, STEP_DOWN, end)
+    weights = i_p + i_n
+    rise_time, rise_shape = dynamic.step_shape(time, output, STEP_UP, dynamic.weighted_delay(rise, weights), STEP_DOWN)
+    fall_time, fall_shape = dynamic.step_shape(time, output, STEP_DOWN, dynamic.weighted_delay(fall, weights), end)
+    density, total = noise(folder, table)
+
+    levels = np.interp([STEP_UP, STEP_DOWN, end], time, output)
+    result = dynamic.Parameters(
+        period=PERIOD, load_resistance=LOAD,
+        segment_p=i_p, segment_n=i_n, idle_p=idle_p, idle_n=idle_n,
+        conductance_p=g_p, conductance_n=g_n, conductance_idle_p=g_idle_p, conductance_idle_n=g_idle_n,
+        capacitance_p=c_p, capacitance_n=c_n, capacitance_idle_p=c_idle_p, capacitance_idle_n=c_idle_n,
+        rise_delay=rise, fall_delay=fall,
+        step_rise_time=rise_time, step_rise=rise_shape, step_fall_time=fall_time, step_fall=fall_shape,
+        noise_density=density,
+        notes={
+            "noise": "estimate from .noise at code 128 with noiseless loads; ngspice has no periodic noise analysis",
+            "noise_total_a": total,
+            "conductance_hz": AC_LOW,
+            "capacitance_hz": AC_HIGH,
+            "step_levels_a": levels,
+        },
+    )
+    result.check()
+    return result
+
+
+def dynamic_figures(model, table):
+    curve = static.differential(model.segment_p, model.segment_n, model.idle_p, model.idle_n)
+    lsb = linearity.lsb(curve)
+    result = {}
+    for name, cycles in TONES:
+        record = dynamic.waveform(model, static.tone_codes(cycles, SAMPLES), points=POINTS, seed=SEED)
+        found = spectrum.sfdr(record, cycles, SAMPLES)
+        result[f"{name}_dbc"] = found.sfdr_dbc
+        result[f"{name}_spur_mhz"] = found.spur_bin / (SAMPLES * PERIOD) / 1e6
+
+    amplitude = (curve[-1] - curve[0]) / 2
+    total = model.notes["noise_total_a"]
+    result["snr_nyquist_db_estimate"] = 20 * math.log10(amplitude / math.sqrt(2) / total)
+    result["noise_density_pa_estimate"] = model.noise_density * 1e12
+
+    levels = model.notes["step_levels_a"]
+    result["step_error_lsb"] = ((levels[1] - levels[0]) - (curve[-1] - curve[0])) / lsb
+    for direction in ("rise", "fall"):
+        for line, value in enumerate(getattr(model, f"{direction}_delay")):
+            result[f"delay_{direction}_line{line}_ns"] = value * 1e9
+    delays = np.concatenate((model.rise_delay, model.fall_delay))
+    result["line_skew_ps"] = (np.max(delays) - np.min(delays)) * 1e12
+    for code in (0, static.CODES - 1):
+        cap_p, cap_n = dynamic.node_capacitance(model, [code])
+        result[f"capacitance_p_code{code}_ff"] = cap_p[0] * 1e15
+        result[f"capacitance_n_code{code}_ff"] = cap_n[0] * 1e15
+    return result
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
+    for name in (NOISE_FILE, STEP_FILE, PARAMETER_FILE):
+        (folder / name).unlink(missing_ok=True)
     text = deck(Path.cwd(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                float(environment("SIGNOFF_VDD")))
-    for name, value in figures(records(simulate(folder, text))).items():
+                float(environment("SIGNOFF_VDD")), dynamic=True)
+    table = records(simulate(folder, text))
+    result = figures(table)
+    model = parameters(folder, table)
+    model.save(folder / PARAMETER_FILE)
+    result.update(dynamic_figures(model, table))
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -153,6 +323,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, static.ModelError, linearity.LinearityError, OSError) as error:
+    except (BenchError, static.ModelError, linearity.LinearityError, settling.WaveformError,
+            spectrum.SpectrumError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

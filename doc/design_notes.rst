@@ -409,3 +409,31 @@ Register drivers of the wrong size
    did not move in the printed digits (INL 0.152651 LSB at sample 4, ``signoff sim
    signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 5``), because the gates
    regenerate their inputs.
+
+Model's dynamic part
+--------------------
+
+The model bench now runs, in the same deck and so on the same mismatch draw, an .ac after
+each DC state, a .noise at code 128 with noiseless loads, and a 21 ns transient that steps the
+decoder from code 0 to 255 and back. From these it takes the output capacitance of each
+segment, the rise and fall delay of every line, the rising and falling step shapes and the
+white current noise, and builds the continuous output of a coherent tone.
+
+Output admittance read in common mode
+   The first .ac drove outp and outn with equal test currents in phase. In a stand-alone copy
+   of the deck at tt_1v80_27C without mismatch, outp read 252 fF at code 192 this way, 298 fF
+   with outn undriven and 345 fF with outn driven in antiphase. The two outputs couple through
+   the off switches and the xk nodes, so the reading depends on what the other output does.
+   The DAC's outputs swing in antiphase, so the bench now drives outn at 180 degrees. The
+   output capacitance then moves from about 240 to 380 fF over the codes at tt_1v80_27C.
+
+Two-point .ac sweep
+   ``ac lin 2 10meg 100meg`` returned a single frequency point, and every index into the
+   second point failed. ``ac dec 1 10meg 100meg`` gives both points.
+
+Points that fall on a change
+   The first version of the waveform formed the offset of a grid point from a line's change in
+   two ways, one for the delayed square wave and one for the step shape, and the two rounded
+   differently for a point that fell exactly on a change. The ideal model, whose SFDR must equal
+   that of the 8-bit codes alone, then failed its own coherence check. Both now use the same
+   expression.

@@ -199,3 +199,29 @@ def test_tone_codes_span_full_scale_once_a_cycle():
 def test_tone_codes_refuse_repeating_or_aliased_tones(cycles, samples):
     with pytest.raises(static.ModelError):
         static.tone_codes(cycles, samples)
+
+
+def test_dc_deck_runs_no_dynamic_analysis():
+    text = bench.deck(Path("/project"), "/run/header.spice", "/run/cells.spice", 1.8)
+    for analysis in ("\nac ", "\nnoise ", "\ntran "):
+        assert analysis not in text
+
+
+def test_dynamic_deck_holds_every_analysis_once():
+    text = bench.deck(Path("/project"), "/run/header.spice", "/run/cells.spice", 1.62, dynamic=True)
+    assert text.count("\nop\n") == 13
+    assert text.count("\nac dec 1 1e+07 1e+08\n") == 13
+    assert text.count("\nnoise v(outp, outn) ") == 1
+    assert text.count("\ntran ") == 1
+    assert "alter iproben acphase=180" in text
+    # the noise state is midscale, and the steps start from the sources' own code 0
+    block = text[text.index("* noise at code 128"):text.index("* steps")]
+    assert "alter vd7 dc=1.62" in block and "alter vd6 dc=0" in block
+    assert text.index(".param step_up=1n step_down=11n") < text.index("model_fixture.spice")
+
+
+@pytest.mark.parametrize("text", ["", "noisetotal_0 = 1e-5\nnoisetotal_0 = 2e-5", "noisetotal_0 = nan",
+                                  "noisetotal_0 = 1e-5x"], ids=["missing", "twice", "nan", "garbled"])
+def test_bench_refuses_bad_noise_total(text):
+    with pytest.raises(bench.BenchError):
+        bench.scalar(bench.records(text), "noisetotal")

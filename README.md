@@ -46,9 +46,9 @@ at each corner and mismatch sample.
 | startup | 5 us | 0.56 us (ss_1v62_m40C) | 0.38 to 0.56 us | extracted array, schematic |
 | dnl, 5 samples at each corner | 0.5 LSB | 0.169 LSB (ss_1v62_m40C) | 0.049 to 0.169 LSB | model on the extracted array |
 | inl, 5 samples at each corner | 0.75 LSB | 0.153 LSB (ss_1v62_m40C) | 0.073 to 0.153 LSB | model on the extracted array |
-| sfdr_19mhz | | not built | | model, pending |
+| sfdr_19mhz, 5 samples at each corner (see below) | 48 dBc | 56.78 dBc (ss_1v62_m40C) | 56.78 to 63.97 dBc | model on the extracted array |
 | agreement, 64-code ramp (see below) | 0.3 LSB | 0.0131 LSB (ff_1v98_85C) | 0.0107 to 0.0131 LSB | model against extracted array, schematic decoder |
-| sfdr_90mhz (stretch) | | not built | | model |
+| sfdr_90mhz (stretch), 5 samples at each corner | 42 dBc | 53.00 dBc (ss_1v62_m40C) | 53.00 to 63.68 dBc | model on the extracted array |
 | full_scale of the array alone (unit_array.toml) | 1.877 to 2.203 mA | 2.039 mA (ss_1v62_m40C) | 2.039 to 2.041 mA | extracted array, schematic bias |
 | line_skew (own row) | 40 ps | 21.9 ps (ff_1v98_85C) | 14.8 to 21.9 ps | extracted array, schematic decoder |
 | gain_drift (own row) | 0.1 LSB | 0.084 LSB (ss_1v62_m40C) | 0.062 to 0.084 LSB | extracted array, schematic decoder |
@@ -70,6 +70,26 @@ model's LSB, with no gain correction.
 | ss_1v62_m40C | 0.0108 | -0.0019 | 0.0001 | -0.0056 | 65 | 3.4 min |
 | ff_1v98_85C | 0.0131 | -0.0035 | 0.0003 | -0.0129 | 32 | 3.2 min |
 
+The SFDR rows are newer still. They come from `signoff sim signoff/gasket_steer.toml model
+--corner CORNER --samples 5` at each corner. For every mismatch sample the model bench solves
+the 13 DC states with an .ac after each, a .noise and a 21 ns step from code 0 to 255 and back,
+all in one deck of the decoder, the extracted array and the bias, and writes the model's
+parameters to model_parameters.json in its run folder. The tones are 97 and 461 cycles in
+1024 samples (18.95 and 90.04 MHz at 200 MS/s) on a waveform of 32 points a period. The noise
+figures are estimates from .noise, because ngspice has no periodic noise analysis.
+
+| Corner | sfdr_19mhz (dBc) | sfdr_90mhz (dBc) | line delays (ns) | SNR to fs/2, estimate (dB) | noise (pA/rtHz), estimate | run time |
+|---|---|---|---|---|---|---|
+| tt_1v80_27C | 57.94 to 62.47 | 54.48 to 63.59 | 0.350 to 0.470 | 77.5 | 18.7 to 18.9 | 3.6 min |
+| ss_1v62_m40C | 56.78 to 61.69 | 53.00 to 62.48 | 0.327 to 0.469 | 78.0 to 78.2 | 17.4 to 17.7 | 3.6 min |
+| ff_1v98_85C | 58.99 to 63.97 | 56.25 to 63.68 | 0.377 to 0.476 | 77.0 to 77.1 | 19.9 to 20.1 | 3.4 min |
+
+The run times are for five samples on three workers, about 1.8 CPU minutes a sample. An
+ideal model gives 66.85 and 63.65 dBc from the 8-bit codes alone. The spur at 19 MHz is the
+third harmonic in every sample, and it comes from the spread of the 24 line delays under
+mismatch (30 to 90 ps across a sample). With the delays of the worst sample made equal, its
+SFDR returns to 66.8 dBc, while exact binary currents alone change it by 0.2 dB.
+
 The drawn array is 114.80 x 133.68 um, 15,346 um2 (the lvs figure unit_array.area_um2), with
 2,139 fF of extracted wiring. It passes the kit's KLayout DRC deck, Magic's full rules and LVS
 (signoff/unit_array.toml ends in SIGNOFF PASS), and the layout script prints a worst avss drop
@@ -80,8 +100,7 @@ carry that label too. The report's own notes list the blocks simulated from SPIC
 
 The verdicts of that run are SIGNOFF PASS for unit_array and SIGNOFF OPEN for gasket_steer.
 Every binding row that is built is met, the 400 MS/s stretch row is missed, and the open
-items were the SFDR and agreement rows and the datasheet, which come with the model's dynamic
-part, and the held-line margin at two supply and temperature
+items were the SFDR and agreement rows and the datasheet, and the held-line margin at two supply and temperature
 crossings outside the sign-off corners (doc/corner_crossings.rst). All five planted faults
 are caught. The whole of `.ci/run` took about 8 minutes on eight cores (7.9 minutes in the last run).
 
@@ -115,7 +134,7 @@ CI runs `.ci/run`, which installs make where it is missing, prints `signoff/pend
 |---|---|
 | cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
 | benches/ | ngspice testbenches (dac, settling, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, agreement, full_scale) |
-| model/ | the static DAC model (segment currents, transfer curve), the DNL and INL extractor and the settling extractor |
+| model/ | the static DAC model (segment currents, transfer curve), its dynamic part (output admittance, line delays, step shapes, noise), and the DNL and INL, settling and SFDR extractors |
 | layout/ | unit_array.py, the klayout.db script that draws the array |
 | signoff/ | the locked limits, the configurations of the whole DAC and of the drawn array, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, and the planted faults in tests/faults |
