@@ -20,10 +20,14 @@ RECORD = re.compile(r"^([a-z]+\d*)_(\d+) = (\S+)$")
 FAILURES = re.compile(r"error|abort|singular|too small|transient op|iteration limit", re.IGNORECASE)
 
 
-# steps of the transient, 50% points of the data edges at the sources
-STEP_UP = 1e-9
-STEP_DOWN = 11e-9
-STOP = 21e-9
+# group values of the transient, every group together, and the 50% points of the data edges
+STEP_VALUES = (0, 1, 0, 2, 0, 3, 2, 3, 1, 3, 0)
+FIRST_EDGE = 1e-9
+SPACING = 5e-9
+EDGES = FIRST_EDGE + SPACING * np.arange(len(STEP_VALUES) - 1)
+STOP = EDGES[-1] + SPACING
+FULL_RISE = 4
+FULL_FALL = 9
 AC_LOW = 10e6
 AC_HIGH = 100e6
 NOISE_CODE = 128
@@ -105,7 +109,7 @@ def noise_block(vdd):
 
 
 def step_block():
-    """Code 0 to 255 at step_up and back at step_down, from the sources' own waveforms."""
+    """Every group through STEP_VALUES, from the sources' own waveforms."""
     sels = " ".join(f"v(sel_p{line}) v(sel_n{line})" for line in range(static.LINES))
     lines = ["* steps", f"save v(outp) v(outn) {sels}", f"tran 10p {STOP * 1e9:g}n 0 10p",
              "let idiff = (v(outn) - v(outp)) / 50"]
@@ -119,7 +123,7 @@ def deck(root, header, netlist, vdd, dynamic=False):
     so that every analysis sees the same mismatch draw."""
     text = [
         "* Gasket-Steer model bench, DC states of decoder, array and bias",
-        f".param step_up={STEP_UP * 1e9:g}n step_down={STEP_DOWN * 1e9:g}n",
+        f".param first_edge={FIRST_EDGE * 1e9:g}n spacing={SPACING * 1e9:g}n",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/cells/cml_decoder.spice",
@@ -248,13 +252,18 @@ def parameters(folder, table):
     time, vectors = settling.read_wrdata(folder / STEP_FILE, 1 + static.LINES)
     output, lines = vectors[0], vectors[1:]
     end = min(STOP, time[-1])
-    rise, fall = dynamic.line_delays(time, lines, STEP_UP, STEP_DOWN, end)
+    rise, fall = dynamic.pattern_delays(time, lines, STEP_VALUES, EDGES, end)
+
+    # step shapes from the full-scale steps, 0 to 255 and back
+    both = dynamic.KINDS.index("both")
     weights = i_p + i_n
-    rise_time, rise_shape = dynamic.step_shape(time, output, STEP_UP, dynamic.weighted_delay(rise, weights), STEP_DOWN)
-    fall_time, fall_shape = dynamic.step_shape(time, output, STEP_DOWN, dynamic.weighted_delay(fall, weights), end)
+    rise_time, rise_shape = dynamic.step_shape(time, output, EDGES[FULL_RISE], dynamic.weighted_delay(rise[both], weights),
+                                               EDGES[FULL_RISE + 1])
+    fall_time, fall_shape = dynamic.step_shape(time, output, EDGES[FULL_FALL], dynamic.weighted_delay(fall[both], weights),
+                                               end)
     density, total = noise(folder, table)
 
-    levels = np.interp([STEP_UP, STEP_DOWN, end], time, output)
+    levels = np.interp([EDGES[FULL_RISE], EDGES[FULL_RISE + 1], end], time, output)
     result = dynamic.Parameters(
         period=PERIOD, load_resistance=LOAD,
         segment_p=i_p, segment_n=i_n, idle_p=idle_p, idle_n=idle_n,
@@ -293,9 +302,11 @@ def dynamic_figures(model, table):
     levels = model.notes["step_levels_a"]
     result["step_error_lsb"] = ((levels[1] - levels[0]) - (curve[-1] - curve[0])) / lsb
     for direction in ("rise", "fall"):
-        for line, value in enumerate(getattr(model, f"{direction}_delay")):
-            result[f"delay_{direction}_line{line}_ns"] = value * 1e9
-    delays = np.concatenate((model.rise_delay, model.fall_delay))
+        table = dynamic.delay_table(model, direction)
+        for kind, row in zip(dynamic.KINDS, table):
+            for line, value in enumerate(row):
+                result[f"delay_{direction}_{kind}_line{line}_ns"] = value * 1e9
+    delays = np.concatenate((dynamic.delay_table(model, "rise"), dynamic.delay_table(model, "fall")))
     result["line_skew_ps"] = (np.max(delays) - np.min(delays)) * 1e12
     for code in (0, static.CODES - 1):
         cap_p, cap_n = dynamic.node_capacitance(model, [code])

@@ -16,6 +16,10 @@ from model import settling, static
 
 LINES = static.LINES
 
+# Which bits of a line's group changed. A gate turns over faster when both of its inputs
+# move than when one does, so t1 and t3 each carry a delay for every kind of group step.
+KINDS = ("lower", "upper", "both")
+
 
 @dataclass
 class Parameters:
@@ -69,7 +73,7 @@ class Parameters:
     def check(self):
         """Refuse a record that is incomplete, non-finite or out of its range."""
         for name in ("segment_p", "segment_n", "conductance_p", "conductance_n", "capacitance_p",
-                     "capacitance_n", "rise_delay", "fall_delay"):
+                     "capacitance_n"):
             values = vector(getattr(self, name), name)
             if values.shape != (LINES,):
                 raise static.ModelError(f"{name}: {values.size} values, expected {LINES}")
@@ -79,10 +83,10 @@ class Parameters:
                 raise static.ModelError(f"{name} is not one number")
         if not (self.period > 0 and self.load_resistance > 0 and self.noise_density >= 0):
             raise static.ModelError("period and load must be positive and the noise density not negative")
-        for name in ("rise_delay", "fall_delay"):
-            delays = vector(getattr(self, name), name)
+        for direction in ("rise", "fall"):
+            delays = delay_table(self, direction)
             if np.any(delays < 0) or np.any(delays >= self.period):
-                raise static.ModelError(f"{name}: every delay must lie within one period")
+                raise static.ModelError(f"{direction}_delay: every delay must lie within one period")
         for direction in ("rise", "fall"):
             step_response(self, direction)
 
@@ -105,6 +109,33 @@ def vector(values, name):
     if result.ndim != 1 or not np.all(np.isfinite(result)):
         raise static.ModelError(f"{name}: not a finite vector")
     return result
+
+
+def delay_table(parameters, direction):
+    """Delays of one direction, one row for each kind of group step. A single row serves every kind."""
+    name = f"{direction}_delay"
+    try:
+        table = np.asarray(getattr(parameters, name), dtype=float)
+    except (TypeError, ValueError):
+        raise static.ModelError(f"{name} is not numeric") from None
+    if table.ndim == 1:
+        table = np.tile(table, (len(KINDS), 1))
+    if table.shape != (len(KINDS), LINES) or not np.all(np.isfinite(table)):
+        raise static.ModelError(f"{name}: shape {table.shape} or non-finite, expected {len(KINDS)} by {LINES}")
+    return table
+
+
+def step_kinds(codes):
+    """Index into KINDS of each group's change from the previous code, for every line, or -1."""
+    codes = np.asarray(codes, dtype=int)
+    changed = codes ^ np.roll(codes, 1)
+    kinds = np.full((codes.size, static.GROUPS), -1)
+    for group in range(static.GROUPS):
+        bits = (changed >> (2 * group)) & 3
+        kinds[bits == 1, group] = KINDS.index("lower")
+        kinds[bits == 2, group] = KINDS.index("upper")
+        kinds[bits == 3, group] = KINDS.index("both")
+    return np.repeat(kinds, 3, axis=1)
 
 
 def step_response(parameters, direction):
@@ -146,8 +177,9 @@ def extra_delays(parameters, codes):
     return shifts
 
 
-def shaped_lines(parameters, states, shifts, points):
-    """s_k(t) for every line, with each change delayed and shaped by its own direction.
+def shaped_lines(parameters, states, kinds, shifts, points):
+    """s_k(t) for every line, with each change delayed by its own direction and kind of group
+    step, and shaped by its own direction.
 
     The ideal delayed square wave carries each change as a unit step, and the difference
     h - u of each change is added on top. The record is periodic, so that difference wraps.
@@ -159,7 +191,8 @@ def shaped_lines(parameters, states, shifts, points):
     previous = np.roll(states, 1, axis=0)
     rising = states > previous
     falling = states < previous
-    delay = (rising * np.asarray(parameters.rise_delay) + falling * np.asarray(parameters.fall_delay)
+    kind, every = np.maximum(kinds, 0), np.arange(LINES)
+    delay = (rising * delay_table(parameters, "rise")[kind, every] + falling * delay_table(parameters, "fall")[kind, every]
              + (rising | falling) * shifts[:, None])
     if np.any(delay < 0) or np.any(delay >= period):
         raise static.ModelError("a line delay with its capacitance shift leaves the period")
@@ -197,10 +230,11 @@ def waveform(parameters, codes, points=32, seed=1):
         raise static.ModelError(f"{points} points a period")
     points = int(points)
     states = static.line_table(codes)
+    kinds = step_kinds(codes)
     shift_p, shift_n = extra_delays(parameters, codes)
 
-    ip = parameters.idle_p + shaped_lines(parameters, states, shift_p, points) @ np.asarray(parameters.segment_p)
-    in_ = parameters.idle_n + (1 - shaped_lines(parameters, states, shift_n, points)) @ np.asarray(parameters.segment_n)
+    ip = parameters.idle_p + shaped_lines(parameters, states, kinds, shift_p, points) @ np.asarray(parameters.segment_p)
+    in_ = parameters.idle_n + (1 - shaped_lines(parameters, states, kinds, shift_n, points)) @ np.asarray(parameters.segment_n)
     output = ip - in_
 
     # white to the grid's own Nyquist, so fs/2 holds density^2 fs/2 of it
@@ -210,26 +244,47 @@ def waveform(parameters, codes, points=32, seed=1):
     return output
 
 
-def line_delays(time, lines, rise_at, fall_at, end):
-    """Each line's delay from the data edge at its source to the zero crossing of sel_p - sel_n,
-    with exactly one crossing after each edge."""
+def pattern_delays(time, lines, values, edges, end):
+    """Rise and fall delay tables (KINDS by LINES) from a run in which every group steps through
+    `values` together, value i + 1 taking over at edges[i]. Each line that changes must cross
+    exactly once before the next edge, and a delay measured twice is averaged.
+    """
     time = vector(time, "time")
     lines = np.asarray(lines, dtype=float)
     if lines.shape != (LINES, time.size):
         raise static.ModelError(f"expected {LINES} sel differences of {time.size} points, got {lines.shape}")
-    if not time[0] <= rise_at < fall_at < end <= time[-1]:
-        raise static.ModelError("the edges do not lie inside the record")
-    delays = {}
-    for direction, start, stop in (("rise", rise_at, fall_at), ("fall", fall_at, end)):
-        found = []
-        for line in range(LINES):
+    if len(values) != len(edges) + 1 or not (time[0] <= edges[0] and edges[-1] < end <= time[-1]):
+        raise static.ModelError("the edges do not fit the values or the record")
+    windows = list(edges[1:]) + [end]
+    found = {direction: [[[] for _ in range(LINES)] for _ in KINDS] for direction in ("rise", "fall")}
+    for before, after, start, stop in zip(values[:-1], values[1:], edges, windows):
+        code_before = sum(before << (2 * group) for group in range(static.GROUPS))
+        code_after = sum(after << (2 * group) for group in range(static.GROUPS))
+        kind = step_kinds([code_before, code_after])[1]
+        old, new = static.lines(code_before), static.lines(code_after)
+        for line in np.flatnonzero(old != new):
+            direction = "rise" if new[line] > old[line] else "fall"
             cross = settling.crossings(time, lines[line], 0.0, direction == "rise")
             cross = cross[(cross > start) & (cross < stop)]
             if cross.size != 1:
-                raise static.ModelError(f"line {line}: {cross.size} {direction} crossings, expected one")
-            found.append(float(cross[0] - start))
-        delays[direction] = np.array(found)
-    return delays["rise"], delays["fall"]
+                raise static.ModelError(f"line {line}: {cross.size} {direction} crossings after {start:.3e} s")
+            found[direction][kind[line]][line].append(float(cross[0] - start))
+
+    tables = {}
+    for direction, table in found.items():
+        result = np.full((len(KINDS), LINES), np.nan)
+        for kind, row in enumerate(table):
+            for line, values_found in enumerate(row):
+                if values_found:
+                    result[kind, line] = np.mean(values_found)
+        # t2 follows the upper bit alone, so it never changes on a lower-bit step and
+        # that entry, never used, takes the value of a step of both bits
+        lower, both = KINDS.index("lower"), KINDS.index("both")
+        result[lower, 1::3] = result[both, 1::3]
+        if not np.all(np.isfinite(result)):
+            raise static.ModelError(f"{direction}: some line and kind of step was never measured")
+        tables[direction] = result
+    return tables["rise"], tables["fall"]
 
 
 def step_shape(time, output, edge, delay, end, spacing=5e-12):

@@ -201,21 +201,70 @@ def step_record(rise, fall, edge_up=1e-9, edge_down=11e-9):
     return time, lines, output
 
 
-@pytest.mark.parametrize("rise, fall", [(0.4e-9, 0.6e-9), (0.6e-9, 0.4e-9)])
-def test_line_delays_read_in_both_orders(rise, fall):
-    rises = rise + 1e-12 * np.arange(static.LINES)
-    falls = fall - 2e-12 * np.arange(static.LINES)
-    time, lines, _ = step_record(rises, falls)
-    found_rise, found_fall = dynamic.line_delays(time, lines, 1e-9, 11e-9, 21e-9 - 10e-12)
-    assert found_rise == pytest.approx(rises, abs=1e-13)
-    assert found_fall == pytest.approx(falls, abs=1e-13)
+VALUES = (0, 1, 0, 2, 0, 3, 2, 3, 1, 3, 0)
+EDGES = 1e-9 + 5e-9 * np.arange(len(VALUES) - 1)
+
+
+def pattern_record(rise, fall):
+    """Sel differences of every group stepping through VALUES, each line crossing zero at its
+    edge plus the delay of its direction and kind of step."""
+    time = np.arange(0.0, EDGES[-1] + 5e-9, 10e-12)
+    codes = [sum(value << (2 * group) for group in range(static.GROUPS)) for value in VALUES]
+    kinds = dynamic.step_kinds(codes)
+    lines = np.empty((static.LINES, time.size))
+    for line in range(static.LINES):
+        level = np.full(time.size, static.lines(codes[0])[line] - 0.5)
+        for index in range(1, len(codes)):
+            old, new = static.lines(codes[index - 1])[line], static.lines(codes[index])[line]
+            if old == new:
+                continue
+            table = rise if new > old else fall
+            at = EDGES[index - 1] + table[kinds[index, line], line]
+            level = np.where(time >= at - 0.1e-9, np.clip((time - at) / 0.2e-9, -0.5, 0.5) * (new - old), level)
+        lines[line] = level
+    return time, lines
+
+
+def delay_tables(first, second):
+    """Tables whose lower, upper and both rows differ, line by line."""
+    rows = np.array([first, second, (first + second) / 2])[:, None]
+    return rows + 1e-12 * np.arange(static.LINES)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.3e-9, 0.6e-9), (0.6e-9, 0.3e-9)])
+def test_pattern_delays_read_every_kind_in_both_orders(lower, upper):
+    rise, fall = delay_tables(lower, upper), delay_tables(upper, lower)
+    found_rise, found_fall = dynamic.pattern_delays(*pattern_record(rise, fall), VALUES, EDGES, EDGES[-1] + 4.9e-9)
+    # t2 never changes on a step of the lower bit and takes the value of both there
+    for table in (rise, fall):
+        table[0, 1::3] = table[2, 1::3]
+    assert found_rise == pytest.approx(rise, abs=2e-13)
+    assert found_fall == pytest.approx(fall, abs=2e-13)
 
 
 def test_line_without_a_crossing_fails():
-    time, lines, _ = step_record(np.full(12, 0.5e-9), np.full(12, 0.5e-9))
+    rise = fall = delay_tables(0.4e-9, 0.5e-9)
+    time, lines = pattern_record(rise, fall)
     lines[7] = -0.5
     with pytest.raises(static.ModelError):
-        dynamic.line_delays(time, lines, 1e-9, 11e-9, 21e-9 - 10e-12)
+        dynamic.pattern_delays(time, lines, VALUES, EDGES, EDGES[-1] + 4.9e-9)
+
+
+def test_step_kinds_name_the_bits_that_changed():
+    kinds = dynamic.step_kinds([0, 1, 3, 2, 0, 0])[:, :3]
+    lower, upper, both = (dynamic.KINDS.index(kind) for kind in ("lower", "upper", "both"))
+    assert list(kinds[:, 0]) == [-1, lower, upper, lower, upper, -1]
+    assert np.all(dynamic.step_kinds([0, 3 << 6])[:, 9:] == both)
+
+
+@pytest.mark.parametrize("lower, upper", [(0.3e-9, 0.9e-9), (0.9e-9, 0.3e-9)])
+def test_t1_takes_the_delay_of_its_kind_of_step(lower, upper):
+    table = np.array([np.full(static.LINES, lower), np.full(static.LINES, upper), np.full(static.LINES, 0.5e-9)])
+    parameters = ideal(rise_delay=table, fall_delay=table)
+    for code, delay in ((1, lower), (2, upper)):
+        record = dynamic.waveform(parameters, np.array([0, 0, code, code, 0, 0, 0, 0]), points=POINTS)
+        middle = (record.max() + record.min()) / 2
+        assert crossing(record, middle, True) == pytest.approx(2 * PERIOD + delay + STEP, abs=STEP)
 
 
 def test_step_shape_is_the_fraction_completed():

@@ -217,7 +217,7 @@ def test_dynamic_deck_holds_every_analysis_once():
     # the noise state is midscale, and the steps start from the sources' own code 0
     block = text[text.index("* noise at code 128"):text.index("* steps")]
     assert "alter vd7 dc=1.62" in block and "alter vd6 dc=0" in block
-    assert text.index(".param step_up=1n step_down=11n") < text.index("model_fixture.spice")
+    assert text.index(".param first_edge=1n spacing=5n") < text.index("model_fixture.spice")
 
 
 @pytest.mark.parametrize("text", ["", "noisetotal_0 = 1e-5\nnoisetotal_0 = 2e-5", "noisetotal_0 = nan",
