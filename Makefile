@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test requirements pytest signoff gds doc/layout.png
+.PHONY: test requirements pytest signoff gds doc/layout.png tone-record plots
 
 test: requirements pytest signoff
 
@@ -26,3 +26,43 @@ gds:
 # the layout picture in doc/ is generated here, from a fresh GDS
 doc/layout.png:
 	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds --png $@
+
+# Tone record on transistors, outside CI. Each run folder is kept, so a second make only
+# rewrites the record. The first tone is 19.53 MHz, the second 89.84 MHz.
+TONE_CORNERS = tt_1v80_27C ss_1v62_m40C
+TONE_CYCLES = 25 115
+TONE_RUNS = $(foreach corner,$(TONE_CORNERS),$(foreach cycles,$(TONE_CYCLES),build/tone/$(corner)/$(cycles).log))
+TONE_MODELS = $(foreach corner,$(TONE_CORNERS),build/tone/$(corner)/model.log)
+
+tone-record: $(TONE_RUNS) $(TONE_MODELS)
+	$(PYTHON) doc/tone_record.py --corners $(TONE_CORNERS) --cycles $(TONE_CYCLES) --out doc/tone_record.rst
+
+build/tone/%.log: | gds
+	mkdir -p $(@D)
+	signoff sim signoff/gasket_steer.toml tone --corner $(*D) --at cycles=$(*F) --out build/tone/$* > $@.part
+	mv $@.part $@
+
+build/tone/%/model.log: | gds
+	mkdir -p $(@D)
+	signoff sim signoff/gasket_steer.toml model --corner $* --samples 0 --out build/tone/$*/model > $@.part
+	mv $@.part $@
+
+# Datasheet plots, outside CI: the model with mismatch at every corner, the settling bench at
+# tt and the tone runs above.
+PLOT_CORNERS = tt_1v80_27C ss_1v62_m40C ff_1v98_85C
+PLOT_MODELS = $(foreach corner,$(PLOT_CORNERS),build/plots/model/$(corner).log)
+
+plots: $(PLOT_MODELS) build/plots/settling.log $(TONE_RUNS) $(TONE_MODELS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) doc/plots.py --model $(basename $(PLOT_MODELS)) --settling build/plots/settling \
+		--corners $(TONE_CORNERS) --cycles $(TONE_CYCLES)
+
+build/plots/model/%.log: | gds
+	mkdir -p $(@D)
+	signoff sim signoff/gasket_steer.toml model --corner $* -j 1 --out build/plots/model/$* > $@.part
+	mv $@.part $@
+
+build/plots/settling.log: | gds
+	mkdir -p $(@D)
+	signoff sim signoff/gasket_steer.toml settling --corner tt_1v80_27C --out build/plots/settling > $@.part
+	mv $@.part $@

@@ -1,0 +1,195 @@
+"""Write doc/tone_record.rst from the transistor tone runs and the model runs under build/tone."""
+
+import argparse
+import datetime
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import static  # noqa: E402
+
+PERIOD = 5e-9
+SAMPLES = 256
+POINTS = 32
+SEED = 1
+LIMIT_DB = 3.0
+HIGHEST_HARMONIC = 9
+KEEP = ".. Everything below this line is kept when the record is rewritten."
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+@dataclass
+class Tone:
+    sfdr_dbc: float
+    spur_bin: int
+
+
+def run_folder(parent, bench, name):
+    """The one run folder of `bench` under a signoff --out folder that holds `name`."""
+    found = sorted(Path(parent).glob(f"spec/{bench}/*/{name}"))
+    if len(found) != 1:
+        raise RecordError(f"{parent}: expected one spec/{bench}/*/{name}, found {len(found)}")
+    return found[0].parent
+
+
+def read_record(path, samples=SAMPLES, points=POINTS):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: unreadable ({error})") from None
+    if table.shape != (samples * points, 2):
+        raise RecordError(f"{path}: {table.shape}, expected {samples * points} rows of time and current")
+    return table[:, 1]
+
+
+def folded(harmonic, cycles, samples):
+    """Bin of a harmonic after folding about fs/2 and its images."""
+    position = harmonic * cycles % samples
+    return min(position, samples - position)
+
+
+def harmonic_order(spur_bin, cycles, samples, highest=HIGHEST_HARMONIC):
+    """The lowest harmonic of the tone that lands on spur_bin, or None below `highest`."""
+    for order in range(2, highest + 1):
+        if folded(order, cycles, samples) == spur_bin:
+            return order
+    return None
+
+
+def spur_name(spur_bin, cycles, samples):
+    order = harmonic_order(spur_bin, cycles, samples)
+    if order is None:
+        return f"bin {spur_bin}"
+    return f"H{order} (bin {spur_bin})"
+
+
+def compare(transistor, model, limit=LIMIT_DB):
+    """Transistor minus model SFDR in dB, and whether the two differ by more than limit."""
+    difference = transistor.sfdr_dbc - model.sfdr_dbc
+    return difference, abs(difference) > limit
+
+
+def spectrum_of(record, cycles, samples):
+    from model import spectrum
+
+    result = spectrum.sfdr(record, cycles, samples)
+    return Tone(result.sfdr_dbc, int(result.spur_bin))
+
+
+def model_record(parameters_path, cycles, samples, points=POINTS):
+    from model import dynamic
+
+    parameters = dynamic.Parameters.load(parameters_path)
+    return dynamic.waveform(parameters, static.tone_codes(cycles, samples), points=points, seed=SEED)
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"git describe: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def table(rows):
+    header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur",
+              "Model SFDR (dBc)", "Model spur", "Difference (dB)")
+    body = []
+    for corner, cycles, transistor, model in rows:
+        difference, flagged = compare(transistor, model)
+        body.append((
+            corner,
+            f"{cycles / SAMPLES / PERIOD / 1e6:.2f}",
+            f"{transistor.sfdr_dbc:.1f}",
+            spur_name(transistor.spur_bin, cycles, SAMPLES),
+            f"{model.sfdr_dbc:.1f}",
+            spur_name(model.spur_bin, cycles, SAMPLES),
+            f"{difference:+.1f}" + (" *" if flagged else ""),
+        ))
+    widths = [max(len(row[column]) for row in [header] + body) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in body]
+    return lines + [rule]
+
+
+def document(rows, corners, cycles_list, stamp, kept):
+    runs = [f"   signoff sim signoff/gasket_steer.toml tone --corner {corner} --at cycles={cycles}"
+            for corner in corners for cycles in cycles_list]
+    runs += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
+    lines = [
+        "Tone record",
+        "===========",
+        "",
+        f"A coherent full-scale sine of {SAMPLES} samples at 200 MS/s, with the codes of the static",
+        "model's tone_codes, runs through the whole DAC on transistors (the extracted array with the",
+        "schematic register, decoder and bias) and through the model at the same corner without",
+        "mismatch. Both outputs are the differential current Ip - In over exactly",
+        f"{SAMPLES} periods at {POINTS} points a period, and SFDR is the fundamental over the largest",
+        f"other bin from bin 1 to bin {SAMPLES // 2} (fs/2). A difference of more than"
+        f" {LIMIT_DB:g} dB is marked with *.",
+        "",
+        f"The record was written by ``make tone-record`` on {stamp[0]} at commit {stamp[1]}, from these runs:",
+        "",
+        ".. code-block:: sh",
+        "",
+        *runs,
+        "",
+        *table(rows),
+        "",
+        "A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.",
+        "",
+        KEEP,
+    ]
+    return "\n".join(lines) + "\n" + kept
+
+
+def kept_text(path):
+    if not path.exists():
+        return ""
+    text = path.read_text()
+    if KEEP not in text:
+        raise RecordError(f"{path} lacks the line that marks its kept part")
+    return text.split(KEEP, 1)[1].lstrip("\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--cycles", nargs="+", type=int, required=True)
+    parser.add_argument("--runs", type=Path, default=ROOT / "build/tone")
+    parser.add_argument("--out", type=Path, required=True)
+    options = parser.parse_args(argv)
+
+    rows = []
+    for corner in options.corners:
+        parameters = run_folder(options.runs / corner / "model", "model", "model_parameters.json")
+        for cycles in options.cycles:
+            folder = run_folder(options.runs / corner / str(cycles), "tone", "tone_record.txt")
+            transistor = spectrum_of(read_record(folder / "tone_record.txt"), cycles, SAMPLES)
+            model = spectrum_of(model_record(parameters / "model_parameters.json", cycles, SAMPLES), cycles, SAMPLES)
+            rows.append((corner, cycles, transistor, model))
+
+    stamp = (datetime.date.today().isoformat(), commit())
+    options.out.write_text(document(rows, options.corners, options.cycles, stamp, kept_text(options.out)))
+    for corner, cycles, transistor, model in rows:
+        difference, _ = compare(transistor, model)
+        print(f"{corner} {cycles} cycles: transistor {transistor.sfdr_dbc:.1f} dBc at bin {transistor.spur_bin}, "
+              f"model {model.sfdr_dbc:.1f} dBc at bin {model.spur_bin}, {difference:+.1f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, OSError, ImportError, ValueError) as error:
+        print(f"tone record: {error}", file=sys.stderr)
+        sys.exit(1)
