@@ -197,13 +197,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)
 
-    settling_folder = sample_folders(options.settling, "settling", "settling.txt")
-    if len(settling_folder) != 1:
-        raise PlotError(f"{options.settling}: expected one settling run, found {len(settling_folder)}")
+    # the 400 MS/s row adds a run of its own beside the plain corner's
+    settling_folder = options.settling / "spec/settling/tt_1v80_27C"
 
     plot_linearity(*worst_linearity(options.model), options.out / "linearity.png")
     plot_model_spectra(options.model, options.out / "model_spectra.png")
-    plot_settling(settling_folder[0], SETTLING_COMMAND, options.out / "settling.png")
+    plot_settling(settling_folder, SETTLING_COMMAND, options.out / "settling.png")
     plot_tone_record(options.tone, options.corners, options.cycles, options.out / "tone_spectra.png")
     return 0
 

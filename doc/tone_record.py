@@ -4,6 +4,7 @@ import argparse
 import datetime
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -99,21 +100,36 @@ def commit():
     return result.stdout.strip()
 
 
+def printed_tone(folder):
+    """The SFDR and spur bin that the tone bench printed in its run folder."""
+    figures = {}
+    for line in (Path(folder) / "command.log").read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in ("sfdr_dbc", "spur_bin"):
+            figures[name.strip()] = float(value)
+    if len(figures) != 2:
+        raise RecordError(f"{folder}: the bench printed {sorted(figures)}, not sfdr_dbc and spur_bin")
+    return Tone(figures["sfdr_dbc"], int(figures["spur_bin"]))
+
+
 def table(rows):
     header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur",
               "Model SFDR (dBc)", "Model spur", "Difference (dB)")
     body = []
     for corner, cycles, transistor, model in rows:
+        tone = (corner, f"{cycles / SAMPLES / PERIOD / 1e6:.2f}", f"{transistor.sfdr_dbc:.1f}",
+                spur_name(transistor.spur_bin, cycles, SAMPLES))
+        if model is None:
+            body.append(tone)
+            continue
         difference, flagged = compare(transistor, model)
-        body.append((
-            corner,
-            f"{cycles / SAMPLES / PERIOD / 1e6:.2f}",
-            f"{transistor.sfdr_dbc:.1f}",
-            spur_name(transistor.spur_bin, cycles, SAMPLES),
+        body.append(tone + (
             f"{model.sfdr_dbc:.1f}",
             spur_name(model.spur_bin, cycles, SAMPLES),
             f"{difference:+.1f}" + (" *" if flagged else ""),
         ))
+    if any(model is None for *_, model in rows):
+        header = header[:4]
     widths = [max(len(row[column]) for row in [header] + body) for column in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
@@ -121,23 +137,32 @@ def table(rows):
     return lines + [rule]
 
 
+def fill(text):
+    return textwrap.fill(text, width=96, break_on_hyphens=False)
+
+
 def document(rows, corners, cycles_list, stamp, kept):
     runs = [f"   signoff sim signoff/gasket_steer.toml tone --corner {corner} --at cycles={cycles}"
             for corner in corners for cycles in cycles_list]
-    runs += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
+    with_model = all(model is not None for *_, model in rows)
+    if with_model:
+        runs += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
+    source = ("``make tone-record``" if with_model else
+              "``doc/tone_record.py --transistor-only``, before the model had its dynamic part,")
+    compared = ("and through the model at the same corner without mismatch. Both outputs are"
+                if with_model else "Its output is")
     lines = [
         "Tone record",
         "===========",
         "",
-        f"A coherent full-scale sine of {SAMPLES} samples at 200 MS/s, with the codes of the static",
-        "model's tone_codes, runs through the whole DAC on transistors (the extracted array with the",
-        "schematic register, decoder and bias) and through the model at the same corner without",
-        "mismatch. Both outputs are the differential current Ip - In over exactly",
-        f"{SAMPLES} periods at {POINTS} points a period, and SFDR is the fundamental over the largest",
-        f"other bin from bin 1 to bin {SAMPLES // 2} (fs/2). A difference of more than"
-        f" {LIMIT_DB:g} dB is marked with *.",
+        fill(f"A coherent full-scale sine of {SAMPLES} samples at 200 MS/s, with the codes of the static "
+             "model's tone_codes, runs through the whole DAC on transistors (the extracted array with the "
+             f"schematic register, decoder and bias) {compared} the differential current Ip - In over "
+             f"exactly {SAMPLES} periods at {POINTS} points a period. SFDR is the fundamental over the "
+             f"largest other bin from bin 1 to bin {SAMPLES // 2} (fs/2)."
+             + (f" A difference of more than {LIMIT_DB:g} dB is marked with *." if with_model else "")),
         "",
-        f"The record was written by ``make tone-record`` on {stamp[0]} at commit {stamp[1]}, from these runs:",
+        fill(f"The record was written by {source} on {stamp[0]} at commit {stamp[1]}, from these runs:"),
         "",
         ".. code-block:: sh",
         "",
@@ -148,6 +173,7 @@ def document(rows, corners, cycles_list, stamp, kept):
         "A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.",
         "",
         KEEP,
+        "",
     ]
     return "\n".join(lines) + "\n" + kept
 
@@ -167,13 +193,18 @@ def main(argv=None):
     parser.add_argument("--cycles", nargs="+", type=int, required=True)
     parser.add_argument("--runs", type=Path, default=ROOT / "build/tone")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--transistor-only", action="store_true",
+                        help="the transistor figures as the bench printed them, with no model runs")
     options = parser.parse_args(argv)
 
     rows = []
     for corner in options.corners:
-        parameters = run_folder(options.runs / corner / "model", "model", "model_parameters.json")
         for cycles in options.cycles:
             folder = run_folder(options.runs / corner / str(cycles), "tone", "tone_record.txt")
+            if options.transistor_only:
+                rows.append((corner, cycles, printed_tone(folder), None))
+                continue
+            parameters = run_folder(options.runs / corner / "model", "model", "model_parameters.json")
             transistor = spectrum_of(read_record(folder / "tone_record.txt"), cycles, SAMPLES)
             model = spectrum_of(model_record(parameters / "model_parameters.json", cycles, SAMPLES), cycles, SAMPLES)
             rows.append((corner, cycles, transistor, model))
@@ -181,9 +212,10 @@ def main(argv=None):
     stamp = (datetime.date.today().isoformat(), commit())
     options.out.write_text(document(rows, options.corners, options.cycles, stamp, kept_text(options.out)))
     for corner, cycles, transistor, model in rows:
-        difference, _ = compare(transistor, model)
-        print(f"{corner} {cycles} cycles: transistor {transistor.sfdr_dbc:.1f} dBc at bin {transistor.spur_bin}, "
-              f"model {model.sfdr_dbc:.1f} dBc at bin {model.spur_bin}, {difference:+.1f} dB")
+        line = f"{corner} {cycles} cycles: transistor {transistor.sfdr_dbc:.1f} dBc at bin {transistor.spur_bin}"
+        if model is not None:
+            line += f", model {model.sfdr_dbc:.1f} dBc at bin {model.spur_bin}, {compare(transistor, model)[0]:+.1f} dB"
+        print(line)
     return 0
 
 
