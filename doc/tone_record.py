@@ -149,15 +149,15 @@ def document(rows, corners, cycles_list, stamp, kept):
         runs += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
     source = ("``make tone-record``" if with_model else
               "``doc/tone_record.py --transistor-only``, before the model had its dynamic part,")
-    compared = ("and through the model at the same corner without mismatch. Both outputs are"
-                if with_model else "Its output is")
+    compared = (" and through the model at the same corner without mismatch. Both outputs are"
+                if with_model else ". Its output is")
     lines = [
         "Tone record",
         "===========",
         "",
         fill(f"A coherent full-scale sine of {SAMPLES} samples at 200 MS/s, with the codes of the static "
              "model's tone_codes, runs through the whole DAC on transistors (the extracted array with the "
-             f"schematic register, decoder and bias) {compared} the differential current Ip - In over "
+             f"schematic register, decoder and bias){compared} the differential current Ip - In over "
              f"exactly {SAMPLES} periods at {POINTS} points a period. SFDR is the fundamental over the "
              f"largest other bin from bin 1 to bin {SAMPLES // 2} (fs/2)."
              + (f" A difference of more than {LIMIT_DB:g} dB is marked with *." if with_model else "")),
