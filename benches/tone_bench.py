@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from agreement_bench import data_sources  # noqa: E402
 from dac_bench import BenchError, command, environment, run  # noqa: E402
-from model import static  # noqa: E402
+from model import spectrum, static  # noqa: E402
 
 PERIOD = 5e-9
 POINTS = 32
@@ -103,20 +103,6 @@ def read_raw(path):
     return table[:, 0], table[:, 1]
 
 
-def sfdr(record, cycles, samples):
-    """Fundamental over the largest other bin from 1 to samples/2, in dB, and that bin."""
-    record = np.asarray(record, dtype=float)
-    if record.size == 0 or record.size % samples or not np.all(np.isfinite(record)):
-        raise BenchError(f"a record of {record.size} points is not {samples} whole periods")
-    spectrum = np.abs(np.fft.rfft(record))[: samples // 2 + 1]
-    spurs = spectrum.copy()
-    spurs[[0, cycles]] = 0
-    spur = int(np.argmax(spurs))
-    if spectrum[spur] <= 0:
-        raise BenchError("no spur at all: the record is not a simulated output")
-    return 20 * np.log10(spectrum[cycles] / spectrum[spur]), spur
-
-
 def main():
     cycles, samples = parameter("cycles"), parameter("samples", SAMPLES)
     try:
@@ -132,10 +118,13 @@ def main():
     np.savetxt(folder / RECORD, np.column_stack((at, record)), fmt="%.9e",
                header=f"time current, {cycles} cycles in {samples} samples, {POINTS} points a period")
 
-    ratio, spur = sfdr(record, cycles, samples)
+    try:
+        found = spectrum.sfdr(record, cycles, samples)
+    except spectrum.SpectrumError as error:
+        raise BenchError(f"record: {error}") from None
     print(f"tone_mhz = {cycles / samples / PERIOD / 1e6:.4f}")
-    print(f"sfdr_dbc = {ratio:.3f}")
-    print(f"spur_bin = {spur}")
+    print(f"sfdr_dbc = {found.sfdr_dbc:.3f}")
+    print(f"spur_bin = {found.spur_bin}")
     return 0
 
 

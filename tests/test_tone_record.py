@@ -38,16 +38,6 @@ def test_sequence_matches_the_operating_point_and_wraps():
     assert list(applied[8:264]) == list(codes) and applied[-1] == codes[0]
 
 
-def test_bench_sfdr_of_a_clean_tone_with_one_harmonic():
-    samples, cycles = 256, 25
-    time = np.arange(samples * 32) / 32
-    record = np.sin(2 * np.pi * cycles * time / samples) + 1e-3 * np.sin(2 * np.pi * 3 * cycles * time / samples)
-    ratio, spur = tone_bench.sfdr(record, cycles, samples)
-    assert ratio == pytest.approx(60.0, abs=0.01) and spur == 75
-
-
-def test_bench_refuses_a_broken_record():
-    with pytest.raises(tone_bench.BenchError):
-        tone_bench.sfdr(np.ones(100), 25, 256)
+def test_bench_refuses_a_short_run():
     with pytest.raises(tone_bench.BenchError):
         tone_bench.resample(np.linspace(0, 1e-6, 100), np.zeros(100), 40e-9, 256)
