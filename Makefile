@@ -42,10 +42,6 @@ build/tone/%.log: | gds
 	signoff sim signoff/gasket_steer.toml tone --corner $(*D) --at cycles=$(*F) --out build/tone/$* > $@.part
 	mv $@.part $@
 
-build/tone/%/model.log: | gds
-	mkdir -p $(@D)
-	signoff sim signoff/gasket_steer.toml model --corner $* --samples 0 --out build/tone/$*/model > $@.part
-	mv $@.part $@
 
 # Datasheet plots, outside CI: the model with mismatch at every corner, the settling bench at
 # tt and the tone runs above.
@@ -59,6 +55,12 @@ plots: $(PLOT_MODELS) build/plots/settling.log $(TONE_RUNS) $(TONE_MODELS)
 
 # signoff sim exits 1 whenever a row misses, and at one corner the other corners' rows miss
 # on a good run, so each rule requires the bench's own figure line instead.
+build/tone/%/model.log: | gds
+	mkdir -p $(@D)
+	-signoff sim signoff/gasket_steer.toml model --corner $* --samples 0 --out build/tone/$*/model > $@.part
+	grep -q "^model $*: dnl_lsb=" $@.part
+	mv $@.part $@
+
 build/plots/model/%.log: | gds
 	mkdir -p $(@D)
 	-signoff sim signoff/gasket_steer.toml model --corner $* -j 1 --out build/plots/model/$* > $@.part
