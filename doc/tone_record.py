@@ -114,7 +114,7 @@ def printed_tone(folder):
 
 def table(rows):
     header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur",
-              "Model SFDR (dBc)", "Model spur", "Difference (dB)")
+              "Model SFDR (dBc)", "Model spur", "Difference (dB)", f"Over {LIMIT_DB:g} dB")
     body = []
     for corner, cycles, transistor, model in rows:
         tone = (corner, f"{cycles / SAMPLES / PERIOD / 1e6:.2f}", f"{transistor.sfdr_dbc:.1f}",
@@ -126,7 +126,8 @@ def table(rows):
         body.append(tone + (
             f"{model.sfdr_dbc:.1f}",
             spur_name(model.spur_bin, cycles, SAMPLES),
-            f"{difference:+.1f}" + (" *" if flagged else ""),
+            f"{difference:+.1f}",
+            "yes" if flagged else "no",
         ))
     if any(model is None for *_, model in rows):
         header = header[:4]
@@ -160,7 +161,7 @@ def document(rows, corners, cycles_list, stamp, kept):
              f"schematic register, decoder and bias){compared} the differential current Ip - In over "
              f"exactly {SAMPLES} periods at {POINTS} points a period. SFDR is the fundamental over the "
              f"largest other bin from bin 1 to bin {SAMPLES // 2} (fs/2)."
-             + (f" A difference of more than {LIMIT_DB:g} dB is marked with *." if with_model else "")),
+             + (f" The last column says whether the two differ by more than {LIMIT_DB:g} dB." if with_model else "")),
         "",
         fill(f"The record was written by {source} on {stamp[0]} at commit {stamp[1]}, from these runs:"),
         "",

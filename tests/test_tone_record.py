@@ -27,7 +27,8 @@ def test_difference_beyond_three_db_is_marked():
     assert tone_record.compare(transistor, tone_record.Tone(62.5, 75)) == pytest.approx((-4.5, True))
     assert tone_record.compare(transistor, tone_record.Tone(56.0, 50))[1] is False
     lines = tone_record.table([("tt_1v80_27C", 25, transistor, tone_record.Tone(62.5, 50))])
-    assert "H2 (bin 50)" in lines[3] and "-4.5 *" in lines[3] and "19.53" in lines[3]
+    assert "H2 (bin 50)" in lines[3] and "-4.5" in lines[3] and "19.53" in lines[3]
+    assert lines[3].split()[-1] == "yes"
 
 
 def test_sequence_matches_the_operating_point_and_wraps():
