@@ -8,8 +8,7 @@ outputs are the differential current Ip - In over exactly 256 periods at 32 poin
 SFDR is the fundamental over the largest other bin from bin 1 to bin 128 (fs/2). The last column
 says whether the two differ by more than 3 dB.
 
-The record was written by ``make tone-record`` on 2026-12-23 at commit 5201386-dirty, from these
-runs:
+The record was written by ``make tone-record`` on 2026-12-23 at commit 95b9461, from these runs:
 
 .. code-block:: sh
 
