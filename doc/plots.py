@@ -179,6 +179,8 @@ def plot_tone_record(runs, corners, cycles_list, path):
             axis.set_ylim(-100, 5)
             axis.grid(alpha=0.3)
     axes[0][0].legend(fontsize=6, loc="upper right")
+    for row in axes:
+        row[0].set_ylabel("dBc")
     for axis in axes[-1]:
         axis.set_xlabel("MHz")
     figure.suptitle("signoff sim signoff/gasket_steer.toml tone --corner C --at cycles=N, "
