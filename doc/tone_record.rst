@@ -40,7 +40,7 @@ corners and both tones, with the next spur (H5, or H7 at 89.84 MHz) 1.2 to 2.9 d
 static part is not the cause. The settled samples alone (one a period, 0.2 ns before the rising
 clock edge) give 61.5 to 61.6 dBc, which is the floor of the 8-bit codes of a 256-sample tone,
 and their residual from a straight line is within 0.03 LSB. Samples taken after the falling
-clock edge (points 16 to 28 of the 32) give the same figure, so the register's falling-edge kick
+clock edge (points 20 to 28 of the 32) give the same figure, so the register's falling-edge kick
 adds no spur above that floor. The distortion lies in the area of each period, that is in the
 timing of the steps.
 
