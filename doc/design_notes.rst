@@ -414,10 +414,11 @@ Model's dynamic part
 --------------------
 
 The model bench now runs, in the same deck and so on the same mismatch draw, an .ac after
-each DC state, a .noise at code 128 with noiseless loads, and a 21 ns transient that steps the
-decoder from code 0 to 255 and back. From these it takes the output capacitance of each
-segment, the rise and fall delay of every line, the rising and falling step shapes and the
-white current noise, and builds the continuous output of a coherent tone.
+each DC state, a .noise at code 128 with noiseless loads, and a 51 ns transient in which every
+group steps through the values 0 1 0 2 0 3 2 3 1 3 0 together. From these it takes the output
+capacitance of each segment, the rise and fall delay of every line for each kind of group step,
+the rising and falling step shapes of the full-scale steps and the white current noise, and
+builds the continuous output of a coherent tone.
 
 Output admittance read in common mode
    The first .ac drove outp and outn with equal test currents in phase. In a stand-alone copy
@@ -437,3 +438,24 @@ Points that fall on a change
    differently for a point that fell exactly on a change. The ideal model, whose SFDR must equal
    that of the 8-bit codes alone, then failed its own coherence check. Both now use the same
    expression.
+
+Line delay set by the group step
+   The first dynamic model gave each line one rise and one fall delay, read on the 0 to 255
+   steps, where both inputs of every OR and AND gate switch together. Its tone spectra showed
+   only the spurs of the 8-bit codes, 6 to 10 dB below the third harmonic of the transistor
+   tones (doc/tone_record.rst). A gate turns over later when only one input moves, and in a
+   tone most changes of t1 and t3 come from the group steps 0 to 1 and 2 to 3, where only the
+   lower bit moves. The bench now steps every group through 0 1 0 2 0 3 2 3 1 3 0, and the
+   model gives t1 and t3 a delay for a step of the lower bit, of the upper bit and of both. At
+   tt_1v80_27C without mismatch the line delays then spread by 70 ps instead of 13 ps, the
+   model's SFDR at 18.95 MHz went from 66.8 to 59.1 dBc, and at the record's 19.53 MHz from 61.6
+   to 58.1 dBc, with the third harmonic now the largest spur as on transistors (``signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C
+   --samples 0``). The worst of the five samples at ss_1v62_m40C went from 56.8 to 53.8 dBc at
+   18.95 MHz.
+
+   The delays are read through the transparent latches of the model fixture, which keeps every
+   analysis of a sample in one deck and on one mismatch draw. The clocked register makes the
+   pattern dependence stronger. A scratch copy of the model bench, whose fixture sources carried
+   the 25-cycle tone for 256 samples instead of the step pattern, gave a third harmonic of
+   -64.5 dBc at tt_1v80_27C without mismatch, against -51.4 dBc for the whole DAC with
+   its clocked register, so the model still misses part of it (see doc/tone_record.rst).
