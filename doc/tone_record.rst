@@ -8,7 +8,7 @@ outputs are the differential current Ip - In over exactly 256 periods at 32 poin
 SFDR is the fundamental over the largest other bin from bin 1 to bin 128 (fs/2). The last column
 says whether the two differ by more than 3 dB.
 
-The record was written by ``make tone-record`` on 2026-12-23 at commit 95b9461, from these runs:
+The record was written by ``make tone-record`` on 2026-12-23 at commit 18a95de, from these runs:
 
 .. code-block:: sh
 
@@ -19,14 +19,14 @@ The record was written by ``make tone-record`` on 2026-12-23 at commit 95b9461, 
    signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0
    signoff sim signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 0
 
-============ ========== ===================== =============== ================ ========== =============== =========
-Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur Difference (dB) Over 3 dB
-============ ========== ===================== =============== ================ ========== =============== =========
-tt_1v80_27C  19.53      51.4                  H3 (bin 75)     61.6             bin 19     -10.2           yes
-tt_1v80_27C  89.84      51.5                  H3 (bin 89)     58.7             bin 15     -7.2            yes
-ss_1v62_m40C 19.53      52.5                  H3 (bin 75)     62.0             bin 19     -9.5            yes
-ss_1v62_m40C 89.84      52.6                  H3 (bin 89)     59.0             bin 15     -6.4            yes
-============ ========== ===================== =============== ================ ========== =============== =========
+============ ========== ===================== =============== ================ =========== =============== =========
+Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur  Difference (dB) Over 3 dB
+============ ========== ===================== =============== ================ =========== =============== =========
+tt_1v80_27C  19.53      51.4                  H3 (bin 75)     58.1             H3 (bin 75) -6.7            yes
+tt_1v80_27C  89.84      51.5                  H3 (bin 89)     56.2             H3 (bin 89) -4.7            yes
+ss_1v62_m40C 19.53      52.5                  H3 (bin 75)     59.5             H3 (bin 75) -7.0            yes
+ss_1v62_m40C 89.84      52.6                  H3 (bin 89)     56.9             bin 15      -4.3            yes
+============ ========== ===================== =============== ================ =========== =============== =========
 
 A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.
 
@@ -62,15 +62,25 @@ another point of its input swing. A fit with one term for each group step shows 
 16-unit group at tt_1v80_27C and 19.53 MHz, t1 rising alone (0 to 1) acts 40 ps later than t1
 rising together with t2 and t3 (0 to 3).
 
-This is the mechanism that the model, as the architecture describes it, does not hold: the delay
-of a line depends on which inputs of its gate switched, and so on the code step. The model gives
-each line one rise and one fall delay, measured on full-scale steps, and at tt_1v80_27C its
-twelve rise and twelve fall delays lie within 398 to 411 ps. Its spectra are therefore left with
-the spurs of the codes themselves (bins 19 and 15, which the settled transistor samples show as
-well), 6.4 to 10.2 dB below the transistors' third harmonic. Giving t1 and t3 a delay for each
-kind of group step (lower bit alone, upper bit alone, or both) would carry the mechanism into
-the model. Note that this evidence comes from the output alone, as the tone bench saves only
-outp and outn.
+The model first gave each line one rise and one fall delay, measured on full-scale steps, and
+its spectra were left with the spurs of the codes themselves, 6.4 to 10.2 dB below the
+transistors' third harmonic. The model bench now steps every group through 0 1 0 2 0 3 2 3 1 3 0
+and gives t1 and t3 a delay for each kind of group step (lower bit alone, upper bit alone, or
+both), which is the table above. Its third harmonic is now the largest spur at three of the four
+points, as on transistors, and the gap has shrunk to 4.3 to 7.0 dB, still over 3 dB.
+
+What is left comes from the clocked register, which the model bench does not hold. The bench
+reads its delays through transparent latches, so that the DC states, the .ac, the .noise and
+the transient of a sample share one deck and one mismatch draw, and the register's clocked
+edges are slower to leave the crossing level than those of a transparent latch. A scratch copy
+of the model bench, whose fixture sources carried the 25-cycle tone for 256 samples instead of
+the step pattern, gave a third harmonic of -64.5 dBc at tt_1v80_27C, 13 dB below the -51.4 dBc
+of the whole DAC with its register. Carrying the register into the model would need the whole
+DAC in the bench's deck, where the cross-coupled latches and gates make every operating point
+bistable, and it was not done. The model's SFDR figures are therefore optimistic by about 4 to
+7 dB against these transistor tones. Note that this evidence comes from the output alone, as the
+tone bench saves only outp and outn, and that the transistor runs were made on an earlier commit
+with the same cells and benches.
 
 At 89.84 MHz the per-line fit leaves 1.6 to 1.7 uA rms and gives about 2 dB more SFDR than the
 period means (52.0 against 49.9 dBc at tt_1v80_27C). Terms in the size of the step (its
