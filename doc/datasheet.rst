@@ -1,0 +1,379 @@
+Gasket-Steer datasheet
+======================
+
+Gasket-Steer is an 8-bit, 200 MS/s differential current-steering DAC for the transmit
+baseband of a SKY130 radio. It sinks 2.04 mA full scale (8 uA per LSB of each output, 16 uA
+of the differential current) from two 50 ohm loads returned to avdd, and runs from one supply
+of 1.62 to 1.98 V over -40 to 85 C. The input word is retimed by a CML register and decoded
+by CML gates with triode PMOS loads, whose avdd/4 outputs drive the steering switches of a
+segmented array directly. Every circuit is hand-written SPICE on the kit's nfet_01v8 and
+pfet_01v8, with one MIM capacitor and res_high_po resistors in the bias block.
+
+.. code-block:: text
+
+    d7..d0 (CMOS) --> cml_register --q/qb x8--> cml_decoder --sel_p/sel_n x12--> unit_array --> outp, outn
+    clk (CMOS) ------^     ^                          ^                          ^
+                           +---- vtail, vload --------+------ bias ---- vcs, vcas +
+    iref (40 uA) ----------------------------------------------^
+
+Code n gives I(outp) = n x 8 uA and I(outn) = (255 - n) x 8 uA. The word is split into four
+2-bit groups, and each group drives three segments of 4^g units (g = 0 to 3) through an OR, a
+buffer and an AND gate, so the array holds 255 units in twelve segments.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - d7 .. d0
+     - input, CMOS
+     - Input word, d7 the most significant bit, changed at the falling edge of clk
+   * - clk
+     - input, CMOS
+     - Sample clock. The word present at a rising edge reaches the output one clock later
+   * - iref
+     - input, current
+     - Reference current, 40 uA flowing into the pin from avdd
+   * - outp, outn
+     - output, current
+     - Differential output. Each is loaded with 50 ohm to avdd (and 1 pF in the benches)
+   * - avdd
+     - supply
+     - 1.62 to 1.98 V
+   * - avss
+     - ground
+     - Substrate and source return of every block
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply avdd
+     - 1.62 to 1.98 V (1.8 V typical)
+   * - Temperature
+     - -40 to 85 C
+   * - Sample rate
+     - 200 MS/s (400 MS/s is a stretch goal, see below)
+   * - Reference current
+     - 40 uA into iref
+   * - Loads
+     - 50 ohm from each output to avdd, 1 pF from each output to avss
+   * - Input drive
+     - CMOS levels through 100 ohm, 100 ps edges, data changed at the falling clock edge
+
+The sign-off corners are tt_1v80_27C (typical process, 1.80 V, 27 C), ss_1v62_m40C (slow
+process, 1.62 V, -40 C, high resistors and capacitors) and ff_1v98_85C (fast process,
+1.98 V, 85 C, low resistors and capacitors).
+
+Timing
+------
+
+The register samples d7 to d0 on the rising edge of clk, and the output starts to move to the
+new code about 0.7 ns after that edge (the line delays of the settling bench at tt_1v80_27C are
+0.72 to 0.74 ns). It settles within the same period and is read 0.2 ns before the next rising
+edge. The benches change the data at the falling edge, so that it is stable for half a period
+on each side of the sampling edge.
+
+Results
+-------
+
+Every figure below comes from one whole run of ``.ci/run`` (``signoff run`` on
+signoff/gasket_steer.toml and signoff/unit_array.toml) on a clean clone of commit 31e8b6e with
+an empty HOME on 2026-12-23, read from its build/signoff/gasket_steer/spec/values.csv and the
+command logs beside it, unless a row names another run. The source column says where the figure
+comes from:
+
+- extracted layout: the drawn unit array's Magic extraction with wire capacitance, driven by
+  the schematic register, decoder and bias (schematic transistors with junction areas and
+  estimated wire loads);
+- schematic: schematic transistors alone;
+- model: the numpy model, fed by the model bench's own simulations of the decoder, the extracted
+  array and the bias at the same corner and mismatch sample.
+
+The sign-off report prints "met on the schematic" for every row whose bench holds any
+schematic block, so its rows on the extracted array carry that label too.
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 16 14 18 14
+
+   * - Row
+     - Limit
+     - Result (worst)
+     - Worst corner
+     - Source
+     - Range over corners
+   * - function_typ: code errors, 62 codes at 200 MS/s
+     - 0 at tt
+     - 0
+     - tt_1v80_27C
+     - extracted layout
+     - tt only
+   * - function: code errors
+     - 0
+     - 0
+     - every corner
+     - extracted layout
+     - 0
+   * - full_scale, differential
+     - 1.877 to 2.203 mA
+     - 2.042 mA
+     - ff_1v98_85C
+     - extracted layout
+     - 2.040 to 2.042 mA
+   * - decoder_swing, 24 sel nets
+     - 0.3 to 0.6 V
+     - 0.489 V
+     - ff_1v98_85C
+     - schematic decoder, extracted array
+     - 0.425 to 0.489 V
+   * - power at 200 MS/s
+     - 17 mW at tt
+     - 15.39 mW
+     - tt_1v80_27C
+     - extracted layout
+     - tt only
+   * - settling_midscale, 127 to 128 and back
+     - 2.5 ns
+     - 1.57 ns
+     - ff_1v98_85C
+     - extracted layout
+     - 1.47 to 1.57 ns
+   * - settling_full_scale, 0 to 255 and back
+     - 2.5 ns
+     - 1.81 ns
+     - ff_1v98_85C
+     - extracted layout
+     - 1.71 to 1.81 ns
+   * - settling_400, stretch, 400 MS/s
+     - 1.25 ns at tt
+     - 1.68 ns, missed
+     - tt_1v80_27C
+     - extracted layout
+     - tt only
+   * - replica_phase_margin
+     - 45 deg
+     - 84.2 deg
+     - ff_1v98_85C
+     - schematic
+     - 84.2 to 85.2 deg
+   * - startup, from 90% supply to 1% of final
+     - 5 us
+     - 0.56 us
+     - ss_1v62_m40C
+     - extracted layout
+     - 0.38 to 0.56 us
+   * - dnl, 5 samples at each corner
+     - 0.5 LSB
+     - 0.169 LSB
+     - ss_1v62_m40C sample 4
+     - model
+     - 0.049 to 0.169 LSB
+   * - inl, 5 samples at each corner
+     - 0.75 LSB
+     - 0.153 LSB
+     - ss_1v62_m40C sample 4
+     - model
+     - 0.073 to 0.153 LSB
+   * - sfdr_19mhz, 18.95 MHz, 5 samples at each corner
+     - 48 dBc
+     - 52.6 dBc
+     - ff_1v98_85C sample 1
+     - model
+     - 52.6 to 62.4 dBc
+   * - sfdr_90mhz, stretch, 90.04 MHz, 5 samples at each corner
+     - 42 dBc
+     - 53.2 dBc
+     - ss_1v62_m40C sample 1
+     - model
+     - 53.2 to 60.6 dBc
+   * - agreement, 64-code ramp
+     - 0.3 LSB
+     - 0.0131 LSB
+     - ff_1v98_85C
+     - model against extracted layout
+     - 0.0107 to 0.0131 LSB
+   * - full_scale of the array alone (signoff/unit_array.toml)
+     - 1.877 to 2.203 mA
+     - 2.039 mA
+     - ss_1v62_m40C
+     - extracted array, schematic bias
+     - 2.039 to 2.041 mA
+
+"Extracted layout" means the extracted array with the schematic register, decoder and bias. The
+agreement row compares the model's settled output, from its own DC states, with the settled
+samples of the whole DAC at each corner without mismatch. Its error is a shallow bow, zero at
+code 0 and -0.006 to -0.013 LSB at code 255, so there is no offset.
+
+Rows of the project's own
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Row
+     - Limit
+     - Result (worst)
+     - Worst corner
+     - Source
+   * - cascode_headroom, xk - (Vds,cs + Vdsat,cas)
+     - above 0 V
+     - 0.184 V
+     - ss_1v62_m40C
+     - extracted layout
+   * - startup_final_value
+     - 0.99 to 1.01
+     - 1.000
+     - every corner
+     - extracted layout
+   * - unit_matching, sigma/mean of one unit, 30 samples
+     - 1.3% at ss
+     - 1.07%
+     - ss_1v62_m40C
+     - schematic
+   * - load_triode_margin
+     - above 0 V
+     - 0.114 V
+     - ss_1v62_m40C
+     - schematic
+   * - line_skew, full-scale steps
+     - 40 ps
+     - 21.9 ps
+     - ff_1v98_85C
+     - extracted layout
+   * - gain_drift over 305 ns of activity
+     - 0.1 LSB
+     - 0.084 LSB
+     - ss_1v62_m40C
+     - extracted layout
+   * - held_line_tt, held_line_ss, held_line_ff
+     - 0.307, 0.267, 0.338 V
+     - 0.3195, 0.2983, 0.3410 V
+     - one corner each
+     - extracted layout
+
+Note that line_skew is read on the full-scale steps, where both inputs of every OR and AND gate
+move together. The delays of t1 and t3 also depend on which bit of their group moved, and the
+model bench, which steps every group through each kind of step, reads a spread of 94 to 117 ps
+over all lines and kinds with mismatch (its line_skew_ps). That spread is what sets the third
+harmonic. The model carries it as the transparent latches of its bench show it, which is less
+than the clocked register gives (see Spectra).
+
+Linearity
+---------
+
+The DNL and INL are untrimmed and use the endpoints over all 256 codes. The segment currents
+come from 13 DC states of the decoder, the extracted array and the bias at each corner and
+fixed-seed mismatch sample, so a gate that steers only part of its segment shows as well.
+Five samples are run at each corner.
+
+.. figure:: linearity.png
+
+   DNL and INL of the sample with the largest DNL, from ``make plots`` (its run of
+   ``signoff sim signoff/gasket_steer.toml model --corner CORNER`` is named in the title).
+
+Spectra
+-------
+
+The SFDR rows come from the model. It builds the continuous differential output of a coherent
+full-scale tone (97 and 461 cycles in 1024 samples, 18.95 and 90.04 MHz) at 32 points a period
+from the segment currents, the output capacitance of each segment from .ac, a rise and a fall
+delay for every line and kind of group step, the measured step shapes, and the white noise
+estimate, and reads the largest spur from DC to fs/2.
+
+.. figure:: model_spectra.png
+
+   Model spectra of the sample with the lowest SFDR at 18.95 MHz, from ``make plots``.
+
+The model is checked against transistors outside CI by a tone record (doc/tone_record.rst,
+``make tone-record``): a 256-sample coherent tone near 19 and 90 MHz on the whole DAC at
+tt_1v80_27C and ss_1v62_m40C without mismatch. The transistor SFDR is 51.4 to 52.6 dBc, set by
+the third harmonic, against 56.2 to 59.5 dBc for the model at the same corner and tone. So the
+model is optimistic by 4.3 to 7.0 dB. The model reads its line delays through transparent
+latches, and the clocked register makes their dependence on the group step stronger. No
+transistor tone with mismatch was run, so the sfdr_19mhz figure above, which is the model's
+as the specification asks, should be read with that margin in mind: the transistor tones
+without mismatch leave 3.4 dB to the 48 dBc limit.
+
+.. figure:: tone_spectra.png
+
+   Transistor and model spectra of the tone record, from ``make tone-record`` (doc/tone_record.rst).
+
+Settling
+--------
+
+.. figure:: settling.png
+
+   Differential output of the settling bench at tt_1v80_27C, codes 0 0 127 128 127 128 0 255 0
+   255 0 at 200 MS/s, from ``signoff sim signoff/gasket_steer.toml settling --corner
+   tt_1v80_27C`` (``make plots``).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+figures are estimates. The model bench runs .noise on the decoder, the extracted array and the
+bias at code 128 with noiseless loads, and the model adds the white part as current noise with a
+fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output current noise, white part (estimate)
+     - SNR from DC to fs/2, full-scale sine (estimate)
+   * - tt_1v80_27C
+     - 18.7 to 18.9 pA/sqrt(Hz)
+     - 77.5 to 77.6 dB
+   * - ss_1v62_m40C
+     - 17.4 to 17.7 pA/sqrt(Hz)
+     - 78.0 to 78.2 dB
+   * - ff_1v98_85C
+     - 19.9 to 20.1 pA/sqrt(Hz)
+     - 77.0 to 77.1 dB
+
+The ranges are over the five mismatch samples of the CI run.
+
+Area and power
+--------------
+
+The drawn unit array is 114.80 x 133.68 um, 15,346 um2 (the lvs figure unit_array.area_um2),
+with 2,139 fF of extracted wiring. It holds the 255 units, a ring of dummies and the twelve
+switch pairs, and it passes the kit's KLayout DRC deck, Magic's full rules and LVS. The layout
+script prints a worst avss drop of 65.2 uV between unit sources at full scale. The register,
+the decoder and the bias are not drawn, so the area of the whole IP is not known.
+
+The supply power at tt_1v80_27C and 200 MS/s is 15.39 mW, measured over whole periods of the
+dac bench with the loads and the reference returned to the one supply. The 2.04 mA of output
+current through the loads is about 3.7 mW of it.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The unit array (``make doc/layout.png``): 16 x 16 units in common centroid inside a ring of
+   dummies, the switch row along the output edge, and the avss mesh in met3 and met4.
+
+Open items
+----------
+
+- settling_400, a stretch row, is missed: 1.68 ns at 400 MS/s against 1.25 ns.
+- At the supply and temperature crossings ss, 1.62 V, 85 C and ff, 1.62 V, 85 C, outside the
+  sign-off corners, a line that keeps its state dips to 0.270 and 0.272 V of sel difference
+  against the 0.347 and 0.340 V that steer 99.9% of a 64-unit segment there (doc/corner_crossings.rst).
+  It still steers more than 99%. Three attempts are recorded in doc/attempts, and the case stays
+  in signoff/pending.
+- The model's SFDR is 4.3 to 7.0 dB above the transistor tone record (see Spectra).
