@@ -73,7 +73,9 @@ The 400 MS/s stretch row is missed. `signoff/pending` keeps the held-line margin
 and temperature crossings outside the sign-off corners, missed after three recorded attempts
 (doc/attempts, doc/corner_crossings.rst). The whole of `.ci/run` took 23.1 minutes on eight
 cores, over the 20 minutes aimed at: the model bench now runs .ac, .noise and a step pattern for
-every sample, and the weak_gate_swing fault runs it again at all 15 samples.
+every sample, and the weak_gate_swing fault runs it again at all 15 samples. A second whole run, on
+the commit that adds the datasheet, also ended in SIGNOFF PASS for both configurations and took
+39.4 minutes, most of the difference in the planted-fault runs (1,475 s against 784 s).
 
 ![Unit array layout](doc/layout.png)
 
