@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
 import tone_record  # noqa: E402
-from model import linearity, settling, static  # noqa: E402
+from model import linearity, settling, spectrum, static  # noqa: E402
 
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 # the model's own tones, as the SFDR rows use them
@@ -110,7 +110,7 @@ def plot_linearity(folder, command, path):
 
 
 def spectrum_db(record, samples):
-    amplitude = np.abs(np.fft.rfft(record))[: samples // 2 + 1]
+    amplitude = spectrum.amplitudes(record, samples)
     amplitude[0] = 0
     with np.errstate(divide="ignore"):
         return 20 * np.log10(amplitude / amplitude.max())
@@ -212,6 +212,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlotError, tone_record.RecordError, OSError, ImportError, ValueError) as error:
+    except (PlotError, tone_record.RecordError, spectrum.SpectrumError, OSError, ImportError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)
