@@ -85,14 +85,11 @@ Xdcs avss vcs avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 
 Xdcas avss vcas avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 
-* replica gate half, the low side of a gate with one parallel input on
-Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same tail as a gate
+* replica buffer half, the low side of a switch buffer
+Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same tail as a buffer
+Xrin rbelow avdd rtail avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same input, on
 Xrcas replica avdd rbelow avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same output cascode
-Xrin rbelow avdd rpar avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same input as a gate
-Xron rpar avdd rtail avss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same always-on device
-Xrholdtail rhold vtail avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same cross-coupled tail
-Xrhold replica avdd rhold avss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same cross-coupled device
-Xrload replica vload_sense avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.78 ps=8.78 $ same load as a gate
+Xrload replica vload_sense avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.78 ps=8.78 $ same load as a buffer
 
 * divider, tap at 3/4 avdd
 Xdiv1 avdd tap avss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 57 kohm each

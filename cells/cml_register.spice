@@ -1,5 +1,5 @@
 * Eight-bit CML input register, CMOS in, low-swing CML out
-.subckt cml_register d7 d6 d5 d4 d3 d2 d1 d0 clk q7 qb7 q6 qb6 q5 qb5 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 qb0 vtail vload avdd avss
+.subckt cml_register d7 d6 d5 d4 d3 d2 d1 d0 clk ck ckb q7 qb7 q6 qb6 q5 qb5 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 qb0 vtail vload avdd avss
 
 * clock input buffer
 Xclkinn clk0 clk avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both branches
@@ -23,14 +23,6 @@ Xckbdrvp ckb clk1 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 
 Cwire_ck ck avss 60f
 Cwire_ckb ckb avss 60f
 
-* Every slave output carries about 35 fF of gate capacitance (Xfilter). At the
-* falling clock edge the slave passes from track to hold, and its hold node used
-* to borrow the tail current to fall by about 0.4 V, which made the low output
-* jump and moved the DAC output inside the settling band at 2.7 ns. The hold
-* keep-alive of cml_latch and this filter keep that below the band. A larger
-* filter slows every q edge, and slow q edges deepen the dip of a held line at
-* a group code 1 to 2 step, so the filter is no larger than the kick needs.
-
 * bit 7
 Xdata7an data7x d7 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
 Xdata7ap data7x d7 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load
@@ -40,12 +32,7 @@ Xdata7passn datab7x avdd d7 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata7passp datab7x avss d7 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata7cn datab7 datab7x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata7cp datab7 datab7x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster7 data7 datab7 ckb ck m7 mb7 vtail vload avdd avss cml_latch size=1
-xslave7 m7 mb7 ck ckb q7 qb7 vtail vload avdd avss cml_latch size=2.5
-Cwire_q7 q7 avss 5f
-Cwire_qb7 qb7 avss 5f
-Xfilter_q7 avss q7 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb7 avss qb7 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster7 data7 datab7 ckb ck q7 qb7 vtail vload avdd avss cml_latch size=1
 
 * bit 6
 Xdata6an data6x d6 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -56,12 +43,7 @@ Xdata6passn datab6x avdd d6 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata6passp datab6x avss d6 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata6cn datab6 datab6x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata6cp datab6 datab6x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster6 data6 datab6 ckb ck m6 mb6 vtail vload avdd avss cml_latch size=1
-xslave6 m6 mb6 ck ckb q6 qb6 vtail vload avdd avss cml_latch size=2.5
-Cwire_q6 q6 avss 5f
-Cwire_qb6 qb6 avss 5f
-Xfilter_q6 avss q6 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb6 avss qb6 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster6 data6 datab6 ckb ck q6 qb6 vtail vload avdd avss cml_latch size=1
 
 * bit 5
 Xdata5an data5x d5 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -72,12 +54,7 @@ Xdata5passn datab5x avdd d5 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata5passp datab5x avss d5 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata5cn datab5 datab5x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata5cp datab5 datab5x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster5 data5 datab5 ckb ck m5 mb5 vtail vload avdd avss cml_latch size=1
-xslave5 m5 mb5 ck ckb q5 qb5 vtail vload avdd avss cml_latch size=2.5
-Cwire_q5 q5 avss 5f
-Cwire_qb5 qb5 avss 5f
-Xfilter_q5 avss q5 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb5 avss qb5 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster5 data5 datab5 ckb ck q5 qb5 vtail vload avdd avss cml_latch size=1
 
 * bit 4
 Xdata4an data4x d4 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -88,12 +65,7 @@ Xdata4passn datab4x avdd d4 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata4passp datab4x avss d4 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata4cn datab4 datab4x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata4cp datab4 datab4x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster4 data4 datab4 ckb ck m4 mb4 vtail vload avdd avss cml_latch size=1
-xslave4 m4 mb4 ck ckb q4 qb4 vtail vload avdd avss cml_latch size=2.5
-Cwire_q4 q4 avss 5f
-Cwire_qb4 qb4 avss 5f
-Xfilter_q4 avss q4 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb4 avss qb4 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster4 data4 datab4 ckb ck q4 qb4 vtail vload avdd avss cml_latch size=1
 
 * bit 3
 Xdata3an data3x d3 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -104,12 +76,7 @@ Xdata3passn datab3x avdd d3 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata3passp datab3x avss d3 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata3cn datab3 datab3x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata3cp datab3 datab3x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster3 data3 datab3 ckb ck m3 mb3 vtail vload avdd avss cml_latch size=1
-xslave3 m3 mb3 ck ckb q3 qb3 vtail vload avdd avss cml_latch size=2.5
-Cwire_q3 q3 avss 5f
-Cwire_qb3 qb3 avss 5f
-Xfilter_q3 avss q3 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb3 avss qb3 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster3 data3 datab3 ckb ck q3 qb3 vtail vload avdd avss cml_latch size=1
 
 * bit 2
 Xdata2an data2x d2 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -120,12 +87,7 @@ Xdata2passn datab2x avdd d2 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata2passp datab2x avss d2 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata2cn datab2 datab2x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata2cp datab2 datab2x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster2 data2 datab2 ckb ck m2 mb2 vtail vload avdd avss cml_latch size=1
-xslave2 m2 mb2 ck ckb q2 qb2 vtail vload avdd avss cml_latch size=2.5
-Cwire_q2 q2 avss 5f
-Cwire_qb2 qb2 avss 5f
-Xfilter_q2 avss q2 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb2 avss qb2 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster2 data2 datab2 ckb ck q2 qb2 vtail vload avdd avss cml_latch size=1
 
 * bit 1
 Xdata1an data1x d1 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -136,12 +98,7 @@ Xdata1passn datab1x avdd d1 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata1passp datab1x avss d1 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata1cn datab1 datab1x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata1cp datab1 datab1x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster1 data1 datab1 ckb ck m1 mb1 vtail vload avdd avss cml_latch size=1
-xslave1 m1 mb1 ck ckb q1 qb1 vtail vload avdd avss cml_latch size=2.5
-Cwire_q1 q1 avss 5f
-Cwire_qb1 qb1 avss 5f
-Xfilter_q1 avss q1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb1 avss qb1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster1 data1 datab1 ckb ck q1 qb1 vtail vload avdd avss cml_latch size=1
 
 * bit 0
 Xdata0an data0x d0 avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, light load
@@ -152,11 +109,6 @@ Xdata0passn datab0x avdd d0 avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xdata0passp datab0x avss d0 avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay of first inverter
 Xdata0cn datab0 datab0x avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives master pair
 Xdata0cp datab0 datab0x avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives master pair
-xmaster0 data0 datab0 ckb ck m0 mb0 vtail vload avdd avss cml_latch size=1
-xslave0 m0 mb0 ck ckb q0 qb0 vtail vload avdd avss cml_latch size=2.5
-Cwire_q0 q0 avss 5f
-Cwire_qb0 qb0 avss 5f
-Xfilter_q0 avss q0 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
-Xfilter_qb0 avss qb0 avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold handover filter
+xmaster0 data0 datab0 ckb ck q0 qb0 vtail vload avdd avss cml_latch size=1
 
 .ends cml_register
