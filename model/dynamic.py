@@ -19,6 +19,7 @@ LINES = static.LINES
 # Which bits of a line's group changed. A gate turns over faster when both of its inputs
 # move than when one does, so t1 and t3 each carry a delay for every kind of group step.
 KINDS = ("lower", "upper", "both")
+DIRECTIONS = ("rise", "fall")
 
 
 @dataclass
@@ -244,10 +245,12 @@ def waveform(parameters, codes, points=32, seed=1):
     return output
 
 
-def pattern_delays(time, lines, values, edges, end):
-    """Rise and fall delay tables (KINDS by LINES) from a run in which every group steps through
-    `values` together, value i + 1 taking over at edges[i]. Each line that changes must cross
-    exactly once before the next edge, and a delay measured twice is averaged.
+def group_step_delays(time, lines, values, edges, end):
+    """Every line change of a run in which every group steps through `values` together, value
+    i + 1 taking over at edges[i], as (direction, kind, line, delay) records in time order.
+
+    A line that changes must cross zero exactly once before the next edge (or `end`), in its
+    own direction, and a line that keeps its state must not cross at all.
     """
     time = vector(time, "time")
     lines = np.asarray(lines, dtype=float)
@@ -256,27 +259,44 @@ def pattern_delays(time, lines, values, edges, end):
     if len(values) != len(edges) + 1 or not (time[0] <= edges[0] and edges[-1] < end <= time[-1]):
         raise static.ModelError("the edges do not fit the values or the record")
     windows = list(edges[1:]) + [end]
-    found = {direction: [[[] for _ in range(LINES)] for _ in KINDS] for direction in ("rise", "fall")}
+    crossings = {direction: [settling.crossings(time, line, 0.0, direction == "rise") for line in lines]
+                 for direction in DIRECTIONS}
+    changes = []
     for before, after, start, stop in zip(values[:-1], values[1:], edges, windows):
         code_before = sum(before << (2 * group) for group in range(static.GROUPS))
         code_after = sum(after << (2 * group) for group in range(static.GROUPS))
         kind = step_kinds([code_before, code_after])[1]
         old, new = static.lines(code_before), static.lines(code_after)
-        for line in np.flatnonzero(old != new):
+        for line in range(LINES):
+            found = {direction: cross[line][(cross[line] > start) & (cross[line] < stop)]
+                     for direction, cross in crossings.items()}
+            count = found["rise"].size + found["fall"].size
+            if old[line] == new[line]:
+                if count:
+                    raise static.ModelError(f"line {line} crosses {count} times after {start:.3e} s where it holds")
+                continue
             direction = "rise" if new[line] > old[line] else "fall"
-            cross = settling.crossings(time, lines[line], 0.0, direction == "rise")
-            cross = cross[(cross > start) & (cross < stop)]
-            if cross.size != 1:
-                raise static.ModelError(f"line {line}: {cross.size} {direction} crossings after {start:.3e} s")
-            found[direction][kind[line]][line].append(float(cross[0] - start))
+            if count != 1 or found[direction].size != 1:
+                raise static.ModelError(f"line {line}: {found['rise'].size} rise and {found['fall'].size} fall"
+                                        f" crossings after {start:.3e} s, expected one {direction}")
+            changes.append((direction, KINDS[kind[line]], line, float(found[direction][0] - start)))
+    return changes
 
+
+def delay_tables(changes):
+    """Rise and fall delay tables (KINDS by LINES) from group_step_delays records, a delay
+    measured twice averaged. Every line and kind of step must have been measured."""
     tables = {}
-    for direction, table in found.items():
+    for direction in DIRECTIONS:
+        found = [[[] for _ in range(LINES)] for _ in KINDS]
+        for sense, kind, line, delay in changes:
+            if sense == direction:
+                found[KINDS.index(kind)][line].append(delay)
         result = np.full((len(KINDS), LINES), np.nan)
-        for kind, row in enumerate(table):
-            for line, values_found in enumerate(row):
-                if values_found:
-                    result[kind, line] = np.mean(values_found)
+        for kind, row in enumerate(found):
+            for line, delays in enumerate(row):
+                if delays:
+                    result[kind, line] = np.mean(delays)
         # t2 follows the upper bit alone, so it never changes on a lower-bit step and
         # that entry, never used, takes the value of a step of both bits
         lower, both = KINDS.index("lower"), KINDS.index("both")
@@ -285,6 +305,12 @@ def pattern_delays(time, lines, values, edges, end):
             raise static.ModelError(f"{direction}: some line and kind of step was never measured")
         tables[direction] = result
     return tables["rise"], tables["fall"]
+
+
+def pattern_delays(time, lines, values, edges, end):
+    """Rise and fall delay tables (KINDS by LINES) from a run in which every group steps through
+    `values` together, value i + 1 taking over at edges[i]."""
+    return delay_tables(group_step_delays(time, lines, values, edges, end))
 
 
 def step_shape(time, output, edge, delay, end, spacing=5e-12):

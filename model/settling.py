@@ -173,9 +173,14 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
+def command(name, main):
+    """Run a post script, a failure ending it with a message on stderr and status 1."""
     try:
         sys.exit(main())
-    except WaveformError as error:
-        print(f"settling: {error}", file=sys.stderr)
+    except ValueError as error:
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command("settling", main)
