@@ -1,5 +1,6 @@
 """Model bench: segment currents from 13 DC states of decoder, array and bias, then DNL and INL."""
 
+import argparse
 import math
 import os
 import re
@@ -315,17 +316,23 @@ def dynamic_figures(model, table):
     return result
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--static", action="store_true",
+                        help="solve the DC states alone and print the static figures")
+    options = parser.parse_args(arguments)
+
     folder = Path(environment("SIGNOFF_DIR"))
     for name in (NOISE_FILE, STEP_FILE, PARAMETER_FILE):
         (folder / name).unlink(missing_ok=True)
     text = deck(Path.cwd(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                float(environment("SIGNOFF_VDD")), dynamic=True)
+                float(environment("SIGNOFF_VDD")), dynamic=not options.static)
     table = records(simulate(folder, text))
     result = figures(table)
-    model = parameters(folder, table)
-    model.save(folder / PARAMETER_FILE)
-    result.update(dynamic_figures(model, table))
+    if not options.static:
+        model = parameters(folder, table)
+        model.save(folder / PARAMETER_FILE)
+        result.update(dynamic_figures(model, table))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

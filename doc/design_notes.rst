@@ -410,6 +410,20 @@ Register drivers of the wrong size
    signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 5``), because the gates
    regenerate their inputs.
 
+A fault check that reran the whole model
+   The planted fault weak_gate_swing shows in the DC states alone, yet it was caught by the
+   dnl row, so the fault check ran the whole model bench, with its .ac, .noise and
+   transient, at 15 mismatch samples. The bench now takes ``--static``, which solves the 13
+   DC states alone and prints the figures that come from them. The bench model_static runs
+   it, and its row dnl_systematic holds the DNL without mismatch at ss_1v62_m40C to 0.05
+   LSB. Mismatch gives the DNL a sigma of about 0.15 LSB there, which puts the dnl row's 0.5
+   LSB at 3.4 sigma, and a systematic part of 0.05 LSB still leaves 3 sigma. ``signoff sim
+   signoff/gasket_steer.toml model_static --corner ss_1v62_m40C`` prints 0.00022 LSB
+   (0.00029 and 0.0010 LSB at tt_1v80_27C and ff_1v98_85C). With the fault applied to a copy
+   it prints 39.1 LSB, because the t2 line of the 64-unit group holds a sel difference of
+   0.053 V against 0.425 V, and its segment carries 237 uA of 506 uA. A run takes about 27 s
+   with or without the fault.
+
 Model's dynamic part
 --------------------
 

@@ -86,8 +86,9 @@ last column from the runs that it names.
      - the model fault would never be caught
      - The model-moving fault sits in the decoder (weak_gate_swing), and unit_array gets a
        configuration of kind analog with its own corners and one row.
-     - the fault weak_gate_swing (fails dnl), and signoff/unit_array.toml with its
-       full_scale row on the extraction
+     - the fault weak_gate_swing (fails dnl_systematic, the model's DNL from its DC states
+       without mismatch at ss_1v62_m40C), and signoff/unit_array.toml with its full_scale
+       row on the extraction
    * - R9
      - A MOS capacitor on vload is depleted at one corner and inverted at another, which moves
        the dominant pole and the phase margin with it.

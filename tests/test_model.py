@@ -207,6 +207,58 @@ def test_dc_deck_runs_no_dynamic_analysis():
         assert analysis not in text
 
 
+def fake_run(monkeypatch, tmp_path, log):
+    """main() reads log in place of ngspice's output, and the decks it would run are kept."""
+    decks = []
+
+    def simulate(folder, text):
+        decks.append(text)
+        if log is None:
+            raise bench.BenchError("no simulation here")
+        return log
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "/run/header.spice"),
+                        ("SIGNOFF_NETLIST", "/run/cells.spice"), ("SIGNOFF_VDD", "1.62")):
+        monkeypatch.setenv(name, value)
+    return decks
+
+
+def test_static_switch_runs_dc_states_alone(monkeypatch, tmp_path, capsys):
+    decks = fake_run(monkeypatch, tmp_path, CASE.read_text())
+    assert bench.main(["--static"]) == 0
+    (text,) = decks
+    assert text.count("\nop\n") == 13
+    for analysis in ("\nac ", "\nnoise ", "\ntran ", "acmag"):
+        assert analysis not in text
+    printed = capsys.readouterr().out
+    assert "dnl_lsb = 0.199799\n" in printed and "inl_lsb = 0.188103\n" in printed
+    assert "sfdr" not in printed and "delay" not in printed
+
+
+def test_without_switch_the_deck_is_dynamic(monkeypatch, tmp_path):
+    decks = fake_run(monkeypatch, tmp_path, None)
+    with pytest.raises(bench.BenchError):
+        bench.main([])
+    (text,) = decks
+    assert text.count("\nac dec 1 1e+07 1e+08\n") == 13
+    assert "\ntran " in text and "\nnoise " in text
+
+
+@pytest.mark.parametrize("log", ["", "dnl_lsb = 0.1\n"], ids=["empty_log", "no_states"])
+def test_static_switch_refuses_log_without_states(monkeypatch, tmp_path, log):
+    fake_run(monkeypatch, tmp_path, log)
+    with pytest.raises(bench.BenchError):
+        bench.main(["--static"])
+
+
+def test_static_switch_needs_the_supply(monkeypatch, tmp_path):
+    fake_run(monkeypatch, tmp_path, CASE.read_text())
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(bench.BenchError):
+        bench.main(["--static"])
+
+
 def test_dynamic_deck_holds_every_analysis_once():
     text = bench.deck(Path("/project"), "/run/header.spice", "/run/cells.spice", 1.62, dynamic=True)
     assert text.count("\nop\n") == 13
