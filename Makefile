@@ -1,21 +1,41 @@
-PYTHON ?= python3
+BASE_PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIGS = signoff/unit_array.toml signoff/gasket_steer.toml
+
+# Every Python bench is written as python3 in signoff/*.toml, so the environment's bin goes
+# first on PATH for signoff. The signoff command itself starts its own interpreter.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
+VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
 .PHONY: test requirements pytest signoff gds doc/layout.png tone-record plots
 
 test: requirements pytest signoff
 
-requirements:
+requirements: $(VENV)/requirements.stamp
+
+$(VENV)/requirements.stamp: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VENV)/plots.stamp: requirements-plots.txt $(VENV)/requirements.stamp
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	touch $@
 
 pytest: requirements
-	$(PYTHON) -m pytest -q tests
+	started=$$(date +%s.%N); status=0; \
+	$(PYTHON) -m pytest -q tests || status=$$?; \
+	$(PYTHON) .ci/phase_times.py pytest --started $$started; \
+	exit $$status
 
 # every configuration runs, and the target fails if any of them did
-signoff: gds
+signoff: gds requirements
 	status=0; \
-	for config in signoff/unit_array.toml signoff/gasket_steer.toml; do \
-		signoff run $$config || status=1; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); started=$$(date +%s.%N); \
+		$(VENV_PATH) signoff run $$config || status=1; \
+		$(PYTHON) .ci/phase_times.py $$name --started $$started --report build/signoff/$$name/report.json || status=1; \
 	done; \
 	exit $$status
 
@@ -34,12 +54,12 @@ TONE_CYCLES = 25 115
 TONE_RUNS = $(foreach corner,$(TONE_CORNERS),$(foreach cycles,$(TONE_CYCLES),build/tone/$(corner)/$(cycles).log))
 TONE_MODELS = $(foreach corner,$(TONE_CORNERS),build/tone/$(corner)/model.log)
 
-tone-record: $(TONE_RUNS) $(TONE_MODELS)
+tone-record: $(TONE_RUNS) $(TONE_MODELS) | requirements
 	$(PYTHON) doc/tone_record.py --corners $(TONE_CORNERS) --cycles $(TONE_CYCLES) --out doc/tone_record.rst
 
-build/tone/%.log: | gds
+build/tone/%.log: | gds requirements
 	mkdir -p $(@D)
-	signoff sim signoff/gasket_steer.toml tone --corner $(*D) --at cycles=$(*F) --out build/tone/$* > $@.part
+	$(VENV_PATH) signoff sim signoff/gasket_steer.toml tone --corner $(*D) --at cycles=$(*F) --out build/tone/$* > $@.part
 	mv $@.part $@
 
 
@@ -48,27 +68,26 @@ build/tone/%.log: | gds
 PLOT_CORNERS = tt_1v80_27C ss_1v62_m40C ff_1v98_85C
 PLOT_MODELS = $(foreach corner,$(PLOT_CORNERS),build/plots/model/$(corner).log)
 
-plots: $(PLOT_MODELS) build/plots/settling.log $(TONE_RUNS) $(TONE_MODELS)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+plots: $(PLOT_MODELS) build/plots/settling.log $(TONE_RUNS) $(TONE_MODELS) $(VENV)/plots.stamp
 	$(PYTHON) doc/plots.py --model $(basename $(PLOT_MODELS)) --settling build/plots/settling \
 		--corners $(TONE_CORNERS) --cycles $(TONE_CYCLES)
 
 # signoff sim exits 1 whenever a row misses, and at one corner the other corners' rows miss
 # on a good run, so each rule requires the bench's own figure line instead.
-build/tone/%/model.log: | gds
+build/tone/%/model.log: | gds requirements
 	mkdir -p $(@D)
-	-signoff sim signoff/gasket_steer.toml model --corner $* --samples 0 --out build/tone/$*/model > $@.part
+	-$(VENV_PATH) signoff sim signoff/gasket_steer.toml model --corner $* --samples 0 --out build/tone/$*/model > $@.part
 	grep -q "^model $*: dnl_lsb=" $@.part
 	mv $@.part $@
 
-build/plots/model/%.log: | gds
+build/plots/model/%.log: | gds requirements
 	mkdir -p $(@D)
-	-signoff sim signoff/gasket_steer.toml model --corner $* -j 1 --out build/plots/model/$* > $@.part
+	-$(VENV_PATH) signoff sim signoff/gasket_steer.toml model --corner $* -j 1 --out build/plots/model/$* > $@.part
 	grep -q "^model $* mismatch: dnl_lsb=" $@.part
 	mv $@.part $@
 
-build/plots/settling.log: | gds
+build/plots/settling.log: | gds requirements
 	mkdir -p $(@D)
-	-signoff sim signoff/gasket_steer.toml settling --corner tt_1v80_27C --out build/plots/settling > $@.part
+	-$(VENV_PATH) signoff sim signoff/gasket_steer.toml settling --corner tt_1v80_27C --out build/plots/settling > $@.part
 	grep -q "^settling tt_1v80_27C: midscale_ns=" $@.part
 	mv $@.part $@

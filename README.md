@@ -95,13 +95,30 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 | Command | Does |
 |---|---|
 | `make signoff` | builds the array's GDS, then `signoff run` on signoff/unit_array.toml and signoff/gasket_steer.toml, every bench at every corner and the planted faults |
-| `make test` | installs requirements.txt (numpy, scipy, pytest), runs pytest on the project's own Python, then `make signoff` |
+| `make test` | `make requirements`, then `make pytest`, then `make signoff` |
+| `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, scipy, pytest) into it, again only when requirements.txt has changed |
+| `make pytest` | pytest on the project's own Python, from build/venv |
 | `make gds` | build/gds/unit_array.gds from layout/unit_array.py |
 | `make tone-record` | the transistor tone record outside CI, written to doc/tone_record.rst |
-| `make plots` | the datasheet's plots in doc/, from model, settling and tone runs (needs requirements-plots.txt, matplotlib) |
+| `make plots` | the datasheet's plots in doc/, from model, settling and tone runs (adds requirements-plots.txt, matplotlib, to build/venv) |
 
-CI runs `.ci/run`, which installs make where it is missing, prints `signoff/pending` and calls
-`make test`.
+Any python3 will do, including a system interpreter that is marked externally managed, since
+nothing is installed into it. Every Python bench and post script is written as `python3` in
+signoff/*.toml, and the make targets put build/venv/bin first on PATH for `signoff run` and
+`signoff sim`, so the benches run from the environment. The signoff command starts an
+interpreter of its own, which the environment does not reach. The layout script needs klayout.db and
+runs with $PYTHON_EXE instead, which has it on the design machines.
+
+`make pytest` and `make signoff` print the wall time of each phase on lines that begin with
+"time": pytest, and for each configuration its spec check (the specification rows), its faults
+check (the planted faults) and the whole run. The checks' times are read from
+build/signoff/NAME/report.json, where signoff records the wall time of every check. The spec
+check runs alongside DRC, LVS and extraction, and the faults check after them, so the two times
+do not add up to the whole run.
+
+CI runs `.ci/run`, which installs make where it is missing, and python3-venv where python3 has
+no ensurepip (Debian's), prints `signoff/pending`, calls `make test` and ends with the phase
+times again.
 
 ## Contents
 
