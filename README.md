@@ -105,8 +105,9 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 Any python3 will do, including a system interpreter that is marked externally managed, since
 nothing is installed into it. Every Python bench and post script is written as `python3` in
 signoff/*.toml, and the make targets put build/venv/bin first on PATH for `signoff run` and
-`signoff sim`, so the benches run from the environment. The signoff command starts an
-interpreter of its own, which the environment does not reach. The layout script needs klayout.db and
+`signoff sim`, so the benches run from the environment. A bench run by hand needs the same
+(`. build/venv/bin/activate` first), or it gets whatever python3 is on PATH. The signoff command
+starts an interpreter of its own, which the environment does not reach. The layout script needs klayout.db and
 runs with $PYTHON_EXE instead, which has it on the design machines.
 
 `make pytest` and `make signoff` print the wall time of each phase on lines that begin with
