@@ -8,6 +8,76 @@ of a bench deck, unless a ``signoff`` run is named.
 Register and decoder
 --------------------
 
+The entries of this section up to "Tails above their nominal current" were written for the
+decoder that ran from the landed first circuit to commit 8b3aa4f, in which eight slave
+latches fed twelve unclocked OR gates. They are kept for their figures. The first entry below
+describes the decoder that replaced it.
+
+Line delays that depend on the kind of group step
+   With unclocked gates fed by the slave latches, an OR or AND line turned about 80 ps late in
+   one direction and 50 ps early in the other when only one bit of its group moved, against
+   its timing when both moved. The parallel side's pull depends on how many of its inputs are
+   on while their edges still move, so sizing could not remove it. ``signoff sim
+   signoff/gasket_steer.toml steps --corner CORNER`` on that decoder printed a
+   group_step_skew_ps of 132.4, 128.1 and 139.6 ps at tt_1v80_27C, ss_1v62_m40C and
+   ff_1v98_85C, and the transistor tones lost their third harmonic to it.
+
+   Decoding now happens in the register's slave stage. Each line has its own clocked gate
+   (cml_gate), a CML latch whose track side is the OR stack and whose hold side is a
+   cross-coupled pair, fed by the eight master latches. Its inputs settle half a period
+   before the rising clock edge, and the edge alone decides when the line turns. A CML buffer
+   (cml_buffer) after each clocked gate drives the switch pair. The register keeps its CMOS
+   input stage, its clock drivers and the eight masters. The gates' cross-coupled pairs, the
+   slaves, the slave filters and the decoder's dummy inputs are gone.
+
+Clocked gates at the switches
+   The first version drove the sel nets from the clocked gates directly. It gave 26.6 ps of
+   group-step spread at tt_1v80_27C, but the handovers of the latch reached the switches.
+   While the latch holds, its track node floats about 0.4 V above its operating level, and at
+   the rising clock edge the tail pulls it down with current taken from the low output, which
+   rose by 0.18 V. Held lines fell to 0.288 V of sel difference. At the falling edge the hold
+   node does the same by 0.22 V, and the low sel nets moved the output by 27 uA (3.4 LSB)
+   through the off switches' gate-drain capacitance, so full-scale settling read 3.6 ns. A
+   capacitor from ckb to the track node (18 fF) and one from ck to the hold node (8 fF) made
+   the rising-edge dip worse (0.22 V), because ckb falls slowly and the track device turns on
+   before the capacitor has moved the node. A CML buffer between the clocked gate and the
+   switch pair does not pass a move of its input's low level, and with it held lines stay at
+   0.44 V at tt_1v80_27C.
+
+Stack middle node on the track node
+   With the buffer in place the spread was 23.6 ps, and a line that turned on a step of the
+   upper bit alone came 16 to 20 ps after one that turned on the lower bit alone. The series
+   side's lower device then conducts and ties the stack's middle node to the track node,
+   which has more capacitance to discharge at the edge. Masters at twice the current did not
+   change it (22.7 ps), so the input edges were not the cause. The series side is now two
+   stacks of half the width in opposite order, so the same capacitance hangs on the track
+   node whichever single bit is on.
+
+Track node keep-alive
+   A sink on the track node, beside the one on the hold node, keeps the track side
+   conducting a little while the latch holds, so its node moves less at the edge. A W 3 um
+   sink cut the spread at tt_1v80_27C from 23.6 to 15.6 ps and a W 5 um sink to 14.1 ps. The
+   track side then steers that current by the new data while the latch holds, which the
+   buffer does not pass. At W 5 um (about 40% of the tail) the hold pair lost its state at
+   ss, 1.62 V, 85 C, about 1.5 ns after the falling edge, and the settling bench found no
+   midscale step (``--corner ss_1v62_m40C --at temp=85``). The sink is now W 2 um (about 25
+   uA) and the hold pair W 4 um, which hold there with a spread of 22.8 ps.
+
+Rise and fall balance of the clocked gate
+   A line turns on through the parallel side and off through the series side. With both
+   inputs on, the parallel side was 10 to 14 ps faster. Parallel inputs of W 6 um over an
+   always-on device of W 3 um make one input nearly as strong as two, and the spread at
+   tt_1v80_27C came to 13.5 ps in a copy of the step deck. What is left is mostly the steps
+   in which every line turns at once (0 to 255, 255 to 0), early when they rise and late when
+   they fall.
+
+Unit matching after the replica change
+   The replica in the bias lost four devices with the gate's cross-coupled pair, which
+   reshuffles the mismatch draws of the unit_match bench once more. Its 30 fixed samples at
+   ss_1v62_m40C read 0.965% (``signoff sim signoff/gasket_steer.toml unit_match --corner
+   ss_1v62_m40C --samples 30``), against 1.072% before. This is the same unit, not better
+   matching.
+
 Falling-edge kick at the output
    The first full-scale settling run (``signoff sim signoff/gasket_steer.toml settling``,
    tt_1v80_27C) gave 2.74 ns against 2.5 ns, although the output had settled by 1.3 ns. At
