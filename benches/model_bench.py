@@ -1,4 +1,5 @@
-"""Model bench: segment currents from 13 DC states of decoder, array and bias, then DNL and INL."""
+"""Model bench: segment currents from 13 DC states of decoder, array and bias, then DNL and INL,
+and with the line delays and step shapes of the whole clocked DAC, SFDR."""
 
 import argparse
 import math
@@ -11,8 +12,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import dynamic, linearity, settling, spectrum, static  # noqa: E402
+import dac_bench  # noqa: E402
+from model import dynamic, linearity, settling, spectrum, static, steps  # noqa: E402
 
 BITS = 8
 RECORD = re.compile(r"^([a-z]+\d*)_(\d+) = (\S+)$")
@@ -20,15 +23,6 @@ RECORD = re.compile(r"^([a-z]+\d*)_(\d+) = (\S+)$")
 # previous plot's vectors in place, so both are refused.
 FAILURES = re.compile(r"error|abort|singular|too small|transient op|iteration limit", re.IGNORECASE)
 
-
-# group values of the transient, every group together, and the 50% points of the data edges
-STEP_VALUES = (0, 1, 0, 2, 0, 3, 2, 3, 1, 3, 0)
-FIRST_EDGE = 1e-9
-SPACING = 5e-9
-EDGES = FIRST_EDGE + SPACING * np.arange(len(STEP_VALUES) - 1)
-STOP = EDGES[-1] + SPACING
-FULL_RISE = 4
-FULL_FALL = 9
 AC_LOW = 10e6
 AC_HIGH = 100e6
 NOISE_CODE = 128
@@ -37,7 +31,6 @@ NOISE_HIGH = 100e6
 # above the flicker corner of the unit sources
 WHITE_LOW = 10e6
 NOISE_FILE = "model_noise.txt"
-STEP_FILE = "model_steps.txt"
 PARAMETER_FILE = "model_parameters.json"
 LOAD = 50.0
 PERIOD = 5e-9
@@ -45,6 +38,8 @@ SAMPLES = 1024
 POINTS = 32
 SEED = 1
 TONES = (("sfdr_19mhz", 97), ("sfdr_90mhz", 461))
+STEPS_TEMPLATE = Path(__file__).resolve().parent / "steps.sp"
+STEPS_DECK = "steps.sp"
 
 
 class BenchError(RuntimeError):
@@ -109,22 +104,11 @@ def noise_block(vdd):
     ]
 
 
-def step_block():
-    """Every group through STEP_VALUES, from the sources' own waveforms."""
-    sels = " ".join(f"v(sel_p{line}) v(sel_n{line})" for line in range(static.LINES))
-    lines = ["* steps", f"save v(outp) v(outn) {sels}", f"tran 10p {STOP * 1e9:g}n 0 10p",
-             "let idiff = (v(outn) - v(outp)) / 50"]
-    lines += [f"let line{line} = v(sel_p{line}) - v(sel_n{line})" for line in range(static.LINES)]
-    lines.append(f"wrdata {STEP_FILE} idiff " + " ".join(f"line{line}" for line in range(static.LINES)))
-    return lines
-
-
 def deck(root, header, netlist, vdd, dynamic=False):
-    """The 13 DC states, and with dynamic their .ac, then .noise and the steps, all in one deck
-    so that every analysis sees the same mismatch draw."""
+    """The 13 DC states, and with dynamic their .ac, then .noise, all in one deck so that every
+    analysis sees the same mismatch draw."""
     text = [
         "* Gasket-Steer model bench, DC states of decoder, array and bias",
-        f".param first_edge={FIRST_EDGE * 1e9:g}n spacing={SPACING * 1e9:g}n",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/cells/cml_decoder.spice",
@@ -140,9 +124,14 @@ def deck(root, header, netlist, vdd, dynamic=False):
     for index, code in enumerate(static.STATE_CODES):
         text += state_block(index, int(code), vdd) + (admittance_block(index) if dynamic else []) + [""]
     if dynamic:
-        text += noise_block(vdd) + [""] + step_block()
+        text += noise_block(vdd)
     text += [".endc", ".end", ""]
     return "\n".join(text)
+
+
+def clocked_deck(header, netlist):
+    """The steps bench on the whole DAC at 200 MS/s, which writes steps.WAVEFORMS."""
+    return dac_bench.deck(STEPS_TEMPLATE.read_text(), None, header, netlist)
 
 
 def simulate(folder, text):
@@ -245,26 +234,22 @@ def noise(folder, table):
 
 
 def parameters(folder, table):
-    """The model's parameters of this run, from the states, their .ac, the .noise and the steps."""
+    """The model's parameters of this run, from the states, their .ac and the .noise, and from the
+    clocked DAC's steps the line delays and step shapes, timed from the clock edge."""
     i_p, i_n, idle_p, idle_n = static.segment_currents(numbers(table, "ip"), numbers(table, "in"))
     g_p, g_n, g_idle_p, g_idle_n = dynamic.segment_terms(numbers(table, "gp"), numbers(table, "gn"))
     c_p, c_n, c_idle_p, c_idle_n = dynamic.segment_terms(numbers(table, "cphigh"), numbers(table, "cnhigh"))
 
-    time, vectors = settling.read_wrdata(folder / STEP_FILE, 1 + static.LINES)
-    output, lines = vectors[0], vectors[1:]
-    end = min(STOP, time[-1])
-    rise, fall = dynamic.pattern_delays(time, lines, STEP_VALUES, EDGES, end)
+    time, clock, sel_p, sel_n, output = steps.read(folder)
+    rise, fall = dynamic.delay_tables(steps.line_delays(time, clock, sel_p, sel_n))
 
-    # step shapes from the full-scale steps, 0 to 255 and back
+    # full-scale steps, each timed from its clock edge plus the current-weighted line delay
     both = dynamic.KINDS.index("both")
     weights = i_p + i_n
-    rise_time, rise_shape = dynamic.step_shape(time, output, EDGES[FULL_RISE], dynamic.weighted_delay(rise[both], weights),
-                                               EDGES[FULL_RISE + 1])
-    fall_time, fall_shape = dynamic.step_shape(time, output, EDGES[FULL_FALL], dynamic.weighted_delay(fall[both], weights),
-                                               end)
+    (rise_time, rise_shape), (fall_time, fall_shape), levels = steps.step_shapes(
+        time, clock, output, dynamic.weighted_delay(rise[both], weights), dynamic.weighted_delay(fall[both], weights))
     density, total = noise(folder, table)
 
-    levels = np.interp([EDGES[FULL_RISE], EDGES[FULL_RISE + 1], end], time, output)
     result = dynamic.Parameters(
         period=PERIOD, load_resistance=LOAD,
         segment_p=i_p, segment_n=i_n, idle_p=idle_p, idle_n=idle_n,
@@ -279,15 +264,15 @@ def parameters(folder, table):
             "conductance_hz": AC_LOW,
             "capacitance_hz": AC_HIGH,
             "step_levels_a": levels,
+            "delays": "from the rising clock edge at the pin, on the whole clocked DAC's own mismatch draw",
         },
     )
     result.check()
     return result
 
 
-def dynamic_figures(model, table):
+def dynamic_figures(model):
     curve = static.differential(model.segment_p, model.segment_n, model.idle_p, model.idle_n)
-    lsb = linearity.lsb(curve)
     result = {}
     for name, cycles in TONES:
         record = dynamic.waveform(model, static.tone_codes(cycles, SAMPLES), points=POINTS, seed=SEED)
@@ -300,8 +285,6 @@ def dynamic_figures(model, table):
     result["snr_nyquist_db_estimate"] = 20 * math.log10(amplitude / math.sqrt(2) / total)
     result["noise_density_pa_estimate"] = model.noise_density * 1e12
 
-    levels = model.notes["step_levels_a"]
-    result["step_error_lsb"] = ((levels[1] - levels[0]) - (curve[-1] - curve[0])) / lsb
     for direction in ("rise", "fall"):
         table = dynamic.delay_table(model, direction)
         for kind, row in zip(dynamic.KINDS, table):
@@ -322,17 +305,21 @@ def main(arguments=None):
                         help="solve the DC states alone and print the static figures")
     options = parser.parse_args(arguments)
 
-    folder = Path(environment("SIGNOFF_DIR"))
-    for name in (NOISE_FILE, STEP_FILE, PARAMETER_FILE):
+    folder, root = Path(environment("SIGNOFF_DIR")), Path.cwd()
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    for name in (NOISE_FILE, steps.WAVEFORMS, PARAMETER_FILE):
         (folder / name).unlink(missing_ok=True)
-    text = deck(Path.cwd(), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                float(environment("SIGNOFF_VDD")), dynamic=not options.static)
+    text = deck(root, header, netlist, float(environment("SIGNOFF_VDD")), dynamic=not options.static)
     table = records(simulate(folder, text))
     result = figures(table)
     if not options.static:
+        # The two decks of a sample do not share one mismatch draw. ngspice draws per device in
+        # netlist order and the two netlists differ, so the delays and step shapes of a mismatch
+        # sample come from the whole DAC's own draw at that seed.
+        dac_bench.run(folder, clocked_deck(header, netlist), root, name=STEPS_DECK)
         model = parameters(folder, table)
         model.save(folder / PARAMETER_FILE)
-        result.update(dynamic_figures(model, table))
+        result.update(dynamic_figures(model))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -341,7 +328,7 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, static.ModelError, linearity.LinearityError, settling.WaveformError,
+    except (BenchError, dac_bench.BenchError, static.ModelError, linearity.LinearityError, settling.WaveformError,
             spectrum.SpectrumError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

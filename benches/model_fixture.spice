@@ -3,60 +3,57 @@ vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
 * Slave latches held transparent, as in cml_register while ck is high. The
-* bench sets vd and vdb of each bit to CMOS levels for every DC state. In a
-* transient every group steps through 0 1 0 2 0 3 2 3 1 3 0 together, one value a
-* spacing from first_edge (50% points, 100 ps edges), so that t1 and t3 of every
-* group change on a step of the lower bit, of the upper bit and of both.
+* bench sets vd and vdb of each bit to CMOS levels for every DC state.
 vck ck_drive 0 {vdd}
 rck ck_drive ck 100
 vckb ckb_drive 0 0
 rckb ckb_drive ckb 100
 
-vd7 d7_drive 0 dc 0 pwl(0 0 {first_edge+2*spacing-50p} 0 {first_edge+2*spacing+50p} {vdd} {first_edge+3*spacing-50p} {vdd} {first_edge+3*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+7*spacing-50p} {vdd} {first_edge+7*spacing+50p} 0 {first_edge+8*spacing-50p} 0 {first_edge+8*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd7 d7_drive 0 dc 0
 rd7 d7_drive d7 100
-vdb7 db7_drive 0 dc {vdd} pwl(0 {vdd} {first_edge+2*spacing-50p} {vdd} {first_edge+2*spacing+50p} 0 {first_edge+3*spacing-50p} 0 {first_edge+3*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+7*spacing-50p} 0 {first_edge+7*spacing+50p} {vdd} {first_edge+8*spacing-50p} {vdd} {first_edge+8*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb7 db7_drive 0 dc {vdd}
 rdb7 db7_drive db7 100
 xmaster7 d7 db7 ck ckb q7 qb7 vtail vload avdd 0 cml_latch size=1
 
-vd6 d6_drive 0 dc 0 pwl(0 0 {first_edge-50p} 0 {first_edge+50p} {vdd} {first_edge+1*spacing-50p} {vdd} {first_edge+1*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+5*spacing-50p} {vdd} {first_edge+5*spacing+50p} 0 {first_edge+6*spacing-50p} 0 {first_edge+6*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd6 d6_drive 0 dc 0
 rd6 d6_drive d6 100
-vdb6 db6_drive 0 dc {vdd} pwl(0 {vdd} {first_edge-50p} {vdd} {first_edge+50p} 0 {first_edge+1*spacing-50p} 0 {first_edge+1*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+5*spacing-50p} 0 {first_edge+5*spacing+50p} {vdd} {first_edge+6*spacing-50p} {vdd} {first_edge+6*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb6 db6_drive 0 dc {vdd}
 rdb6 db6_drive db6 100
 xmaster6 d6 db6 ck ckb q6 qb6 vtail vload avdd 0 cml_latch size=1
 
-vd5 d5_drive 0 dc 0 pwl(0 0 {first_edge+2*spacing-50p} 0 {first_edge+2*spacing+50p} {vdd} {first_edge+3*spacing-50p} {vdd} {first_edge+3*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+7*spacing-50p} {vdd} {first_edge+7*spacing+50p} 0 {first_edge+8*spacing-50p} 0 {first_edge+8*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd5 d5_drive 0 dc 0
 rd5 d5_drive d5 100
-vdb5 db5_drive 0 dc {vdd} pwl(0 {vdd} {first_edge+2*spacing-50p} {vdd} {first_edge+2*spacing+50p} 0 {first_edge+3*spacing-50p} 0 {first_edge+3*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+7*spacing-50p} 0 {first_edge+7*spacing+50p} {vdd} {first_edge+8*spacing-50p} {vdd} {first_edge+8*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb5 db5_drive 0 dc {vdd}
 rdb5 db5_drive db5 100
 xmaster5 d5 db5 ck ckb q5 qb5 vtail vload avdd 0 cml_latch size=1
 
-vd4 d4_drive 0 dc 0 pwl(0 0 {first_edge-50p} 0 {first_edge+50p} {vdd} {first_edge+1*spacing-50p} {vdd} {first_edge+1*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+5*spacing-50p} {vdd} {first_edge+5*spacing+50p} 0 {first_edge+6*spacing-50p} 0 {first_edge+6*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd4 d4_drive 0 dc 0
 rd4 d4_drive d4 100
-vdb4 db4_drive 0 dc {vdd} pwl(0 {vdd} {first_edge-50p} {vdd} {first_edge+50p} 0 {first_edge+1*spacing-50p} 0 {first_edge+1*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+5*spacing-50p} 0 {first_edge+5*spacing+50p} {vdd} {first_edge+6*spacing-50p} {vdd} {first_edge+6*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb4 db4_drive 0 dc {vdd}
 rdb4 db4_drive db4 100
 xmaster4 d4 db4 ck ckb q4 qb4 vtail vload avdd 0 cml_latch size=1
 
-vd3 d3_drive 0 dc 0 pwl(0 0 {first_edge+2*spacing-50p} 0 {first_edge+2*spacing+50p} {vdd} {first_edge+3*spacing-50p} {vdd} {first_edge+3*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+7*spacing-50p} {vdd} {first_edge+7*spacing+50p} 0 {first_edge+8*spacing-50p} 0 {first_edge+8*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd3 d3_drive 0 dc 0
 rd3 d3_drive d3 100
-vdb3 db3_drive 0 dc {vdd} pwl(0 {vdd} {first_edge+2*spacing-50p} {vdd} {first_edge+2*spacing+50p} 0 {first_edge+3*spacing-50p} 0 {first_edge+3*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+7*spacing-50p} 0 {first_edge+7*spacing+50p} {vdd} {first_edge+8*spacing-50p} {vdd} {first_edge+8*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb3 db3_drive 0 dc {vdd}
 rdb3 db3_drive db3 100
 xmaster3 d3 db3 ck ckb q3 qb3 vtail vload avdd 0 cml_latch size=1
 
-vd2 d2_drive 0 dc 0 pwl(0 0 {first_edge-50p} 0 {first_edge+50p} {vdd} {first_edge+1*spacing-50p} {vdd} {first_edge+1*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+5*spacing-50p} {vdd} {first_edge+5*spacing+50p} 0 {first_edge+6*spacing-50p} 0 {first_edge+6*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd2 d2_drive 0 dc 0
 rd2 d2_drive d2 100
-vdb2 db2_drive 0 dc {vdd} pwl(0 {vdd} {first_edge-50p} {vdd} {first_edge+50p} 0 {first_edge+1*spacing-50p} 0 {first_edge+1*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+5*spacing-50p} 0 {first_edge+5*spacing+50p} {vdd} {first_edge+6*spacing-50p} {vdd} {first_edge+6*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb2 db2_drive 0 dc {vdd}
 rdb2 db2_drive db2 100
 xmaster2 d2 db2 ck ckb q2 qb2 vtail vload avdd 0 cml_latch size=1
 
-vd1 d1_drive 0 dc 0 pwl(0 0 {first_edge+2*spacing-50p} 0 {first_edge+2*spacing+50p} {vdd} {first_edge+3*spacing-50p} {vdd} {first_edge+3*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+7*spacing-50p} {vdd} {first_edge+7*spacing+50p} 0 {first_edge+8*spacing-50p} 0 {first_edge+8*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd1 d1_drive 0 dc 0
 rd1 d1_drive d1 100
-vdb1 db1_drive 0 dc {vdd} pwl(0 {vdd} {first_edge+2*spacing-50p} {vdd} {first_edge+2*spacing+50p} 0 {first_edge+3*spacing-50p} 0 {first_edge+3*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+7*spacing-50p} 0 {first_edge+7*spacing+50p} {vdd} {first_edge+8*spacing-50p} {vdd} {first_edge+8*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb1 db1_drive 0 dc {vdd}
 rdb1 db1_drive db1 100
 xmaster1 d1 db1 ck ckb q1 qb1 vtail vload avdd 0 cml_latch size=1
 
-vd0 d0_drive 0 dc 0 pwl(0 0 {first_edge-50p} 0 {first_edge+50p} {vdd} {first_edge+1*spacing-50p} {vdd} {first_edge+1*spacing+50p} 0 {first_edge+4*spacing-50p} 0 {first_edge+4*spacing+50p} {vdd} {first_edge+5*spacing-50p} {vdd} {first_edge+5*spacing+50p} 0 {first_edge+6*spacing-50p} 0 {first_edge+6*spacing+50p} {vdd} {first_edge+9*spacing-50p} {vdd} {first_edge+9*spacing+50p} 0)
+vd0 d0_drive 0 dc 0
 rd0 d0_drive d0 100
-vdb0 db0_drive 0 dc {vdd} pwl(0 {vdd} {first_edge-50p} {vdd} {first_edge+50p} 0 {first_edge+1*spacing-50p} 0 {first_edge+1*spacing+50p} {vdd} {first_edge+4*spacing-50p} {vdd} {first_edge+4*spacing+50p} 0 {first_edge+5*spacing-50p} 0 {first_edge+5*spacing+50p} {vdd} {first_edge+6*spacing-50p} {vdd} {first_edge+6*spacing+50p} 0 {first_edge+9*spacing-50p} 0 {first_edge+9*spacing+50p} {vdd})
+vdb0 db0_drive 0 dc {vdd}
 rdb0 db0_drive db0 100
 xmaster0 d0 db0 ck ckb q0 qb0 vtail vload avdd 0 cml_latch size=1
 

@@ -427,12 +427,20 @@ A fault check that reran the whole model
 Model's dynamic part
 --------------------
 
-The model bench now runs, in the same deck and so on the same mismatch draw, an .ac after
-each DC state, a .noise at code 128 with noiseless loads, and a 51 ns transient in which every
-group steps through the values 0 1 0 2 0 3 2 3 1 3 0 together. From these it takes the output
-capacitance of each segment, the rise and fall delay of every line for each kind of group step,
-the rising and falling step shapes of the full-scale steps and the white current noise, and
-builds the continuous output of a coherent tone.
+The model bench runs two decks for each sample. The first holds the 13 DC states, an .ac after
+each of them and a .noise at code 128 with noiseless loads, all on the decoder, the extracted
+array and the bias, and gives the segment currents, the output capacitance of each segment and
+the white current noise. The second is the steps bench (benches/steps.sp) on the whole DAC,
+clocked at 200 MS/s while every group steps through 0 1 0 2 0 3 2 3 1 3 0. It gives the rise and
+fall delay of every line for each kind of group step, timed from the rising clock edge, and the
+rising and falling step shapes of its 0 to 255 and 255 to 0 steps. From all of these the model
+builds the continuous output of a coherent tone. With ``--static`` only the DC states of the
+first deck are run.
+
+The two decks of one sample do not share one mismatch draw. ngspice draws per device in netlist
+order, and the two netlists differ, so in a mismatch sample the line delays and step shapes come
+from the whole DAC's own draw at that seed, while the currents, the capacitance and the noise
+come from the first deck's draw.
 
 Output admittance read in common mode
    The first .ac drove outp and outn with equal test currents in phase. In a stand-alone copy
@@ -467,9 +475,52 @@ Line delay set by the group step
    --samples 0``). The worst of the five samples at ss_1v62_m40C went from 56.8 to 53.8 dBc at
    18.95 MHz.
 
-   The delays are read through the transparent latches of the model fixture, which keeps every
+   These delays were read through the transparent latches of the model fixture, which kept every
    analysis of a sample in one deck and on one mismatch draw. The clocked register makes the
    pattern dependence stronger. A scratch copy of the model bench, whose fixture sources carried
    the 25-cycle tone for 256 samples instead of the step pattern, gave a third harmonic of
    -64.5 dBc at tt_1v80_27C without mismatch, against -51.4 dBc for the whole DAC with
    its clocked register, so the model still misses part of it (see doc/tone_record.rst).
+
+Line delays from the clocked DAC
+   Once every line had its own clocked gate, delays read through transparent latches no longer
+   described the circuit. In the DAC a line is launched by the clock edge from inputs that
+   settled half a period earlier, while through the latches it followed the data edge, and the
+   model printed an SFDR near 49 dBc at tt_1v80_27C. The model bench now takes its delays and
+   step shapes from the steps bench on the whole DAC, as described at the top of this section.
+   The steps deck writes Ip - In next to the clock and the sel pairs, and each full-scale step
+   shape is timed from the clock edge that launches it plus the line delay weighted by the
+   segment currents. The transient left the first deck, and with it the step sources of
+   benches/model_fixture.spice. The step_error_lsb figure, which compared the full-scale step of
+   the transient with the span of the DC states, is no longer printed, because in a mismatch
+   sample those two come from different draws.
+
+   Runs of ``signoff sim signoff/gasket_steer.toml model --corner CORNER --samples 0``, two at
+   a time:
+
+   ============  =========  =========  =================  =================  ================  =========  =============
+   corner        DNL (LSB)  INL (LSB)  SFDR 19 MHz (dBc)  SFDR 90 MHz (dBc)  line delays (ps)  skew (ps)  wall time (s)
+   ============  =========  =========  =================  =================  ================  =========  =============
+   tt_1v80_27C   0.00030    0.00022    66.79              63.72              412.0 to 428.4    16.3       154
+   ss_1v62_m40C  0.00022    0.00017    66.79              63.71              449.8 to 469.3    19.4       138
+   ff_1v98_85C   0.0011     0.00088    66.79              63.71              397.2 to 412.4    15.2       160
+   ============  =========  =========  =================  =================  ================  =========  =============
+
+   The skew is the spread of the model's delay tables, in which a delay measured twice is
+   averaged. The steps bench run on its own prints group_step_skew 16.35 ps at tt_1v80_27C and
+   19.44 ps at ss_1v62_m40C, exactly what model.steps reads from the model bench's clocked runs
+   (16.61 ps at ff_1v98_85C). The ideal 8-bit codes alone give 66.85
+   and 63.66 dBc on the same grid, so at these corners the model sits at the limit of the codes,
+   and its largest spurs (23.6 and 1.0 MHz) are those of the codes. The transistor tones of the
+   tone record were run before the gates were clocked, so the model has not yet been compared
+   with a tone of this circuit.
+   ``signoff sim signoff/gasket_steer.toml model_static --corner ss_1v62_m40C`` still runs the
+   DC states alone, in 13 s, and prints a DNL of 0.00022 LSB.
+
+   With mismatch, ``signoff sim signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples
+   5 -j 2`` took 557 s. The worst of the five samples gives a DNL of 0.157 LSB (sample 2), an
+   INL of 0.161 LSB, and an SFDR of 62.9 dBc at 18.95 MHz and 58.4 dBc at 90.04 MHz (both
+   sample 4). Mismatch spreads the line delays much more than the corners do. The model's skew
+   is 34 to 50 ps over the five samples, and in sample 4 every change of the steps pattern
+   together spans 51.4 ps, beyond the 40 ps that the group_step_skew row holds without
+   mismatch. That sample also has the lowest SFDR.

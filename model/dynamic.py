@@ -307,15 +307,9 @@ def delay_tables(changes):
     return tables["rise"], tables["fall"]
 
 
-def pattern_delays(time, lines, values, edges, end):
-    """Rise and fall delay tables (KINDS by LINES) from a run in which every group steps through
-    `values` together, value i + 1 taking over at edges[i]."""
-    return delay_tables(group_step_delays(time, lines, values, edges, end))
-
-
 def step_shape(time, output, edge, delay, end, spacing=5e-12):
-    """Fraction of the change completed, on a grid from the data edge to `end`, with time counted
-    from edge + delay. The level at the edge is the start and the level at `end` the finish."""
+    """Fraction of the change completed, on a grid from the launching edge to `end`, with time
+    counted from edge + delay. The level at the edge is the start and the level at `end` the finish."""
     time = vector(time, "time")
     output = vector(output, "output")
     if output.shape != time.shape or not time[0] <= edge < edge + delay < end <= time[-1]:

@@ -232,9 +232,10 @@ def delay_tables(first, second):
 
 
 @pytest.mark.parametrize("lower, upper", [(0.3e-9, 0.6e-9), (0.6e-9, 0.3e-9)])
-def test_pattern_delays_read_every_kind_in_both_orders(lower, upper):
+def test_delay_tables_read_every_kind_in_both_orders(lower, upper):
     rise, fall = delay_tables(lower, upper), delay_tables(upper, lower)
-    found_rise, found_fall = dynamic.pattern_delays(*pattern_record(rise, fall), VALUES, EDGES, EDGES[-1] + 4.9e-9)
+    changes = dynamic.group_step_delays(*pattern_record(rise, fall), VALUES, EDGES, EDGES[-1] + 4.9e-9)
+    found_rise, found_fall = dynamic.delay_tables(changes)
     # t2 never changes on a step of the lower bit and takes the value of both there
     for table in (rise, fall):
         table[0, 1::3] = table[2, 1::3]
@@ -247,7 +248,7 @@ def test_line_without_a_crossing_fails():
     time, lines = pattern_record(rise, fall)
     lines[7] = -0.5
     with pytest.raises(static.ModelError):
-        dynamic.pattern_delays(time, lines, VALUES, EDGES, EDGES[-1] + 4.9e-9)
+        dynamic.delay_tables(dynamic.group_step_delays(time, lines, VALUES, EDGES, EDGES[-1] + 4.9e-9))
 
 
 def test_step_kinds_name_the_bits_that_changed():

@@ -1,45 +1,65 @@
 import importlib.util
+import lzma
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import linearity, static
+from model import linearity, settling, static, steps
 
 DECODER = Path(__file__).resolve().parents[1] / "cells" / "cml_decoder.spice"
 UNIT = 8e-6
 
 
-def decoder_gates():
-    """The cml_gate instances of the decoder as {line: (a, b, ab, bb, y, yb)}."""
-    gates = {}
+def decoder_instances(cell, prefix):
+    """{index: pins} of the decoder's instances of one cell named prefix + index."""
+    found = {}
     for line in DECODER.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].lower().startswith("xline") and fields[-1] == "cml_gate":
-            gates[int(fields[0][5:])] = fields[1:7]
-    return gates
+        if fields and fields[0].lower().startswith(prefix) and fields[-1] == cell:
+            found[int(fields[0][len(prefix):])] = fields[1:-1]
+    return found
 
 
-def decoder_lines(code, gates):
-    """s_k as the decoder netlist makes it: every gate gives y = a OR b, and sel_pk is 1 when high."""
+def decoder_paths():
+    """{line: (a, b, ab, bb, buffer inputs, sel outputs)} from each clocked gate (cml_gate: a b ab
+    bb ck ckb q qb) through the buffer that its outputs drive (cml_buffer: a ab y yb)."""
+    gates = decoder_instances("cml_gate", "xline")
+    buffers = decoder_instances("cml_buffer", "xbuffer")
+    paths = {}
+    for line, (a, b, ab, bb, ck, ckb, q, qb, *_) in gates.items():
+        # transparent while ck is high, as the register's slave stage
+        assert (ck, ckb) == ("ck", "ckb"), f"line {line}: clocked by {ck} and {ckb}"
+        driven = [index for index, pins in buffers.items() if set(pins[:2]) == {q, qb}]
+        assert driven == [line], f"line {line}: {q} and {qb} drive buffers {driven}"
+        paths[line] = (a, b, ab, bb, {q: True, qb: False}, buffers[line][:4])
+    return paths
+
+
+def decoder_lines(code, paths):
+    """s_k as the decoder netlist makes it: every gate gives q = a OR b, every buffer y = a, and
+    sel_pk is 1 when high."""
     level = {}
     for bit in range(8):
         level[f"q{bit}"] = bool((code >> bit) & 1)
         level[f"qb{bit}"] = not level[f"q{bit}"]
     s = np.zeros(static.LINES)
-    for line, (a, b, ab, bb, y, yb) in gates.items():
+    for line, (a, b, ab, bb, gate, (buffer_a, buffer_ab, y, yb)) in paths.items():
         assert level[ab] == (not level[a]) and level[bb] == (not level[b]), f"line {line}: inputs not complementary"
-        output = {y: level[a] or level[b], yb: not (level[a] or level[b])}
+        high = level[a] or level[b]
+        nets = {net: high == is_q for net, is_q in gate.items()}
+        output = {y: nets[buffer_a], yb: nets[buffer_ab]}
         assert set(output) == {f"sel_p{line}", f"sel_n{line}"}, f"line {line} drives {y} and {yb}"
         s[line] = output[f"sel_p{line}"]
     return s
 
 
 def test_lines_are_what_the_decoder_makes():
-    gates = decoder_gates()
-    assert sorted(gates) == list(range(static.LINES))
+    paths = decoder_paths()
+    assert sorted(paths) == list(range(static.LINES))
     for code in range(static.CODES):
-        assert static.lines(code) == pytest.approx(decoder_lines(code, gates)), f"code {code}"
+        assert static.lines(code) == pytest.approx(decoder_lines(code, paths)), f"code {code}"
 
 
 def test_lines_count_the_code():
@@ -141,6 +161,9 @@ def load_bench():
 
 bench = load_bench()
 CASE = Path(__file__).resolve().parent / "cases" / "model_states_tt_1v80_27C_sample_2.log"
+# model_states.log, model_noise.txt and steps.txt (compressed with xz) of the run
+# signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0
+DYNAMIC_CASE = Path(__file__).resolve().parent / "cases" / "model_tt_1v80_27C_nominal"
 
 
 def test_bench_reads_recorded_states():
@@ -207,17 +230,26 @@ def test_dc_deck_runs_no_dynamic_analysis():
         assert analysis not in text
 
 
-def fake_run(monkeypatch, tmp_path, log):
-    """main() reads log in place of ngspice's output, and the decks it would run are kept."""
+def fake_run(monkeypatch, tmp_path, log, case=None):
+    """main() reads log in place of ngspice's output, and the decks it would run are kept, the
+    clocked one as (name, text). With case, the runs leave that folder's noise and steps files."""
     decks = []
 
     def simulate(folder, text):
         decks.append(text)
         if log is None:
             raise bench.BenchError("no simulation here")
+        if case is not None:
+            shutil.copy(case / bench.NOISE_FILE, folder / bench.NOISE_FILE)
         return log
 
+    def run(folder, text, root, name):
+        decks.append((name, text))
+        if case is not None:
+            (folder / steps.WAVEFORMS).write_bytes(lzma.decompress((case / "steps.txt.xz").read_bytes()))
+
     monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench.dac_bench, "run", run)
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "/run/header.spice"),
                         ("SIGNOFF_NETLIST", "/run/cells.spice"), ("SIGNOFF_VDD", "1.62")):
         monkeypatch.setenv(name, value)
@@ -225,9 +257,11 @@ def fake_run(monkeypatch, tmp_path, log):
 
 
 def test_static_switch_runs_dc_states_alone(monkeypatch, tmp_path, capsys):
-    decks = fake_run(monkeypatch, tmp_path, CASE.read_text())
+    decks = fake_run(monkeypatch, tmp_path, CASE.read_text(), DYNAMIC_CASE)
     assert bench.main(["--static"]) == 0
+    # no clocked deck
     (text,) = decks
+    assert not (tmp_path / steps.WAVEFORMS).exists()
     assert text.count("\nop\n") == 13
     for analysis in ("\nac ", "\nnoise ", "\ntran ", "acmag"):
         assert analysis not in text
@@ -242,7 +276,60 @@ def test_without_switch_the_deck_is_dynamic(monkeypatch, tmp_path):
         bench.main([])
     (text,) = decks
     assert text.count("\nac dec 1 1e+07 1e+08\n") == 13
-    assert "\ntran " in text and "\nnoise " in text
+    assert "\nnoise " in text and "\ntran " not in text
+
+
+def test_dynamic_run_reads_the_recorded_decks(monkeypatch, tmp_path, capsys):
+    log = (DYNAMIC_CASE / "model_states.log").read_text()
+    decks = fake_run(monkeypatch, tmp_path, log, DYNAMIC_CASE)
+    assert bench.main([]) == 0
+    states, (name, clocked) = decks
+    assert "\nac dec 1 1e+07 1e+08\n" in states and name == "steps.sp"
+    assert clocked == bench.clocked_deck("/run/header.spice", "/run/cells.spice")
+
+    # the figures that the bench printed for this run
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = {
+        "dnl_lsb": 0.000301285, "sfdr_19mhz_dbc": 66.7923, "sfdr_90mhz_dbc": 63.715, "line_skew_ps": 16.3168,
+        "delay_rise_lower_line0_ns": 0.422347, "delay_fall_both_line11_ns": 0.413462,
+        "snr_nyquist_db_estimate": 77.5502, "capacitance_p_code255_ff": 378.544,
+    }
+    for key, value in expected.items():
+        assert float(printed[key]) == pytest.approx(value, rel=1e-5), key
+    assert (tmp_path / bench.PARAMETER_FILE).is_file()
+
+
+@pytest.mark.parametrize("damage", ["missing", "without_output", "output_inverted"])
+def test_dynamic_run_refuses_a_bad_steps_file(monkeypatch, tmp_path, damage):
+    log = (DYNAMIC_CASE / "model_states.log").read_text()
+    fake_run(monkeypatch, tmp_path, log, DYNAMIC_CASE)
+    original = bench.dac_bench.run
+
+    def run(folder, text, root, name):
+        original(folder, text, root, name)
+        path = folder / steps.WAVEFORMS
+        if damage == "missing":
+            path.unlink()
+            return
+        table = np.loadtxt(path)
+        if damage == "without_output":
+            table = table[:, :-2]
+        else:
+            table[:, -1] *= -1
+        np.savetxt(path, table)
+
+    monkeypatch.setattr(bench.dac_bench, "run", run)
+    with pytest.raises(settling.WaveformError):
+        bench.main([])
+    assert not (tmp_path / bench.PARAMETER_FILE).exists()
+
+
+def test_clocked_deck_is_the_steps_bench_on_the_run_netlist():
+    text = bench.clocked_deck("/run/header.spice", "/run/cells.spice")
+    template = bench.STEPS_TEMPLATE.read_text()
+    title, _, body = template.partition("\n")
+    assert text == "\n".join([title, ".include /run/header.spice", ".include /run/cells.spice", body])
+    assert "vclk clk 0 pulse(" in text and "idiff" in text.split("wrdata steps.txt")[1]
 
 
 @pytest.mark.parametrize("log", ["", "dnl_lsb = 0.1\n"], ids=["empty_log", "no_states"])
@@ -264,12 +351,11 @@ def test_dynamic_deck_holds_every_analysis_once():
     assert text.count("\nop\n") == 13
     assert text.count("\nac dec 1 1e+07 1e+08\n") == 13
     assert text.count("\nnoise v(outp, outn) ") == 1
-    assert text.count("\ntran ") == 1
+    assert "\ntran " not in text
     assert "alter iproben acphase=180" in text
-    # the noise state is midscale, and the steps start from the sources' own code 0
-    block = text[text.index("* noise at code 128"):text.index("* steps")]
+    # the noise state is midscale
+    block = text[text.index("* noise at code 128"):]
     assert "alter vd7 dc=1.62" in block and "alter vd6 dc=0" in block
-    assert text.index(".param first_edge=1n spacing=5n") < text.index("model_fixture.spice")
 
 
 @pytest.mark.parametrize("text", ["", "noisetotal_0 = 1e-5\nnoisetotal_0 = 2e-5", "noisetotal_0 = nan",

@@ -66,6 +66,26 @@ def record(table=BASE, late=None):
     return time, clock, 1.35 + difference / 2, 1.35 - difference / 2
 
 
+# Ip - In at codes 0 and 255, and the output's own delay from the clock edge, which grows by
+# 10 ps an edge so that a step read at the wrong edge shows
+FULL = 2.04e-3
+OUTPUT_DELAY = 0.5e-9
+OUTPUT_STEP = 10e-12
+RAMP = 0.4e-9
+
+
+def output_record(time, sign=1.0):
+    """Ip - In following the launched codes, each change a straight ramp that starts at its
+    edge plus OUTPUT_DELAY plus OUTPUT_STEP for each edge."""
+    launched = codes()
+    level = np.full(time.size, FULL * (2 * launched[0] / 255 - 1))
+    for edge in range(1, len(launched)):
+        old, new = (FULL * (2 * code / 255 - 1) for code in launched[edge - 1:edge + 1])
+        start = edge * PERIOD + LEAD + OUTPUT_DELAY + edge * OUTPUT_STEP
+        level = level + (new - old) * np.clip((time - start) / RAMP, 0, 1)
+    return sign * level
+
+
 def dip(time, wave, centre, depth):
     """wave pulled by depth at centre, a triangle 0.4 ns wide."""
     return wave + depth * np.clip(1 - np.abs(time - centre) / 0.2e-9, 0, 1)
@@ -206,10 +226,12 @@ def test_missing_line_fails():
         steps.line_delays(time, clock, sel_p[:11], sel_n[:11])
 
 
-def write(folder, time, clock, sel_p, sel_n):
+def write(folder, time, clock, sel_p, sel_n, output=None):
+    """The columns of the steps bench's wrdata: time and clock, the sel pairs, then Ip - In."""
     vectors = [clock]
     for line in range(static.LINES):
         vectors += [sel_p[line], sel_n[line]]
+    vectors.append(output_record(time) if output is None else output)
     np.savetxt(folder / "steps.txt", np.column_stack([column for vector in vectors for column in (time, vector)]))
 
 
@@ -218,6 +240,49 @@ def test_round_trip_through_file(tmp_path, capsys):
     assert steps.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["group_step_skew_ps"]) == pytest.approx(SKEW_PS, abs=0.5)
+
+
+def test_read_keeps_every_column_in_place(tmp_path):
+    time, clock, sel_p, sel_n = record()
+    output = output_record(time)
+    write(tmp_path, time, clock, sel_p, sel_n, output)
+    found = steps.read(tmp_path)
+    for got, wanted in zip(found, (time, clock, sel_p, sel_n, output)):
+        assert got == pytest.approx(wanted, abs=1e-15)
+
+
+def test_full_scale_steps_are_in_the_pattern():
+    assert steps.LAUNCHED[steps.FULL_RISE - 1:steps.FULL_RISE + 1] == (0, 3)
+    assert steps.LAUNCHED[steps.FULL_FALL - 1:steps.FULL_FALL + 1] == (3, 0)
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(0.42e-9, 0.61e-9), (0.61e-9, 0.42e-9)])
+def test_step_shapes_are_timed_from_their_own_edge(rise_delay, fall_delay):
+    time, clock, *_ = record()
+    (rise_time, rise), (fall_time, fall), levels = steps.step_shapes(time, clock, output_record(time),
+                                                                     rise_delay, fall_delay)
+    assert levels == pytest.approx([-FULL, FULL, FULL, -FULL], rel=1e-9)
+    for grid, shape, edge, delay in ((rise_time, rise, steps.FULL_RISE, rise_delay),
+                                     (fall_time, fall, steps.FULL_FALL, fall_delay)):
+        # from the launching edge to the next one, half done halfway up the output's ramp
+        assert grid[0] == pytest.approx(-delay, abs=1e-15)
+        assert grid[-1] == pytest.approx(PERIOD - delay, abs=1e-13)
+        half = OUTPUT_DELAY + edge * OUTPUT_STEP + RAMP / 2 - delay
+        assert np.interp(half, grid, shape) == pytest.approx(0.5, abs=1e-3)
+        assert shape[0] == pytest.approx(0.0, abs=1e-9) and shape[-1] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_step_shapes_refuse_an_inverted_output():
+    time, clock, *_ = record()
+    with pytest.raises(FAILURES):
+        steps.step_shapes(time, clock, output_record(time, sign=-1.0), 0.42e-9, 0.42e-9)
+
+
+def test_step_shapes_refuse_a_record_without_the_last_edge():
+    time, clock, *_ = record()
+    keep = time < len(steps.LAUNCHED) * PERIOD
+    with pytest.raises(FAILURES):
+        steps.step_shapes(time[keep], clock[keep], output_record(time)[keep], 0.42e-9, 0.42e-9)
 
 
 def test_missing_file_fails(tmp_path):
@@ -231,11 +296,12 @@ def test_garbled_file_fails(tmp_path):
         steps.main([str(tmp_path)])
 
 
-def test_file_without_every_line_fails(tmp_path):
+@pytest.mark.parametrize("keep", [slice(0, -2), slice(2, None)], ids=["without_output", "without_clock"])
+def test_file_without_every_column_fails(tmp_path, keep):
     time, clock, sel_p, sel_n = record()
     write(tmp_path, time, clock, sel_p, sel_n)
     table = np.loadtxt(tmp_path / "steps.txt")
-    np.savetxt(tmp_path / "steps.txt", table[:, :-2])
+    np.savetxt(tmp_path / "steps.txt", table[:, keep])
     with pytest.raises(FAILURES):
         steps.main([str(tmp_path)])
 
