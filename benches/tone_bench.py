@@ -62,6 +62,7 @@ def deck(header, netlist, codes, lead=LEAD):
         "* first code 255",
         ".param first_high=1",
         ".include $ROOT/benches/dac_fixture.spice",
+        ".include $ROOT/benches/first_code.spice",
         "",
         "* clock, rising 50% point at 0.2 ns past each 5 ns boundary",
         "vclk clk 0 pulse(0 {vdd} 0.15n 100p 100p 2.4n 5n)",
