@@ -8,7 +8,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python3
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: test requirements pytest signoff gds doc/layout.png tone-record plots
+.PHONY: test requirements pytest signoff gds doc/layout.png tone-record tone-transistors plots
 
 test: requirements pytest signoff
 
@@ -54,13 +54,34 @@ TONE_CYCLES = 25 115
 TONE_RUNS = $(foreach corner,$(TONE_CORNERS),$(foreach cycles,$(TONE_CYCLES),build/tone/$(corner)/$(cycles).log))
 TONE_MODELS = $(foreach corner,$(TONE_CORNERS),build/tone/$(corner)/model.log)
 
-tone-record: $(TONE_RUNS) $(TONE_MODELS) | requirements
-	$(PYTHON) doc/tone_record.py --corners $(TONE_CORNERS) --cycles $(TONE_CYCLES) --out doc/tone_record.rst
+tone-record: $(TONE_RUNS) $(TONE_MISMATCH_RUNS) $(TONE_MODELS) | requirements
+	$(PYTHON) doc/tone_record.py $(TONE_RECORD_RUNS) --out doc/tone_record.rst
 
 build/tone/%.log: | gds requirements
 	mkdir -p $(@D)
 	$(VENV_PATH) signoff sim signoff/gasket_steer.toml tone --corner $(*D) --at cycles=$(*F) --out build/tone/$* > $@.part
 	mv $@.part $@
+
+# Tones with mismatch, both samples of each run recorded. A run named CORNER_temp_T is the
+# corner run at T degrees, here the hot crossing of ss_1v62_m40C.
+TONE_SAMPLES = 2
+TONE_MISMATCH = ss_1v62_m40C ss_1v62_m40C_temp_85
+TONE_MISMATCH_CYCLES = 25
+TONE_MISMATCH_RUNS = $(foreach run,$(TONE_MISMATCH),$(foreach cycles,$(TONE_MISMATCH_CYCLES),build/tone/mismatch/$(run)/$(cycles).log))
+tone_point = --corner $(word 1,$(subst _temp_, ,$(1)))$(if $(word 2,$(subst _temp_, ,$(1))), --at temp=$(word 2,$(subst _temp_, ,$(1))))
+
+build/tone/mismatch/%.log: | gds requirements
+	mkdir -p $(@D)
+	$(VENV_PATH) signoff sim signoff/gasket_steer.toml tone $(call tone_point,$(*D)) --at cycles=$(*F) \
+		--samples $(TONE_SAMPLES) -j $(TONE_SAMPLES) --out build/tone/mismatch/$* > $@.part
+	mv $@.part $@
+
+TONE_RECORD_RUNS = --corners $(TONE_CORNERS) --cycles $(TONE_CYCLES) \
+	--mismatch $(TONE_MISMATCH) --mismatch-cycles $(TONE_MISMATCH_CYCLES) --samples $(TONE_SAMPLES)
+
+# the transistor runs alone, with the figures that the bench printed
+tone-transistors: $(TONE_RUNS) $(TONE_MISMATCH_RUNS) | requirements
+	$(PYTHON) doc/tone_record.py $(TONE_RECORD_RUNS) --transistor-only --out doc/tone_record.rst
 
 
 # Datasheet plots, outside CI: the model with mismatch at every corner, the settling bench at

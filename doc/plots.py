@@ -167,9 +167,9 @@ def plot_tone_record(runs, corners, cycles_list, path):
     samples = tone_record.SAMPLES
     frequency = np.arange(samples // 2 + 1) * 200 / samples
     for row, corner in enumerate(corners):
-        parameters = tone_record.run_folder(runs / corner / "model", "model", "model_parameters.json")
+        parameters = tone_record.model_folder(runs, corner)
         for column, cycles in enumerate(cycles_list):
-            folder = tone_record.run_folder(runs / corner / str(cycles), "tone", "tone_record.txt")
+            folder, = tone_record.tone_folders(runs, tone_record.Run(corner, cycles))
             transistor = tone_record.read_record(folder / "tone_record.txt")
             model = tone_record.model_record(parameters / "model_parameters.json", cycles, samples)
             axis = axes[row][column]

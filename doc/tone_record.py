@@ -34,12 +34,83 @@ class Tone:
     spur_bin: int
 
 
-def run_folder(parent, bench, name):
-    """The one run folder of `bench` under a signoff --out folder that holds `name`."""
-    found = sorted(Path(parent).glob(f"spec/{bench}/*/{name}"))
-    if len(found) != 1:
-        raise RecordError(f"{parent}: expected one spec/{bench}/*/{name}, found {len(found)}")
-    return found[0].parent
+@dataclass(frozen=True)
+class Run:
+    """A tone run at a corner, perhaps at another temperature, and its mismatch samples if any."""
+
+    corner: str
+    cycles: int
+    temp: float = None
+    samples: int = 0
+
+    @classmethod
+    def parse(cls, text, cycles, samples):
+        """CORNER, or CORNER_temp_T for the corner run at T degrees."""
+        corner, marker, temp = text.partition("_temp_")
+        if not corner or marker and not temp:
+            raise RecordError(f"{text!r} is not CORNER or CORNER_temp_T")
+        try:
+            return cls(corner, cycles, float(temp) if marker else None, samples)
+        except ValueError:
+            raise RecordError(f"{text!r}: the temperature is not a number") from None
+
+    @property
+    def name(self):
+        return self.corner if self.temp is None else f"{self.corner}_temp_{self.temp:g}"
+
+    @property
+    def tone_mhz(self):
+        return self.cycles / SAMPLES / PERIOD / 1e6
+
+    def folder_names(self):
+        """signoff's names of the run folders. Each is the text of its point, with every --at value
+        written as a float and the seed (1 to N) of each sample, and a space or = turned into _.
+        """
+        name = f"{self.corner}_cycles_{float(self.cycles)}"
+        if self.temp is not None:
+            name += f"_temp_{float(self.temp)}"
+        if not self.samples:
+            return [name]
+        return [f"{name}_sample_{seed}" for seed in range(1, self.samples + 1)]
+
+    def out(self, runs):
+        """The --out folder that make gives this run under runs."""
+        if self.samples:
+            return Path(runs) / "mismatch" / self.name / str(self.cycles)
+        return Path(runs) / self.corner / str(self.cycles)
+
+    def command(self):
+        words = ["signoff sim signoff/gasket_steer.toml tone", f"--corner {self.corner}"]
+        if self.temp is not None:
+            words.append(f"--at temp={self.temp:g}")
+        words.append(f"--at cycles={self.cycles}")
+        if self.samples:
+            words.append(f"--samples {self.samples} -j {self.samples}")
+        return " ".join(words)
+
+
+def run_folders(parent, bench, names, output):
+    """The run folders `names` of `bench` under a signoff --out folder, each holding `output`.
+
+    Any other run folder there that holds `output` is an error as well, so that a stale or doubled
+    run is never read in place of the one asked for.
+    """
+    found = sorted(path.parent.name for path in Path(parent).glob(f"spec/{bench}/*/{output}"))
+    missing = sorted(set(names) - set(found))
+    extra = sorted(set(found) - set(names))
+    if missing or extra:
+        raise RecordError(f"{parent}: expected spec/{bench}/ to hold {output} in {', '.join(names)}; "
+                          f"missing {missing or 'none'}, extra {extra or 'none'}")
+    return [Path(parent) / "spec" / bench / name for name in names]
+
+
+def tone_folders(runs, run):
+    return run_folders(run.out(runs), "tone", run.folder_names(), "tone_record.txt")
+
+
+def model_folder(runs, corner):
+    """The model run without mismatch at corner, whose run folder signoff names after the corner."""
+    return run_folders(Path(runs) / corner / "model", "model", [corner], "model_parameters.json")[0]
 
 
 def read_record(path, samples=SAMPLES, points=POINTS):
@@ -112,25 +183,8 @@ def printed_tone(folder):
     return Tone(figures["sfdr_dbc"], int(figures["spur_bin"]))
 
 
-def table(rows):
-    header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur",
-              "Model SFDR (dBc)", "Model spur", "Difference (dB)", f"Over {LIMIT_DB:g} dB")
-    body = []
-    for corner, cycles, transistor, model in rows:
-        tone = (corner, f"{cycles / SAMPLES / PERIOD / 1e6:.2f}", f"{transistor.sfdr_dbc:.1f}",
-                spur_name(transistor.spur_bin, cycles, SAMPLES))
-        if model is None:
-            body.append(tone)
-            continue
-        difference, flagged = compare(transistor, model)
-        body.append(tone + (
-            f"{model.sfdr_dbc:.1f}",
-            spur_name(model.spur_bin, cycles, SAMPLES),
-            f"{difference:+.1f}",
-            "yes" if flagged else "no",
-        ))
-    if any(model is None for *_, model in rows):
-        header = header[:4]
+def grid(header, body):
+    """An RST simple table."""
     widths = [max(len(row[column]) for row in [header] + body) for column in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
@@ -138,39 +192,86 @@ def table(rows):
     return lines + [rule]
 
 
+def table(rows):
+    """The runs without mismatch, beside the model where it ran."""
+    header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur",
+              "Model SFDR (dBc)", "Model spur", "Difference (dB)", f"Over {LIMIT_DB:g} dB")
+    body = []
+    for run, transistor, model in rows:
+        tone = (run.corner, f"{run.tone_mhz:.2f}", f"{transistor.sfdr_dbc:.1f}",
+                spur_name(transistor.spur_bin, run.cycles, SAMPLES))
+        if model is None:
+            body.append(tone)
+            continue
+        difference, flagged = compare(transistor, model)
+        body.append(tone + (
+            f"{model.sfdr_dbc:.1f}",
+            spur_name(model.spur_bin, run.cycles, SAMPLES),
+            f"{difference:+.1f}",
+            "yes" if flagged else "no",
+        ))
+    if any(model is None for *_, model in rows):
+        header = header[:4]
+    return grid(header, body)
+
+
+def sample_table(rows):
+    """Every mismatch sample, by run and seed."""
+    header = ("Corner", "Temperature", "Sample", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur")
+    body = [(run.corner, "corner's" if run.temp is None else f"{run.temp:g} C", str(seed), f"{run.tone_mhz:.2f}",
+             f"{tone.sfdr_dbc:.1f}", spur_name(tone.spur_bin, run.cycles, SAMPLES))
+            for run, seed, tone in rows]
+    return grid(header, body)
+
+
 def fill(text):
     return textwrap.fill(text, width=96, break_on_hyphens=False)
 
 
-def document(rows, corners, cycles_list, stamp, kept):
-    runs = [f"   signoff sim signoff/gasket_steer.toml tone --corner {corner} --at cycles={cycles}"
-            for corner in corners for cycles in cycles_list]
+def document(rows, sample_rows, runs, stamp, kept):
     with_model = all(model is not None for *_, model in rows)
+    commands = [f"   {run.command()}" for run in runs]
     if with_model:
-        runs += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
-    source = ("``make tone-record``" if with_model else
-              "``doc/tone_record.py --transistor-only``, before the model had its dynamic part,")
-    compared = (" and through the model at the same corner without mismatch. Both outputs are"
-                if with_model else ". Its output is")
+        corners = dict.fromkeys(run.corner for run, *_ in rows)
+        commands += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
+    source = "``make tone-record``" if with_model else "``make tone-transistors``, with no model runs,"
     lines = [
         "Tone record",
         "===========",
         "",
         fill(f"A coherent full-scale sine of {SAMPLES} samples at 200 MS/s, with the codes of the static "
              "model's tone_codes, runs through the whole DAC on transistors (the extracted array with the "
-             f"schematic register, decoder and bias){compared} the differential current Ip - In over "
+             "schematic register, decoder and bias). Its output is the differential current Ip - In over "
              f"exactly {SAMPLES} periods at {POINTS} points a period. SFDR is the fundamental over the "
              f"largest other bin from bin 1 to bin {SAMPLES // 2} (fs/2)."
-             + (f" The last column says whether the two differ by more than {LIMIT_DB:g} dB." if with_model else "")),
+             + (" The runs without mismatch also go through the model at the same corner without mismatch, "
+                f"and the last column of their table says whether the two differ by more than {LIMIT_DB:g} dB."
+                if with_model else "")),
         "",
         fill(f"The record was written by {source} on {stamp[0]} at commit {stamp[1]}, from these runs:"),
         "",
         ".. code-block:: sh",
         "",
-        *runs,
+        *commands,
         "",
         *table(rows),
         "",
+    ]
+    if sample_rows:
+        seeds = sorted({seed for _, seed, _ in sample_rows})
+        numbers = " and ".join(map(str, seeds)) if len(seeds) == 2 else f"{seeds[0]} to {seeds[-1]}"
+        lines += [
+            fill(f"Every sample of a mismatch run is listed under its signoff sample number ({numbers}), "
+                 "each drawn from a fixed seed. A run at a temperature of its own keeps the corner's "
+                 "process and supply. No model figure is given for the mismatch samples. The model bench "
+                 "is being changed to take its delays from the clocked DAC, and its mismatch draw differs "
+                 "from the tone deck's, so a model sample would not hold the same devices as the tone "
+                 "sample of the same seed."),
+            "",
+            *sample_table(sample_rows),
+            "",
+        ]
+    lines += [
         "A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.",
         "",
         KEEP,
@@ -188,35 +289,56 @@ def kept_text(path):
     return text.split(KEEP, 1)[1].lstrip("\n")
 
 
+def transistor_tone(folder, run, transistor_only):
+    if transistor_only:
+        return printed_tone(folder)
+    return spectrum_of(read_record(folder / "tone_record.txt"), run.cycles, SAMPLES)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--cycles", nargs="+", type=int, required=True)
+    parser.add_argument("--mismatch", nargs="+", default=[], metavar="RUN",
+                        help="CORNER, or CORNER_temp_T for the corner at T degrees, run with mismatch")
+    parser.add_argument("--mismatch-cycles", nargs="+", type=int, default=[])
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples of each --mismatch run")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/tone")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--transistor-only", action="store_true",
                         help="the transistor figures as the bench printed them, with no model runs")
     options = parser.parse_args(argv)
+    if options.mismatch and (options.samples < 2 or not options.mismatch_cycles):
+        parser.error("--mismatch needs --mismatch-cycles and --samples 2 or more")
+
+    plain = [Run(corner, cycles) for corner in options.corners for cycles in options.cycles]
+    mismatch = [Run.parse(text, cycles, options.samples) for text in options.mismatch
+                for cycles in options.mismatch_cycles]
 
     rows = []
-    for corner in options.corners:
-        for cycles in options.cycles:
-            folder = run_folder(options.runs / corner / str(cycles), "tone", "tone_record.txt")
-            if options.transistor_only:
-                rows.append((corner, cycles, printed_tone(folder), None))
-                continue
-            parameters = run_folder(options.runs / corner / "model", "model", "model_parameters.json")
-            transistor = spectrum_of(read_record(folder / "tone_record.txt"), cycles, SAMPLES)
-            model = spectrum_of(model_record(parameters / "model_parameters.json", cycles, SAMPLES), cycles, SAMPLES)
-            rows.append((corner, cycles, transistor, model))
+    for run in plain:
+        folder, = tone_folders(options.runs, run)
+        transistor = transistor_tone(folder, run, options.transistor_only)
+        model = None
+        if not options.transistor_only:
+            parameters = model_folder(options.runs, run.corner) / "model_parameters.json"
+            model = spectrum_of(model_record(parameters, run.cycles, SAMPLES), run.cycles, SAMPLES)
+        rows.append((run, transistor, model))
+    sample_rows = [(run, seed, transistor_tone(folder, run, options.transistor_only))
+                   for run in mismatch
+                   for seed, folder in enumerate(tone_folders(options.runs, run), start=1)]
 
     stamp = (datetime.date.today().isoformat(), commit())
-    options.out.write_text(document(rows, options.corners, options.cycles, stamp, kept_text(options.out)))
-    for corner, cycles, transistor, model in rows:
-        line = f"{corner} {cycles} cycles: transistor {transistor.sfdr_dbc:.1f} dBc at bin {transistor.spur_bin}"
+    text = document(rows, sample_rows, plain + mismatch, stamp, kept_text(options.out))
+    options.out.write_text(text)
+    for run, transistor, model in rows:
+        line = f"{run.name} {run.cycles} cycles: transistor {transistor.sfdr_dbc:.1f} dBc at bin {transistor.spur_bin}"
         if model is not None:
             line += f", model {model.sfdr_dbc:.1f} dBc at bin {model.spur_bin}, {compare(transistor, model)[0]:+.1f} dB"
         print(line)
+    for run, seed, transistor in sample_rows:
+        print(f"{run.name} {run.cycles} cycles sample {seed}: transistor {transistor.sfdr_dbc:.1f} dBc "
+              f"at bin {transistor.spur_bin}")
     return 0
 
 

@@ -26,7 +26,7 @@ def test_difference_beyond_three_db_is_marked():
     transistor = tone_record.Tone(58.0, 75)
     assert tone_record.compare(transistor, tone_record.Tone(62.5, 75)) == pytest.approx((-4.5, True))
     assert tone_record.compare(transistor, tone_record.Tone(56.0, 50))[1] is False
-    lines = tone_record.table([("tt_1v80_27C", 25, transistor, tone_record.Tone(62.5, 50))])
+    lines = tone_record.table([(tone_record.Run("tt_1v80_27C", 25), transistor, tone_record.Tone(62.5, 50))])
     assert "H2 (bin 50)" in lines[3] and "-4.5" in lines[3] and "19.53" in lines[3]
     assert lines[3].split()[-1] == "yes"
 
@@ -42,3 +42,122 @@ def test_sequence_matches_the_operating_point_and_wraps():
 def test_bench_refuses_a_short_run():
     with pytest.raises(tone_bench.BenchError):
         tone_bench.resample(np.linspace(0, 1e-6, 100), np.zeros(100), 40e-9, 256)
+
+
+# signoff's run folders of the tone bench, as a signoff sim run names them
+PLAIN = "tt_1v80_27C_cycles_25.0"
+SAMPLES = ["ss_1v62_m40C_cycles_25.0_sample_1", "ss_1v62_m40C_cycles_25.0_sample_2"]
+HOT = ["ss_1v62_m40C_cycles_25.0_temp_85.0_sample_1", "ss_1v62_m40C_cycles_25.0_temp_85.0_sample_2"]
+
+
+def test_run_folders_are_named_as_signoff_names_them():
+    assert tone_record.Run("tt_1v80_27C", 25).folder_names() == [PLAIN]
+    assert tone_record.Run.parse("ss_1v62_m40C", 25, 2).folder_names() == SAMPLES
+    hot = tone_record.Run.parse("ss_1v62_m40C_temp_85", 25, 2)
+    assert (hot.corner, hot.temp, hot.name) == ("ss_1v62_m40C", 85.0, "ss_1v62_m40C_temp_85")
+    assert hot.folder_names() == HOT
+    assert hot.out("runs") == Path("runs/mismatch/ss_1v62_m40C_temp_85/25")
+    assert "--at temp=85 --at cycles=25 --samples 2 -j 2" in hot.command()
+    assert tone_record.Run("tt_1v80_27C", 115).out("runs") == Path("runs/tt_1v80_27C/115")
+
+
+@pytest.mark.parametrize("text", ["ss_1v62_m40C_temp_", "ss_1v62_m40C_temp_hot", "_temp_85"])
+def test_garbled_run_name_fails(text):
+    with pytest.raises(tone_record.RecordError):
+        tone_record.Run.parse(text, 25, 2)
+
+
+def make_run(out, name, sfdr, spur, record=True):
+    folder = out / "spec" / "tone" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"tone_mhz = 19.5312\nsfdr_dbc = {sfdr}\nspur_bin = {spur}\n")
+    if record:
+        (folder / "tone_record.txt").write_text("# stands in for the record\n")
+    return folder
+
+
+def test_each_sample_is_found_in_seed_order(tmp_path):
+    run = tone_record.Run.parse("ss_1v62_m40C_temp_85", 25, 2)
+    out = run.out(tmp_path)
+    second = make_run(out, HOT[1], 47.4, 75)
+    first = make_run(out, HOT[0], 48.2, 19)
+    assert tone_record.tone_folders(tmp_path, run) == [first, second]
+
+
+@pytest.mark.parametrize("extra", [
+    "ss_1v62_m40C_cycles_25.0_temp_85.0_sample_3",
+    "ss_1v62_m40C_cycles_25.0_temp_85.0",
+    "ss_1v62_m40C_cycles_25.0_sample_1",
+])
+def test_doubled_run_fails(tmp_path, extra):
+    run = tone_record.Run.parse("ss_1v62_m40C_temp_85", 25, 2)
+    for name in HOT + [extra]:
+        make_run(run.out(tmp_path), name, 48.0, 75)
+    with pytest.raises(tone_record.RecordError, match="extra"):
+        tone_record.tone_folders(tmp_path, run)
+
+
+@pytest.mark.parametrize("record", [True, False])
+def test_missing_sample_fails(tmp_path, record):
+    run = tone_record.Run.parse("ss_1v62_m40C", 25, 2)
+    make_run(run.out(tmp_path), SAMPLES[0], 48.0, 75)
+    if not record:
+        make_run(run.out(tmp_path), SAMPLES[1], 48.0, 75, record=False)
+    with pytest.raises(tone_record.RecordError, match="missing"):
+        tone_record.tone_folders(tmp_path, run)
+
+
+def test_missing_plain_run_fails(tmp_path):
+    with pytest.raises(tone_record.RecordError, match="missing"):
+        tone_record.tone_folders(tmp_path, tone_record.Run("tt_1v80_27C", 25))
+
+
+def write_runs(runs, figures):
+    """Plain runs at tt 25 cycles and mismatch runs at ss and ss at 85 C, 25 cycles."""
+    make_run(tone_record.Run("tt_1v80_27C", 25).out(runs), PLAIN, 60.1, 75)
+    for text, names in (("ss_1v62_m40C", SAMPLES), ("ss_1v62_m40C_temp_85", HOT)):
+        out = tone_record.Run.parse(text, 25, 2).out(runs)
+        for name, (sfdr, spur) in zip(names, figures[text]):
+            make_run(out, name, sfdr, spur)
+
+
+def record_rows(tmp_path, figures):
+    write_runs(tmp_path / "runs", figures)
+    out = tmp_path / "tone_record.rst"
+    out.write_text(f"stale header\n{tone_record.KEEP}\nkept prose\n")
+    tone_record.main(["--corners", "tt_1v80_27C", "--cycles", "25", "--mismatch", "ss_1v62_m40C",
+                      "ss_1v62_m40C_temp_85", "--mismatch-cycles", "25", "--samples", "2",
+                      "--runs", str(tmp_path / "runs"), "--out", str(out), "--transistor-only"])
+    text = out.read_text()
+    assert text.endswith(f"{tone_record.KEEP}\n\nkept prose\n") and "stale header" not in text
+    return [line.split() for line in text.splitlines() if line.startswith("ss_1v62_m40C ")], text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_lists_every_sample_with_its_own_figures(tmp_path, order):
+    figures = {"ss_1v62_m40C": [(50.0, 75), (49.2, 125)][::order],
+               "ss_1v62_m40C_temp_85": [(48.2, 75), (47.4, 19)][::order]}
+    rows, text = record_rows(tmp_path, figures)
+    assert "--corner ss_1v62_m40C --at temp=85 --at cycles=25 --samples 2 -j 2" in text
+    assert "No model figure is given for the mismatch samples" in " ".join(text.split())
+    expected = [["ss_1v62_m40C", "corner's", "1", "19.53", f"{figures['ss_1v62_m40C'][0][0]:.1f}"],
+                ["ss_1v62_m40C", "corner's", "2", "19.53", f"{figures['ss_1v62_m40C'][1][0]:.1f}"],
+                ["ss_1v62_m40C", "85", "C", "1", "19.53", f"{figures['ss_1v62_m40C_temp_85'][0][0]:.1f}"],
+                ["ss_1v62_m40C", "85", "C", "2", "19.53", f"{figures['ss_1v62_m40C_temp_85'][1][0]:.1f}"]]
+    assert [row[:len(want)] for row, want in zip(rows, expected)] == expected
+    spurs = [" ".join(row[len(want):]) for row, want in zip(rows, expected)]
+    names = {75: "H3 (bin 75)", 125: "H5 (bin 125)", 19: "bin 19"}
+    assert spurs == [names[spur] for text in figures for _, spur in figures[text]]
+
+
+def test_record_fails_on_a_missing_sample(tmp_path):
+    figures = {"ss_1v62_m40C": [(50.0, 75)], "ss_1v62_m40C_temp_85": [(48.2, 75), (47.4, 75)]}
+    with pytest.raises(tone_record.RecordError, match="missing"):
+        record_rows(tmp_path, figures)
+
+
+def test_record_fails_on_a_garbled_bench_line(tmp_path):
+    folder = make_run(tmp_path, PLAIN, 60.0, 75)
+    (folder / "command.log").write_text("sfdr_dbc = 60.0\nspur_bin: 75\n")
+    with pytest.raises(tone_record.RecordError):
+        tone_record.printed_tone(folder)
