@@ -35,58 +35,136 @@ A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin
 What the transistor spectra show
 --------------------------------
 
-Every transistor record is limited by its third harmonic, at -51.4 to -52.6 dBc over both
+Every line is now decoded in the register's slave stage. Its clocked cml_gate launches it at the
+rising clock edge from inputs that settled half a period earlier, and a cml_buffer drives its
+switch pair. At 19.53 MHz the decoder no longer shows in the SFDR. All six records give 62.0 to
+62.4 dBc, without mismatch at both corners and with mismatch at ss_1v62_m40C and at ss_1v62_m40C
+run at 85 C, and the largest spur is always a spur of the 8-bit codes themselves (bin 29, or bin
+63 in sample 1 of both mismatch runs). The same codes held for a whole period on an ideal DAC
+put these bins at -62.3 and -64.0 dBc, and bin 19 at -61.6 dBc, so the record now sits at the
+floor of its own codes. The settled samples (one a period, 0.2 ns before the rising clock edge)
+give 61.6 to 61.7 dBc at bin 19, as the ideal codes do, and so do the samples after the falling
+clock edge (points 20 to 28 of the 32). The shape of the steps moves the code spurs by 1 to 2 dB
+between the settled samples and the continuous output (bin 19 down, bin 63 up), which is why the
+continuous output can score above its own settled samples.
+
+What is left of the step timing shows in the harmonics, which we read from the records of the
+runs above (tone_record.txt in each run folder). Over the six 19.53 MHz records H3 lies at -65.6
+to -68.5 dBc and H5 at -64.6 to -66.9 dBc, against -70.8 and -72.6 dBc for the ideal held codes,
+and H5 is the largest harmonic in each of them. On commit 18a95de H3 was -51.4 to -52.5 dBc at
+this tone without mismatch. The steps bench puts the spread of line delays over every line,
+direction and kind of group step at 16.4, 19.4 and 16.6 ps at tt_1v80_27C, ss_1v62_m40C and
+ff_1v98_85C (row group_step_skew, ``signoff sim signoff/gasket_steer.toml steps --corner C`` on
+commit d9b57ce), where the earlier decoder gave 128 to 140 ps (Gasket-Steer architecture,
+Blocks). In sample 1, at either temperature, H2 comes up to -66.1 and -66.5 dBc in the
+continuous output while the settled samples keep it at -79 to -80 dBc. That points to a
+difference between the timing of rising and falling lines in that sample's draw rather than to a
+static error.
+
+At 89.84 MHz the hold itself lowers the fundamental by about 3 dB against the code spur at bin
+15 (11.7 MHz), so the ideal held codes give 58.6 dBc there. The records give 58.8 dBc at
+tt_1v80_27C and 59.1 dBc at ss_1v62_m40C. At tt_1v80_27C the largest spur is H3 at -58.8 dBc,
+0.1 dB above bin 15, and at ss_1v62_m40C it is bin 15, with H3 at -61.3 dBc. The ideal held codes
+put H3 at -68.4 dBc at this tone, so the step timing still adds about 7 to 10 dB of third
+harmonic, and at tt_1v80_27C it just sets the figure. On commit 18a95de the same tone gave 51.5
+and 52.6 dBc, limited by H3.
+
+The tone runs were made with the cells and benches of commit f198766, which the record's
+commit leaves unchanged. Each took 20 to 25 minutes of wall time, with four ngspice runs at once
+on a shared machine. These tones were not run on the new decoder at ff_1v98_85C or at
+ff_1v98_85C run at 1.62 V, and no model run was made for this record.
+
+Earlier records
+---------------
+
+Record on commit 18a95de
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the decoding moved into the register's slave stage, each line had a combinational
+cml_gate (an OR, a buffer or an AND) after the register's slave latches. The record of that
+decoder was written by ``make tone-record`` on 2026-12-23 at commit 18a95de, from the tone runs
+at tt_1v80_27C and ss_1v62_m40C and the model runs at the same corners, all without mismatch.
+Its transistor runs were made on an earlier commit with the same cells and benches.
+
+============ ========== ===================== =============== ================ =========== =============== =========
+Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur  Difference (dB) Over 3 dB
+============ ========== ===================== =============== ================ =========== =============== =========
+tt_1v80_27C  19.53      51.4                  H3 (bin 75)     58.1             H3 (bin 75) -6.7            yes
+tt_1v80_27C  89.84      51.5                  H3 (bin 89)     56.2             H3 (bin 89) -4.7            yes
+ss_1v62_m40C 19.53      52.5                  H3 (bin 75)     59.5             H3 (bin 75) -7.0            yes
+ss_1v62_m40C 89.84      52.6                  H3 (bin 89)     56.9             bin 15      -4.3            yes
+============ ========== ===================== =============== ================ =========== =============== =========
+
+The rest of this section is what those records showed. It holds for the decoder of commit
+18a95de, not for the present one.
+
+Every transistor record was limited by its third harmonic, at -51.4 to -52.6 dBc over both
 corners and both tones, with the next spur (H5, or H7 at 89.84 MHz) 1.2 to 2.9 dB below it. The
-static part is not the cause. The settled samples alone (one a period, 0.2 ns before the rising
-clock edge) give 61.5 to 61.6 dBc, which is the floor of the 8-bit codes of a 256-sample tone,
-and their residual from a straight line is within 0.03 LSB. Samples taken after the falling
-clock edge (points 20 to 28 of the 32) give the same figure, so the register's falling-edge kick
-adds no spur above that floor. The distortion lies in the area of each period, that is in the
+static part was not the cause. The settled samples alone (one a period, 0.2 ns before the rising
+clock edge) gave 61.5 to 61.6 dBc, which is the floor of the 8-bit codes of a 256-sample tone,
+and their residual from a straight line was within 0.03 LSB. Samples taken after the falling
+clock edge (points 20 to 28 of the 32) gave the same figure, so the register's falling-edge kick
+added no spur above that floor. The distortion lay in the area of each period, that is in the
 timing of the steps.
 
 We fitted each period's mean, less its settled value, with one rise and one fall term a line (24
-terms). At 19.53 MHz this leaves 0.7 uA rms of 174 uA and gives back the SFDR of the period
+terms). At 19.53 MHz this left 0.7 uA rms of 174 uA and gave back the SFDR of the period
 means (50.5 dBc at tt_1v80_27C) within 0.1 dB. Turned into delays, the six edges of one group
 spread by 61 to 110 ps in the 16- and 64-unit groups over the four runs. In the 64-unit group at
-tt_1v80_27C and 19.53 MHz, for example, the OR line (t1) rises 83 ps later than it falls, and
-the AND line (t3) falls 81 ps later than it rises. With one delay for the three lines of each
-group the same fit gives 62.0 dBc. So the harmonic comes from the spread of line timing within a
+tt_1v80_27C and 19.53 MHz, for example, the OR line (t1) rose 83 ps later than it fell, and
+the AND line (t3) fell 81 ps later than it rose. With one delay for the three lines of each
+group the same fit gave 62.0 dBc. So the harmonic came from the spread of line timing within a
 group.
 
-The settling bench sees much less of that spread. Its line delays, taken at the sel crossings on
+The settling bench saw much less of that spread. Its line delays, taken at the sel crossings on
 the 0 to 255 and 255 to 0 steps, spread by 16.7 ps at tt_1v80_27C (``signoff sim
 signoff/gasket_steer.toml settling --corner tt_1v80_27C``). On those steps both inputs of every
 OR and AND gate switch together. In the tone most changes of t1 and t3 come from the group steps
-0 to 1, 1 to 0, 2 to 3 and 3 to 2, where only the lower bit switches, and the gate then trips at
-another point of its input swing. A fit with one term for each group step shows it. In the
-16-unit group at tt_1v80_27C and 19.53 MHz, t1 rising alone (0 to 1) acts 40 ps later than t1
+0 to 1, 1 to 0, 2 to 3 and 3 to 2, where only the lower bit switches, and the gate then tripped
+at another point of its input swing. A fit with one term for each group step showed it. In the
+16-unit group at tt_1v80_27C and 19.53 MHz, t1 rising alone (0 to 1) acted 40 ps later than t1
 rising together with t2 and t3 (0 to 3).
 
 The model first gave each line one rise and one fall delay, measured on full-scale steps, and
 its spectra were left with the spurs of the codes themselves, 6.4 to 10.2 dB below the
-transistors' third harmonic. The model bench now steps every group through 0 1 0 2 0 3 2 3 1 3 0
-and gives t1 and t3 a delay for each kind of group step (lower bit alone, upper bit alone, or
-both), which is the table above. Its third harmonic is now the largest spur at three of the four
-points, as on transistors, and the gap has shrunk to 4.3 to 7.0 dB, still over 3 dB.
+transistors' third harmonic. The model bench then stepped every group through 0 1 0 2 0 3 2 3 1 3 0
+and gave t1 and t3 a delay for each kind of group step (lower bit alone, upper bit alone, or
+both), which is the model column of the table above. Its third harmonic was then the largest
+spur at three of the four points, as on transistors, and the gap had shrunk to 4.3 to 7.0 dB,
+still over 3 dB.
 
-What is left comes from the clocked register, which the model bench does not hold. The bench
-reads its delays through transparent latches, so that the DC states, the .ac, the .noise and
+What was left came from the clocked register, which the model bench did not hold. The bench
+read its delays through transparent latches, so that the DC states, the .ac, the .noise and
 the transient of a sample share one deck and one mismatch draw, and the register's clocked
-edges are slower to leave the crossing level than those of a transparent latch. A scratch copy
+edges were slower to leave the crossing level than those of a transparent latch. A scratch copy
 of the model bench, whose fixture sources carried the 25-cycle tone for 256 samples instead of
 the step pattern, gave a third harmonic of -64.5 dBc at tt_1v80_27C, 13 dB below the -51.4 dBc
 of the whole DAC with its register. Carrying the register into the model would need the whole
 DAC in the bench's deck, where the cross-coupled latches and gates make every operating point
-bistable, and it was not done. The model's SFDR figures are therefore optimistic by about 4 to
-7 dB against these transistor tones. Note that this evidence comes from the output alone, as the
-tone bench saves only outp and outn, and that the transistor runs were made on an earlier commit
-with the same cells and benches.
+bistable, and it was not done. The model's SFDR figures were therefore optimistic by about 4 to
+7 dB against these transistor tones. Note that this evidence came from the output alone, as the
+tone bench saves only outp and outn.
 
-At 89.84 MHz the per-line fit leaves 1.6 to 1.7 uA rms and gives about 2 dB more SFDR than the
+At 89.84 MHz the per-line fit left 1.6 to 1.7 uA rms and gave about 2 dB more SFDR than the
 period means (52.0 against 49.9 dBc at tt_1v80_27C). Terms in the size of the step (its
-magnitude, and the step times its magnitude) halve that residual, so large steps are also a
-little slower. This second part is worth about 2 dB.
+magnitude, and the step times its magnitude) halved that residual, so large steps were also a
+little slower. This second part was worth about 2 dB.
 
-The held-line dip at a group step 1 to 2 or 2 to 1 is too small to show. A fit term for it comes
+The held-line dip at a group step 1 to 2 or 2 to 1 was too small to show. A fit term for it came
 out between -23 and 64 LSB ps a step, against about 5,000 LSB ps for an 80 ps shift of a 64-unit
-line, and it leaves the residual unchanged.
+line, and it left the residual unchanged.
+
+Review run on commit 8b3aa4f
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review run on commit 8b3aa4f, whose cells are those of commit 18a95de, ran the 19.53 MHz tone
+with two mismatch samples at each of the three corners and at the two hot crossings. It was not
+made by ``make tone-record``, and these are the only figures of it given here.
+
+=============================================== ============= ================
+Runs at 19.53 MHz, two mismatch samples each    SFDR (dBc)    Largest spur
+=============================================== ============= ================
+tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C       49.2 to 50.0  H3 in every run
+ss_1v62_m40C run at 85 C                        47.4 and 48.2 not given
+ff_1v98_85C run at 1.62 V                       48.1 and 49.1 not given
+=============================================== ============= ================
