@@ -3,12 +3,12 @@ Tone record
 
 A coherent full-scale sine of 256 samples at 200 MS/s, with the codes of the static model's
 tone_codes, runs through the whole DAC on transistors (the extracted array with the schematic
-register, decoder and bias) and through the model at the same corner without mismatch. Both
-outputs are the differential current Ip - In over exactly 256 periods at 32 points a period.
-SFDR is the fundamental over the largest other bin from bin 1 to bin 128 (fs/2). The last column
-says whether the two differ by more than 3 dB.
+register, decoder and bias). Its output is the differential current Ip - In over exactly 256
+periods at 32 points a period. SFDR is the fundamental over the largest other bin from bin 1 to
+bin 128 (fs/2).
 
-The record was written by ``make tone-record`` on 2026-12-23 at commit 18a95de, from these runs:
+The record was written by ``make tone-transistors``, with no model runs, on 2026-12-24 at commit
+33aedfb, from these runs:
 
 .. code-block:: sh
 
@@ -16,17 +16,32 @@ The record was written by ``make tone-record`` on 2026-12-23 at commit 18a95de, 
    signoff sim signoff/gasket_steer.toml tone --corner tt_1v80_27C --at cycles=115
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=25
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=115
-   signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0
-   signoff sim signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 0
+   signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=25 --samples 2 -j 2
+   signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at temp=85 --at cycles=25 --samples 2 -j 2
 
-============ ========== ===================== =============== ================ =========== =============== =========
-Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur  Difference (dB) Over 3 dB
-============ ========== ===================== =============== ================ =========== =============== =========
-tt_1v80_27C  19.53      51.4                  H3 (bin 75)     58.1             H3 (bin 75) -6.7            yes
-tt_1v80_27C  89.84      51.5                  H3 (bin 89)     56.2             H3 (bin 89) -4.7            yes
-ss_1v62_m40C 19.53      52.5                  H3 (bin 75)     59.5             H3 (bin 75) -7.0            yes
-ss_1v62_m40C 89.84      52.6                  H3 (bin 89)     56.9             bin 15      -4.3            yes
-============ ========== ===================== =============== ================ =========== =============== =========
+============ ========== ===================== ===============
+Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur
+============ ========== ===================== ===============
+tt_1v80_27C  19.53      62.3                  bin 29
+tt_1v80_27C  89.84      58.8                  H3 (bin 89)
+ss_1v62_m40C 19.53      62.3                  bin 29
+ss_1v62_m40C 89.84      59.1                  bin 15
+============ ========== ===================== ===============
+
+Every sample of a mismatch run is listed under its signoff sample number (1 and 2), each drawn
+from a fixed seed. A run at a temperature of its own keeps the corner's process and supply. No
+model figure is given for the mismatch samples. The model bench is being changed to take its
+delays from the clocked DAC, and its mismatch draw differs from the tone deck's, so a model
+sample would not hold the same devices as the tone sample of the same seed.
+
+============ =========== ====== ========== ===================== ===============
+Corner       Temperature Sample Tone (MHz) Transistor SFDR (dBc) Transistor spur
+============ =========== ====== ========== ===================== ===============
+ss_1v62_m40C corner's    1      19.53      62.0                  bin 63
+ss_1v62_m40C corner's    2      19.53      62.3                  bin 29
+ss_1v62_m40C 85 C        1      19.53      62.1                  bin 63
+ss_1v62_m40C 85 C        2      19.53      62.4                  bin 29
+============ =========== ====== ========== ===================== ===============
 
 A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.
 
