@@ -3,15 +3,80 @@ Corner crossings
 
 Besides the three sign-off corners, each block's shortest bench was run once at the crossings
 that the supply and temperature ranges allow, and the bias loop once with its passives at the
-opposite extreme to its transistors. The runs were made outside CI with
-``signoff sim signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE``. The
-table just below comes from the first circuit on the schematic, where every row held. The
-settling bench was run again on the present circuit with the drawn array's extraction (see
-the last section), and there the held-line margin misses at two crossings. The passive crossings used copies of the replica_loop deck from that command with
-the kit's resistor and capacitor parameter files swapped.
+opposite extreme to its transistors. The runs were made outside CI with ``signoff sim
+signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE``. The dac bench covers
+the register, the decoder and the array, steps and settling cover the whole signal path, and
+replica_loop covers the bias block and ota5.
 
-The dac bench covers the register, the decoder and the array, replica_loop covers the bias
-block and ota5, and settling covers the whole signal path.
+Clocked decoder
+---------------
+
+These runs were made on the decoder that decodes in the register's slave stage (clocked
+cml_gate and cml_buffer for every line), with the drawn array's extraction in the benches. The
+dac run at ff, 1.98 V, -40 C was made with the latch outputs held at the first code for the
+initial point (benches/first_code.spice, see the design notes); the other dac runs were made
+just before that file was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dac
+     - settling (midscale / full scale, line skew, hazard_v)
+     - steps (group_step_skew)
+     - replica_loop
+   * - ss, 1.98 V, -40 C (``--corner ss_1v62_m40C --at vdd=1.98``)
+     - 0 code errors, 2.041 mA, swing 0.503 to 0.504 V, cascode margin 0.494 V, gain drift
+       0.045 LSB
+     - 1.15 / 1.15 ns, 12.4 ps, 0.489 V
+     - 18.1 ps
+     - 79.0 deg, triode margin 0.049 V, OTA input 0.47 V
+   * - ss, 1.62 V, 85 C (``--corner ss_1v62_m40C --at temp=85``)
+     - 0 code errors, 2.039 mA, swing 0.424 to 0.425 V, cascode margin 0.062 V, gain drift
+       0.050 LSB
+     - 1.03 / 1.29 ns, 12.2 ps, 0.410 V
+     - 18.3 ps
+     - 89.7 deg, triode margin 0.272 V, OTA input 0.26 V
+   * - ff, 1.62 V, 85 C (``--corner ff_1v98_85C --at vdd=1.62``)
+     - 0 code errors, 2.040 mA, swing 0.414 V, cascode margin 0.172 V, gain drift 0.033 LSB
+     - 0.96 / 1.23 ns, 11.5 ps, 0.402 V
+     - 16.0 ps
+     - 87.8 deg, triode margin 0.266 V, OTA input 0.29 V
+   * - ff, 1.98 V, -40 C (``--corner ff_1v98_85C --at temp=-40``)
+     - 0 code errors, 2.042 mA, swing 0.498 to 0.500 V, cascode margin 0.611 V, gain drift
+       0.042 LSB
+     - 1.09 / 1.12 ns, 11.1 ps, 0.484 V
+     - 18.1 ps
+     - 79.4 deg, triode margin 0.021 V, OTA input 0.51 V
+   * - ff transistors, high resistors and capacitors, 1.98 V, 85 C
+     - not run
+     - not run
+     - not run
+     - 85.2 deg, triode margin 0.189 V
+   * - ss transistors, low resistors and capacitors, 1.62 V, -40 C
+     - not run
+     - not run
+     - not run
+     - 84.6 deg, triode margin 0.120 V
+
+The passive crossings are copies of the replica_loop decks of ``--corner ff_1v98_85C`` and
+``--corner ss_1v62_m40C``, run with ngspice alone, in which the kit's resistor and capacitor
+parameter files of the opposite extreme replace the corner's own.
+
+Every row holds at every crossing. The held lines now reach 0.410 V at ss, 1.62 V, 85 C and
+0.402 V at ff, 1.62 V, 85 C, against the 0.347 V and 0.340 V that steer 99.9% of a 64-unit
+segment there, so the held-line case that stood open on the previous decoder is met. The
+stretch figure at 400 MS/s is met at every crossing but ss, 1.62 V, 85 C (1.27 ns against
+1.25 ns), and that row is judged at tt_1v80_27C only. The two thin margins are where they
+were. The cascode margin is 62 mV when slow and hot at low supply, and the load's triode
+margin is 21 mV when fast and cold at high supply. Both stay positive.
+
+Previous decoder
+----------------
+
+The tables below come from the decoder of eight slave latches and twelve unclocked gates, up
+to commit 8b3aa4f. The first comes from the first circuit on the schematic, where every row
+held.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +116,8 @@ falls to 21 mV when fast and cold at high supply, where vload is high. Both stay
 cascode margin is held by the cascode_headroom row and the triode margin by the
 load_triode_margin row, both at the three sign-off corners only.
 
-Settling on the extracted array
--------------------------------
+Settling on the extracted array, previous decoder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the gate repairs and with the drawn array's Magic extraction in the bench, the settling
 bench was run once at each supply and temperature crossing, outside CI, with ``signoff sim
@@ -94,5 +159,6 @@ not hold at the two hot, low-supply crossings. There a 64-unit switch pair needs
 as the held_line rows, and the held lines reach only 0.270 and 0.272 V, which still steers
 more than 99%. The low supply gives the smallest swing and the heat the softest switches. Three
 attempts at a fix are recorded in doc/attempts (held_line_crossings-1 to -3), and none was
-adopted, so this case is listed in ``signoff/pending`` with its best figure. The full-steering voltage was not swept at the two cold, high-supply
+adopted, and the case stood in ``signoff/pending`` with its best figure until the clocked
+decoder met it (see above). The full-steering voltage was not swept at the two cold, high-supply
 crossings, where hazard_v is highest.

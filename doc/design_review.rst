@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification, the plan and the PDK. They worked concrete cases by hand and reported only
 faults that they could show. A second reading of the plan added the start-up case S1, and a
 review of the first whole circuit, made by reading its netlists and waveforms and by runs of
-its benches, added the cases C1 to C7. The table keeps each fault, how serious it was, what
+its benches, added the cases C1 to C7. A review of the signed-off circuit, made by reading its
+cells, benches, model and records and by runs of its benches and of stimuli outside the
+project, added E1 to E5. The table keeps each fault, how serious it was, what
 the design does about it and which run shows that the fix holds. Where the covering part is
 not built yet, the last column names it and the item stands in ``signoff/pending``. Figures
 in the Fix column come from the stand-alone runs kept in the design notes, and those in the
@@ -135,8 +137,10 @@ last column from the runs that it names.
        ff_1v98_85C (170, 155 and 209 ps before). With the output cascodes added later (see
        the design notes) and the extracted array, the whole run of .ci/run on 2026-12-23
        gives 16.7, 14.8 and 21.9 ps.
-     - settling prints line_skew_ps, held to 40 ps by the line_skew row at every corner; the
-       sfdr rows once the model is built
+     - settling prints line_skew_ps, held to 40 ps by the line_skew row at every corner. It
+       reads the full-scale steps only, where both bits of every group move, so it cannot see
+       the delays that depend on the kind of group step (E3). The group_step_skew row covers
+       those.
    * - C2
      - The code-255 output of the dac bench fell about 0.5 LSB over the first 200 ns at
        ss_1v62_m40C, and the code check, with its endpoints at 15 and 20 ns, read it as INL.
@@ -160,12 +164,13 @@ last column from the runs that it names.
        0.267 and 0.338 V at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C to steer 99.9% of it,
        and the landed circuit gave 0.236, 0.222 and 0.262 V.
      - margin; a held 64-unit segment leaked up to about 1% during the step
-     - A cross-coupled pair in every gate (80 uA taken out of the main tail) holds the output
-       while the inputs sit balanced, the slave latches run at 250 uA, and the register filter
-       is halved, with a hold keep-alive in cml_latch to keep the falling-edge kick down.
-       hazard_v is 0.3195, 0.2983 and 0.3410 V on the extracted array in the whole run of
-       .ci/run on 2026-12-23. It stays short of the 99.9% voltage at the two hot, low-supply
-       crossings (doc/corner_crossings.rst), which is listed in ``signoff/pending``.
+     - First a cross-coupled pair in every gate, 250 uA slaves and half the register filter
+       (hazard_v 0.3195, 0.2983 and 0.3410 V in the whole run of .ci/run on 2026-12-23, short
+       of the 99.9% voltage at the two hot, low-supply crossings). Since E1 every line is
+       decoded by a clocked gate from inputs that settled half a period earlier, so a held
+       line does not see its inputs cross, and the gates have no cross-coupled pair. hazard_v
+       is 0.445, 0.413 and 0.477 V at the three corners and 0.410 and 0.402 V at the two hot,
+       low-supply crossings (doc/corner_crossings.rst).
      - settling prints hazard_v; the held_line_tt, held_line_ss and held_line_ff rows hold it
        above the 99.9% voltage of each corner
    * - C4
@@ -189,8 +194,7 @@ last column from the runs that it names.
        installed.
      - the README's two commands did not set up
      - One requirements file (numpy, scipy, pytest). ``make test`` installs it before pytest
-       and the sign-off, and .ci/run only adds make where it is missing and calls
-       ``make test``.
+       and the sign-off, into a virtual environment since E5.
      - .ci/run on a clean clone with an empty HOME
    * - C7
      - The dac bench saved every node.
@@ -198,3 +202,59 @@ last column from the runs that it names.
      - It saves the output, the supply current, the 24 sel nets, the twelve xk and cs nodes
        and the cascodes' Vdsat, which are all that its figures use.
      - dac bench
+   * - E1
+     - Transistor tones at 19.53 MHz with two mismatch samples at each corner gave 49.2 to
+       50.0 dBc, always the third harmonic, and 47.4 to 49.1 dBc at the hot crossings, while
+       the settled samples sat at the 61.8 dBc code floor. One moving input turned an OR or
+       AND line about 80 ps late in one direction and 50 ps early in the other, a spread of 128
+       to 140 ps over every line, direction and kind of group step on the whole clocked DAC.
+     - SFDR 1.2 dB from its limit on transistors, under it at the hot crossings
+     - Decoding moved into the register's slave stage. Each line has a clocked cml_gate, a CML
+       latch whose track side is the OR stack, fed by the eight masters, and a cml_buffer at
+       its switch pair. The clock edge alone launches every line. The series side is two
+       stacks in opposite order, and a keep-alive on the track node evens the edge for every
+       kind of step (design notes). The steps bench printed 132.4, 128.1 and 139.6 ps on the
+       previous decoder and 16.4, 19.4 and 16.6 ps on this one (``signoff sim
+       signoff/gasket_steer.toml steps --corner CORNER``). Transistor tones at 19.53 MHz now
+       give 62.0 to 62.4 dBc with and without mismatch at ss_1v62_m40C and at ss_1v62_m40C
+       run at 85 C (doc/tone_record.rst).
+     - steps prints group_step_skew_ps, held to 40 ps by the group_step_skew row at every
+       corner; the tone record (``make tone-record``)
+   * - E2
+     - The model bench read its line delays through transparent latches, and the clocked
+       register spread them further, so the model's SFDR stood 4.3 to 7.0 dB above the
+       transistor tones without mismatch.
+     - the signed SFDR was optimistic
+     - Open in part. The model bench now takes its delays and step shapes from a second deck,
+       the whole clocked DAC with the steps pattern, so it reads the timing that the steps
+       bench measures. The two decks of one sample do not share a mismatch draw, and the
+       model has not yet been held to the transistor tones within 3 dB at three corners.
+     - model bench; the tone record against the model
+   * - E3
+     - line_skew read only full-scale steps and showed 15 to 22 ps while the group-step spread
+       was 94 to 117 ps in the model bench and 128 to 140 ps on the whole clocked DAC, and the
+       C1 row said that it covered the timing.
+     - a row that could not see the fault it was made for
+     - line_skew stays. The steps bench steps every group through 0 1 0 2 0 3 2 3 1 3 0 on
+       the whole clocked DAC and prints the delay of every line, direction and kind of group
+       step, and the C1 row names the row that covers them.
+     - the group_step_skew row at every corner; tests/test_steps.py
+   * - E4
+     - weak_gate_swing failed the dnl row, so it reran the whole model bench at its 15
+       samples, and the faults took 1,886 s of a 50.6 minute run of .ci/run.
+     - CI past its 30 minute aim
+     - The model bench takes ``--static``, which solves the 13 DC states alone. The bench
+       model_static runs it at ss_1v62_m40C without samples, and its row dnl_systematic holds
+       the DNL without mismatch to 0.05 LSB. The fault prints 31.3 LSB there against 0.0002
+       LSB without it, in about 30 s.
+     - the fault weak_gate_swing (fails dnl_systematic); the CI time in the README
+   * - E5
+     - On a machine whose python3 is the system interpreter, ``make test`` stopped with
+       "externally-managed-environment".
+     - the README's set-up failed
+     - ``make requirements`` creates a virtual environment under build/venv and installs the
+       requirements into it, pytest runs from it, and every signoff run has its bin first on
+       PATH, so the Python benches run from it too. .ci/run installs python3-venv where
+       python3 has no ensurepip.
+     - a clean clone with an empty HOME and only the system's directories on PATH (make
+       pytest, and a Python command bench traced to the environment's interpreter)

@@ -263,10 +263,10 @@ def document(rows, sample_rows, runs, stamp, kept):
         lines += [
             fill(f"Every sample of a mismatch run is listed under its signoff sample number ({numbers}), "
                  "each drawn from a fixed seed. A run at a temperature of its own keeps the corner's "
-                 "process and supply. No model figure is given for the mismatch samples. The model bench "
-                 "is being changed to take its delays from the clocked DAC, and its mismatch draw differs "
-                 "from the tone deck's, so a model sample would not hold the same devices as the tone "
-                 "sample of the same seed."),
+                 "process and supply. No model figure is given for the mismatch samples. The model bench's "
+                 "mismatch draws differ from the tone deck's, because ngspice draws device by device in "
+                 "netlist order and the netlists differ, so a model sample would not hold the same devices "
+                 "as the tone sample of the same seed."),
             "",
             *sample_table(sample_rows),
             "",

@@ -5,10 +5,11 @@ A coherent full-scale sine of 256 samples at 200 MS/s, with the codes of the sta
 tone_codes, runs through the whole DAC on transistors (the extracted array with the schematic
 register, decoder and bias). Its output is the differential current Ip - In over exactly 256
 periods at 32 points a period. SFDR is the fundamental over the largest other bin from bin 1 to
-bin 128 (fs/2).
+bin 128 (fs/2). The runs without mismatch also go through the model at the same corner without
+mismatch, and the last column of their table says whether the two differ by more than 3 dB.
 
-The record was written by ``make tone-transistors``, with no model runs, on 2026-12-24 at commit
-33aedfb, from these runs:
+The record was written by ``make tone-record`` on 2026-12-24 at commit 6918c54-dirty, from these
+runs:
 
 .. code-block:: sh
 
@@ -18,15 +19,17 @@ The record was written by ``make tone-transistors``, with no model runs, on 2026
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=115
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=25 --samples 2 -j 2
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at temp=85 --at cycles=25 --samples 2 -j 2
+   signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0
+   signoff sim signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 0
 
-============ ========== ===================== ===============
-Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur
-============ ========== ===================== ===============
-tt_1v80_27C  19.53      62.3                  bin 29
-tt_1v80_27C  89.84      58.8                  H3 (bin 89)
-ss_1v62_m40C 19.53      62.3                  bin 29
-ss_1v62_m40C 89.84      59.1                  bin 15
-============ ========== ===================== ===============
+============ ========== ===================== =============== ================ ========== =============== =========
+Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur Difference (dB) Over 3 dB
+============ ========== ===================== =============== ================ ========== =============== =========
+tt_1v80_27C  19.53      62.3                  bin 29          61.5             bin 19     +0.8            no
+tt_1v80_27C  89.84      58.8                  H3 (bin 89)     58.7             bin 15     +0.1            no
+ss_1v62_m40C 19.53      62.3                  bin 29          61.6             bin 19     +0.6            no
+ss_1v62_m40C 89.84      59.1                  bin 15          58.7             bin 15     +0.4            no
+============ ========== ===================== =============== ================ ========== =============== =========
 
 Every sample of a mismatch run is listed under its signoff sample number (1 and 2), each drawn
 from a fixed seed. A run at a temperature of its own keeps the corner's process and supply. No
@@ -84,10 +87,18 @@ put H3 at -68.4 dBc at this tone, so the step timing still adds about 7 to 10 dB
 harmonic, and at tt_1v80_27C it just sets the figure. On commit 18a95de the same tone gave 51.5
 and 52.6 dBc, limited by H3.
 
-The tone runs were made with the cells and benches of commit f198766, which the record's
-commit leaves unchanged. Each took 20 to 25 minutes of wall time, with four ngspice runs at once
-on a shared machine. These tones were not run on the new decoder at ff_1v98_85C or at
-ff_1v98_85C run at 1.62 V, and no model run was made for this record.
+The model now takes its line delays and step shapes from the whole clocked DAC, and without
+mismatch it lands within 0.1 to 0.8 dB of the transistor tones at both corners and both tones
+(the table at the top). Its largest spur at 19.53 MHz is bin 19, the code floor, where the
+transistors' is bin 29, so the two agree on the level but not yet on which code spur leads.
+
+The tone runs were made with the cells of commit f198766, which the record's commit leaves
+unchanged. The clocked benches have since gained benches/first_code.spice, which holds the
+latch outputs at the first code for the initial point and changes nothing after the first
+period, and the tone runs were not repeated with it. Each took 20 to 25 minutes of wall time,
+with four ngspice runs at once on a shared machine. These tones were not run on the new decoder
+at ff_1v98_85C or at ff_1v98_85C run at 1.62 V. The model runs of the table were made on the
+record's commit.
 
 Earlier records
 ---------------

@@ -8,15 +8,18 @@ no latch or swing-reducing driver at the switches and no rail-to-rail edge reach
 Every circuit is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8.
 
 ```
- d7..d0 (CMOS) --> cml_register --q/qb x8--> cml_decoder --sel_p/sel_n x12--> unit_array --> outp, outn
- clk (CMOS) ------^     ^                          ^                          ^   (50 ohm to avdd, 1 pF)
+ d7..d0 (CMOS) --> cml_register --q/qb x8, ck/ckb--> cml_decoder --sel_p/sel_n x12--> unit_array --> outp, outn
+ clk (CMOS) ------^     ^                                 ^                          ^   (50 ohm to avdd, 1 pF)
                         +---- vtail, vload --------+------ bias ---- vcs, vcas +
  iref (40 uA) ----------------------------------------------^
 ```
 
-The word is split into four 2-bit groups. A master-slave CML register retimes it on the rising
-clock edge, and each group drives three identical CML gates (OR, buffer and AND) whose outputs
-steer three cascoded segments of 4^g units. The array holds 255 unit sources of 8 uA. The bias
+The word is split into four 2-bit groups. The register's eight CML master latches take the
+word while the clock is low. The slave stage decodes: each of the twelve thermometer lines has
+its own clocked CML gate (OR, buffer or AND, all the same cell) that is transparent while the
+clock is high, so every line is launched by the rising edge from inputs that settled half a
+period earlier. Each clocked gate drives a CML buffer whose outputs steer one cascoded segment
+of 4^g units. The array holds 255 unit sources of 8 uA. The bias
 block turns the reference current into the cell and cascode biases and the CML tail bias, and a
 replica loop around a five-transistor OTA sets the gate load bias so that every gate swings
 avdd/4.
@@ -80,11 +83,14 @@ the commit that adds the datasheet, also ended in SIGNOFF PASS for both configur
 ![Unit array layout](doc/layout.png)
 
 The design has moved from the plan in a few places, each with its reason in
-doc/design_notes.rst. Every decoder gate has a cross-coupled pair that holds a line through a
-group code 1 to 2 step, and an output cascode on each side that keeps the register's
-falling-edge kick off the sel nets. Both sides of a gate are two-high stacks, so its rising and
-falling delays match. The slave latches run at 250 uA with a hold keep-alive, and vcas comes
-from sixteen parallel stacks so that switching activity does not move it.
+doc/design_notes.rst. The decoding sits in the register's slave stage, so a line's timing no
+longer depends on which bits of its group moved: the spread of line delays over every kind of
+group step fell from 128 to 140 ps to 16 to 19 ps. In the specification's terms the register
+is cml_register (CMOS input stage, clock drivers and the eight masters) together with the clock
+pair and hold pair of each clocked gate, and the decoder is the OR stacks of the twelve clocked
+gates and the twelve buffers in cml_decoder. The buffers keep the latches' clock-edge
+handovers off the sel nets, and their output cascodes keep the inputs' gate-drain capacitance
+off them. vcas comes from sixteen parallel stacks so that switching activity does not move it.
 
 ## Sign-off and tests
 
@@ -125,8 +131,8 @@ times again.
 
 | Path | Holds |
 |---|---|
-| cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
-| benches/ | ngspice testbenches (dac, settling, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, agreement, tone, full_scale) |
+| cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_buffer, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
+| benches/ | ngspice testbenches (dac, settling, steps, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, model_static, agreement, tone, full_scale) |
 | model/ | the static DAC model (segment currents, transfer curve), its dynamic part (output admittance, line delays, step shapes, noise), and the DNL and INL, settling and SFDR extractors |
 | layout/ | unit_array.py, the klayout.db script that draws the array |
 | signoff/ | the locked limits, the configurations of the whole DAC and of the drawn array, and the pending list |
