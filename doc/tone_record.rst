@@ -94,8 +94,8 @@ transistors' is bin 29, so the two agree on the level but not yet on which code 
 
 The tone runs were made with the cells of commit f198766, which the record's commit leaves
 unchanged. The clocked benches have since gained benches/first_code.spice, which holds the
-latch outputs at the first code for the initial point and changes nothing after the first
-period, and the tone runs were not repeated with it. Each took 20 to 25 minutes of wall time,
+latch outputs at the first code while the initial point is solved (at ff, 1.98 V, -40 C the
+initial point had otherwise come out balanced), and the tone runs were not repeated with it. Each took 20 to 25 minutes of wall time,
 with four ngspice runs at once on a shared machine. These tones were not run on the new decoder
 at ff_1v98_85C or at ff_1v98_85C run at 1.62 V. The model runs of the table were made on the
 record's commit.
