@@ -8,8 +8,7 @@ periods at 32 points a period. SFDR is the fundamental over the largest other bi
 bin 128 (fs/2). The runs without mismatch also go through the model at the same corner without
 mismatch, and the last column of their table says whether the two differ by more than 3 dB.
 
-The record was written by ``make tone-record`` on 2026-12-24 at commit 6918c54-dirty, from these
-runs:
+The record was written by ``make tone-record`` on 2026-12-24 at commit 34bc015, from these runs:
 
 .. code-block:: sh
 
@@ -33,9 +32,9 @@ ss_1v62_m40C 89.84      59.1                  bin 15          58.7             b
 
 Every sample of a mismatch run is listed under its signoff sample number (1 and 2), each drawn
 from a fixed seed. A run at a temperature of its own keeps the corner's process and supply. No
-model figure is given for the mismatch samples. The model bench is being changed to take its
-delays from the clocked DAC, and its mismatch draw differs from the tone deck's, so a model
-sample would not hold the same devices as the tone sample of the same seed.
+model figure is given for the mismatch samples. The model bench's mismatch draws differ from the
+tone deck's, because ngspice draws device by device in netlist order and the netlists differ, so
+a model sample would not hold the same devices as the tone sample of the same seed.
 
 ============ =========== ====== ========== ===================== ===============
 Corner       Temperature Sample Tone (MHz) Transistor SFDR (dBc) Transistor spur
