@@ -9,7 +9,13 @@ vdata3 din3 0 dc {vdd} pwl(0 0 1u {vdd})
 vdata2 din2 0 dc {vdd} pwl(0 0 1u {vdd})
 vdata1 din1 0 dc {vdd} pwl(0 0 1u {vdd})
 vdata0 din0 0 dc {vdd} pwl(0 0 1u {vdd})
-iref avdd iref 40u
+
+* The reference reaches iref through a PMOS mirror, as it would on the chip, so that iref
+* cannot rise above the supply while the bias is dead. An ideal current source drove iref
+* to 11 V there and started the bias through its junctions.
+irefsink refgate 0 dc 40u pwl(0 0 1u 40u)
+Xrefdiode refgate refgate avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrefout iref refgate avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code 255 held for the reference operating point
 .param first_high=1

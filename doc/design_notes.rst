@@ -402,6 +402,20 @@ Replica of the new gate
 Benches
 -------
 
+Reference driven past the supply in the start-up run
+   With the clocked decoder the planted fault startup_device_missing was no longer caught:
+   without its start-up device the DAC still reached its output within 2.1 to 4.8 us of the
+   supply ramp (the whole run of .ci/run on commit fc8d200). A copy of the run at
+   ss_1v62_m40C showed why. The bench fed iref from an ideal 40 uA source, which with the
+   bias dead drove iref, and through the filter vcs, up to 11.7 V, until the junctions let
+   the cascodes turn on. That path is the bench's, not the chip's. The start-up bench now
+   feeds iref through a PMOS mirror from avdd, so iref cannot rise above the supply. Without
+   the start-up device the output then stays at zero at every corner, and with it the DAC
+   starts in 0.91, 2.01 and 1.16 us at ff_1v98_85C, ss_1v62_m40C and tt_1v80_27C
+   (``signoff sim signoff/gasket_steer.toml startup --corner CORNER``). The mirror's output
+   sits at another Vds than its diode, so the reference is 1 to 2% off 40 uA in this bench,
+   and the bench compares the output with its own operating point.
+
 Start-up reference
    The first startup run reported a reference of 0.60 mA at code 255. The operating point had
    left the slave latches balanced, because a hold loop has no preferred state. The bench now
