@@ -4,21 +4,32 @@ Gasket-Steer datasheet
 Gasket-Steer is an 8-bit, 200 MS/s differential current-steering DAC for the transmit
 baseband of a SKY130 radio. It sinks 2.04 mA full scale (8 uA per LSB of each output, 16 uA
 of the differential current) from two 50 ohm loads returned to avdd, and runs from one supply
-of 1.62 to 1.98 V over -40 to 85 C. The input word is retimed by a CML register and decoded
-by CML gates with triode PMOS loads, whose avdd/4 outputs drive the steering switches of a
-segmented array directly. Every circuit is hand-written SPICE on the kit's nfet_01v8 and
+of 1.62 to 1.98 V over -40 to 85 C. The input word is retimed by a CML register whose slave
+stage decodes it: each thermometer line has a clocked CML gate with triode PMOS loads, and a
+CML buffer whose avdd/4 outputs drive the steering switches of a segmented array directly. Every circuit is hand-written SPICE on the kit's nfet_01v8 and
 pfet_01v8, with one MIM capacitor and res_high_po resistors in the bias block.
 
 .. code-block:: text
 
-    d7..d0 (CMOS) --> cml_register --q/qb x8--> cml_decoder --sel_p/sel_n x12--> unit_array --> outp, outn
-    clk (CMOS) ------^     ^                          ^                          ^
+    d7..d0 (CMOS) --> cml_register --q/qb x8, ck/ckb--> cml_decoder --sel_p/sel_n x12--> unit_array --> outp, outn
+    clk (CMOS) ------^     ^                                 ^                          ^
                            +---- vtail, vload --------+------ bias ---- vcs, vcas +
     iref (40 uA) ----------------------------------------------^
 
 Code n gives I(outp) = n x 8 uA and I(outn) = (255 - n) x 8 uA. The word is split into four
 2-bit groups, and each group drives three segments of 4^g units (g = 0 to 3) through an OR, a
-buffer and an AND gate, so the array holds 255 units in twelve segments.
+buffer and an AND line, so the array holds 255 units in twelve segments.
+
+The eight master latches of cml_register take the word while clk is low. In cml_decoder each
+line has its own clocked gate (cml_gate), a CML latch whose track side is the line's OR stack
+(the buffer line ties both inputs to the upper bit, and the AND line is the OR of the
+complements read with its outputs swapped). It is transparent while clk is high, so every line
+is launched by the rising edge from inputs that settled half a period earlier, whichever bits
+of its group moved. A CML buffer (cml_buffer) after each clocked gate drives the switch pair
+and keeps the latch's clock-edge handovers off the sel nets. In the specification's terms the
+register is cml_register (CMOS input stage, clock drivers and masters) with the clock pair and
+hold pair of each clocked gate, and the decoder is the OR stacks of the clocked gates and the
+buffers.
 
 Pins
 ----
@@ -77,8 +88,8 @@ Timing
 ------
 
 The register samples d7 to d0 on the rising edge of clk, and the output starts to move to the
-new code about 0.7 ns after that edge (the line delays of the settling bench at tt_1v80_27C are
-0.72 to 0.74 ns). It settles within the same period and is read 0.2 ns before the next rising
+new code about 0.4 ns after that edge (the line delays of the settling bench at tt_1v80_27C are
+0.41 to 0.42 ns). It settles within the same period and is read 0.2 ns before the next rising
 edge. The benches change the data at the falling edge, so that it is stable for half a period
 on each side of the sampling edge.
 
@@ -86,8 +97,8 @@ Results
 -------
 
 Every figure below comes from one whole run of ``.ci/run`` (``signoff run`` on
-signoff/gasket_steer.toml and signoff/unit_array.toml) on a clean clone of commit 31e8b6e with
-an empty HOME on 2026-12-23, read from its build/signoff/gasket_steer/spec/values.csv and the
+signoff/gasket_steer.toml and signoff/unit_array.toml) on a clean clone of commit adc20bd with
+an empty HOME on 2026-12-24, read from its build/signoff/gasket_steer/spec/values.csv and the
 command logs beside it, unless a row names another run. The source column says where the figure
 comes from:
 
@@ -95,8 +106,9 @@ comes from:
   the schematic register, decoder and bias (schematic transistors with junction areas and
   estimated wire loads);
 - schematic: schematic transistors alone;
-- model: the numpy model, fed by the model bench's own simulations of the decoder, the extracted
-  array and the bias at the same corner and mismatch sample.
+- model: the numpy model, fed by the model bench's own simulations at the same corner and
+  mismatch sample, of the decoder, the extracted array and the bias (DC states, .ac, .noise)
+  and of the whole clocked DAC (line delays and step shapes).
 
 The sign-off report prints "met on the schematic" for every row whose bench holds any
 schematic block, so its rows on the extracted array carry that label too.
@@ -128,82 +140,82 @@ Specification rows
      - 0
    * - full_scale, differential
      - 1.877 to 2.203 mA
-     - 2.042 mA
+     - 2.041 mA
      - ff_1v98_85C
      - extracted layout
-     - 2.040 to 2.042 mA
+     - 2.039 to 2.041 mA
    * - decoder_swing, 24 sel nets
      - 0.3 to 0.6 V
-     - 0.489 V
+     - 0.490 V
      - ff_1v98_85C
      - schematic decoder, extracted array
-     - 0.425 to 0.489 V
+     - 0.427 to 0.490 V
    * - power at 200 MS/s
      - 17 mW at tt
-     - 15.39 mW
+     - 15.55 mW
      - tt_1v80_27C
      - extracted layout
      - tt only
    * - settling_midscale, 127 to 128 and back
      - 2.5 ns
-     - 1.57 ns
-     - ff_1v98_85C
+     - 0.96 ns
+     - ss_1v62_m40C
      - extracted layout
-     - 1.47 to 1.57 ns
+     - 0.94 to 0.96 ns
    * - settling_full_scale, 0 to 255 and back
      - 2.5 ns
-     - 1.81 ns
+     - 1.22 ns
      - ff_1v98_85C
      - extracted layout
-     - 1.71 to 1.81 ns
+     - 1.20 to 1.22 ns
    * - settling_400, stretch, 400 MS/s
      - 1.25 ns at tt
-     - 1.68 ns, missed
+     - 1.19 ns, met
      - tt_1v80_27C
      - extracted layout
      - tt only
    * - replica_phase_margin
      - 45 deg
-     - 84.2 deg
+     - 82.0 deg
      - ff_1v98_85C
      - schematic
-     - 84.2 to 85.2 deg
+     - 82.0 to 85.6 deg
    * - startup, from 90% supply to 1% of final
      - 5 us
-     - 0.56 us
+     - 2.01 us
      - ss_1v62_m40C
      - extracted layout
-     - 0.38 to 0.56 us
+     - 0.91 to 2.01 us
    * - dnl, 5 samples at each corner
      - 0.5 LSB
-     - 0.169 LSB
-     - ss_1v62_m40C sample 4
+     - 0.157 LSB
+     - ss_1v62_m40C sample 2
      - model
-     - 0.049 to 0.169 LSB
+     - 0.065 to 0.157 LSB
    * - inl, 5 samples at each corner
      - 0.75 LSB
-     - 0.153 LSB
+     - 0.161 LSB
      - ss_1v62_m40C sample 4
      - model
-     - 0.073 to 0.153 LSB
+     - 0.064 to 0.161 LSB
    * - sfdr_19mhz, 18.95 MHz, 5 samples at each corner
      - 48 dBc
-     - 52.6 dBc
-     - ff_1v98_85C sample 1
+     - 62.7 dBc
+     - tt_1v80_27C sample 4
      - model
-     - 52.6 to 62.4 dBc
+     - 62.7 to 66.8 dBc
    * - sfdr_90mhz, stretch, 90.04 MHz, 5 samples at each corner
      - 42 dBc
-     - 53.2 dBc
-     - ss_1v62_m40C sample 1
+     - 57.1 dBc
+     - ss_1v62_m40C sample 4
      - model
-     - 53.2 to 60.6 dBc
+     - 57.1 to 63.8 dBc
    * - agreement, 64-code ramp
      - 0.3 LSB
-     - 0.0131 LSB
+     - 0.0156 LSB
      - ff_1v98_85C
      - model against extracted layout
-     - 0.0107 to 0.0131 LSB
+     - 0.0088 to 0.0156 LSB
    * - full_scale of the array alone (signoff/unit_array.toml)
      - 1.877 to 2.203 mA
      - 2.039 mA
@@ -213,8 +225,9 @@ Specification rows
 
 "Extracted layout" means the extracted array with the schematic register, decoder and bias. The
 agreement row compares the model's settled output, from its own DC states, with the settled
-samples of the whole DAC at each corner without mismatch. Its error is a shallow bow, zero at
-code 0 and -0.006 to -0.013 LSB at code 255, so there is no offset.
+samples of the whole DAC at each corner without mismatch. The start-up bench feeds iref
+through a PMOS mirror from avdd, whose output is 1 to 2% off 40 uA, and it compares the output
+with its own operating point.
 
 Rows of the project's own
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -230,7 +243,7 @@ Rows of the project's own
      - Source
    * - cascode_headroom, xk - (Vds,cs + Vdsat,cas)
      - above 0 V
-     - 0.184 V
+     - 0.195 V
      - ss_1v62_m40C
      - extracted layout
    * - startup_final_value
@@ -240,36 +253,47 @@ Rows of the project's own
      - extracted layout
    * - unit_matching, sigma/mean of one unit, 30 samples
      - 1.3% at ss
-     - 1.07%
+     - 0.965%
      - ss_1v62_m40C
      - schematic
    * - load_triode_margin
      - above 0 V
-     - 0.114 V
+     - 0.121 V
      - ss_1v62_m40C
      - schematic
    * - line_skew, full-scale steps
      - 40 ps
-     - 21.9 ps
+     - 11.9 ps
      - ff_1v98_85C
+     - extracted layout
+   * - group_step_skew, every line, direction and kind of group step
+     - 40 ps
+     - 15.7 ps
+     - ss_1v62_m40C
      - extracted layout
    * - gain_drift over 305 ns of activity
      - 0.1 LSB
-     - 0.084 LSB
+     - 0.042 LSB
      - ss_1v62_m40C
      - extracted layout
    * - held_line_tt, held_line_ss, held_line_ff
      - 0.307, 0.267, 0.338 V
-     - 0.3195, 0.2983, 0.3410 V
+     - 0.445, 0.413, 0.477 V
      - one corner each
      - extracted layout
+   * - dnl_systematic, DC states without mismatch
+     - 0.05 LSB at ss
+     - 0.0002 LSB
+     - ss_1v62_m40C
+     - model
 
-Note that line_skew is read on the full-scale steps, where both inputs of every OR and AND gate
-move together. The delays of t1 and t3 also depend on which bit of their group moved, and the
-model bench, which steps every group through each kind of step, reads a spread of 94 to 117 ps
-over all lines and kinds with mismatch (its line_skew_ps). That spread is what sets the third
-harmonic. The model carries it as the transparent latches of its bench show it, which is less
-than the clocked register gives (see Spectra).
+line_skew is read on the full-scale steps, where both bits of every group move together.
+group_step_skew is read on the steps bench, where every group steps through 0 1 0 2 0 3 2 3 1
+3 0 on the whole clocked DAC, so a line also turns on a step of its lower bit alone and of its
+upper bit alone. Its range over the corners is 13.5 to 15.7 ps. The model bench reads the same
+delays on the whole clocked DAC at every mismatch sample, where they spread by 26 to 51 ps over
+the fifteen samples (its line_skew_ps). dnl_systematic catches a gate that steers only part of
+its segment, on a short bench.
 
 Linearity
 ---------
@@ -290,22 +314,23 @@ Spectra
 The SFDR rows come from the model. It builds the continuous differential output of a coherent
 full-scale tone (97 and 461 cycles in 1024 samples, 18.95 and 90.04 MHz) at 32 points a period
 from the segment currents, the output capacitance of each segment from .ac, a rise and a fall
-delay for every line and kind of group step, the measured step shapes, and the white noise
-estimate, and reads the largest spur from DC to fs/2.
+delay for every line and kind of group step and the step shapes, both measured on the whole
+clocked DAC, and the white noise estimate, and reads the largest spur from DC to fs/2. The
+DC states and the clocked run are two decks, so within one mismatch sample they do not share
+a draw.
 
 .. figure:: model_spectra.png
 
    Model spectra of the sample with the lowest SFDR at 18.95 MHz, from ``make plots``.
 
 The model is checked against transistors outside CI by a tone record (doc/tone_record.rst,
-``make tone-record``): a 256-sample coherent tone near 19 and 90 MHz on the whole DAC at
-tt_1v80_27C and ss_1v62_m40C without mismatch. The transistor SFDR is 51.4 to 52.6 dBc, set by
-the third harmonic, against 56.2 to 59.5 dBc for the model at the same corner and tone. So the
-model is optimistic by 4.3 to 7.0 dB. The model reads its line delays through transparent
-latches, and the clocked register makes their dependence on the group step stronger. No
-transistor tone with mismatch was run, so the sfdr_19mhz figure above, which is the model's
-as the specification asks, should be read with that margin in mind: the transistor tones
-without mismatch leave 3.4 dB to the 48 dBc limit.
+``make tone-record``): a 256-sample coherent tone near 19 and 90 MHz on the whole DAC. At 19.53
+MHz the transistor SFDR is 62.3 dBc at tt_1v80_27C and ss_1v62_m40C without mismatch, 62.0
+and 62.3 dBc for two mismatch samples at ss_1v62_m40C, and 62.1 and 62.4 dBc for two samples
+at ss_1v62_m40C run at 85 C, always limited by a spur of the 8-bit codes themselves. At 89.84
+MHz it is 58.8 and 59.1 dBc. The model without mismatch lands within 0.1 to 0.8 dB of each of
+these four tones. The previous decoder gave 51.4 to 52.6 dBc, limited by the third harmonic
+(tone record on commit 18a95de). The transistor tones were not run at ff_1v98_85C.
 
 .. figure:: tone_spectra.png
 
@@ -335,7 +360,7 @@ fixed seed.
      - Output current noise, white part (estimate)
      - SNR from DC to fs/2, full-scale sine (estimate)
    * - tt_1v80_27C
-     - 18.7 to 18.9 pA/sqrt(Hz)
+     - 18.7 to 19.0 pA/sqrt(Hz)
      - 77.5 to 77.6 dB
    * - ss_1v62_m40C
      - 17.4 to 17.7 pA/sqrt(Hz)
@@ -355,7 +380,7 @@ switch pairs, and it passes the kit's KLayout DRC deck, Magic's full rules and L
 script prints a worst avss drop of 65.2 uV between unit sources at full scale. The register,
 the decoder and the bias are not drawn, so the area of the whole IP is not known.
 
-The supply power at tt_1v80_27C and 200 MS/s is 15.39 mW, measured over whole periods of the
+The supply power at tt_1v80_27C and 200 MS/s is 15.55 mW, measured over whole periods of the
 dac bench with the loads and the reference returned to the one supply. The 2.04 mA of output
 current through the loads is about 3.7 mW of it.
 
@@ -370,10 +395,6 @@ Layout
 Open items
 ----------
 
-- settling_400, a stretch row, is missed: 1.68 ns at 400 MS/s against 1.25 ns.
-- At the supply and temperature crossings ss, 1.62 V, 85 C and ff, 1.62 V, 85 C, outside the
-  sign-off corners, a line that keeps its state dips to 0.270 and 0.272 V of sel difference
-  against the 0.347 and 0.340 V that steer 99.9% of a 64-unit segment there (doc/corner_crossings.rst).
-  It still steers more than 99%. Three attempts are recorded in doc/attempts, and the case stays
-  in signoff/pending.
-- The model's SFDR is 4.3 to 7.0 dB above the transistor tone record (see Spectra).
+Every row of the specification is met and ``signoff/pending`` is empty. The model has been set
+against the transistor tones without mismatch at tt_1v80_27C and ss_1v62_m40C only, and the
+two decks of a model sample do not share a mismatch draw.

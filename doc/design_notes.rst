@@ -237,7 +237,8 @@ Held lines at the hot, low-supply crossings
    pair (0.307 V), a swing of 2/7 of avdd (0.321 V), and both in moderation (0.341 V at ss
    and 0.342 V at ff, 1.62 V, 85 C). The last meets the fast crossing, but its swing takes
    the loads out of triode at ff, 1.98 V, -40 C (margin -0.053 V), so none was adopted and
-   the case stays listed as open.
+   the case stays listed as open. With the clocked decoder the held lines reach 0.410 and 0.402 V at these
+   two crossings, and the case is closed (doc/corner_crossings.rst).
 
 Dummy loads sized by gate area
    Dummy inputs sized to the same gate area as the missing inputs made the lower bits about
@@ -401,6 +402,17 @@ Replica of the new gate
 
 Benches
 -------
+
+Balanced gates at the initial point
+   At ff, 1.98 V, -40 C the dac bench found 9 code errors and a gain drift of 0.98 LSB on the
+   clocked decoder (``signoff sim signoff/gasket_steer.toml dac --corner ff_1v98_85C --at
+   temp=-40``). Despite the nodesets, gmin stepping had landed on the balanced state of the
+   holding gates, so every sel pair sat near mid-swing. The first clock edge threw every xk
+   node, vcs and vcas moved by 1.5 and 7.7 mV, and vcs, behind its filter, took about 150 ns
+   to return. The clocked benches now include benches/first_code.spice, whose .ic lines hold
+   the master, gate and sel outputs at the first code while the initial point is solved. The
+   same run then gives no code error and 0.042 LSB of drift. The start-up bench leaves the file
+   out, because it starts from a dead supply with uic.
 
 Reference driven past the supply in the start-up run
    With the clocked decoder the planted fault startup_device_missing was no longer caught:

@@ -215,7 +215,9 @@ last column from the runs that it names.
        stacks in opposite order, and a keep-alive on the track node evens the edge for every
        kind of step (design notes). The steps bench printed 132.4, 128.1 and 139.6 ps on the
        previous decoder and 16.4, 19.4 and 16.6 ps on this one (``signoff sim
-       signoff/gasket_steer.toml steps --corner CORNER``). Transistor tones at 19.53 MHz now
+       signoff/gasket_steer.toml steps --corner CORNER``), and 13.5, 15.7 and 14.9 ps at
+       tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C in the whole run of .ci/run on commit adc20bd,
+       whose benches hold the latch outputs at the first code for the initial point. Transistor tones at 19.53 MHz now
        give 62.0 to 62.4 dBc with and without mismatch at ss_1v62_m40C and at ss_1v62_m40C
        run at 85 C (doc/tone_record.rst).
      - steps prints group_step_skew_ps, held to 40 ps by the group_step_skew row at every
@@ -246,7 +248,8 @@ last column from the runs that it names.
      - The model bench takes ``--static``, which solves the 13 DC states alone. The bench
        model_static runs it at ss_1v62_m40C without samples, and its row dnl_systematic holds
        the DNL without mismatch to 0.05 LSB. The fault prints 31.3 LSB there against 0.0002
-       LSB without it, in about 30 s.
+       LSB without it, in about 30 s. The faults took 222 s of a 20.6 minute run of .ci/run on
+       commit adc20bd.
      - the fault weak_gate_swing (fails dnl_systematic); the CI time in the README
    * - E5
      - On a machine whose python3 is the system interpreter, ``make test`` stopped with

@@ -27,38 +27,41 @@ avdd/4.
 ## Results
 
 The datasheet (doc/datasheet.rst) gives every row with its source and run. The figures below
-are the same, from one whole run of `.ci/run` on a clean clone of commit 31e8b6e with an empty
-HOME on 2026-12-23, at the three corners tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "Extracted
+are the same, from one whole run of `.ci/run` on a clean clone of commit adc20bd with an empty
+HOME on 2026-12-24, at the three corners tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "Extracted
 layout" is the drawn unit array's Magic extraction with wire capacitance, driven by the
 schematic register, decoder and bias. The model rows come from the numpy model, fed by the model
-bench's own simulations of the decoder, the extracted array and the bias at each corner and
-mismatch sample.
+bench's own simulations at each corner and mismatch sample: the decoder, the extracted array and
+the bias for the DC states, .ac and .noise, and the whole clocked DAC for the line delays and
+step shapes.
 
 | Row | Limit | Result (worst corner) | Range over corners | Source |
 |---|---|---|---|---|
 | function_typ: code errors, 62 codes at 200 MS/s | 0 at tt | 0 | tt only | extracted layout |
 | function: code errors | 0 | 0 | 0 at every corner | extracted layout |
-| full_scale | 1.877 to 2.203 mA | 2.042 mA (ff_1v98_85C) | 2.040 to 2.042 mA | extracted layout |
-| decoder_swing, 24 sel nets | 0.3 to 0.6 V | 0.489 V (ff_1v98_85C) | 0.425 to 0.489 V | schematic decoder, extracted array |
-| power at 200 MS/s | 17 mW at tt | 15.39 mW | tt only | extracted layout |
-| settling_midscale | 2.5 ns | 1.57 ns (ff_1v98_85C) | 1.47 to 1.57 ns | extracted layout |
-| settling_full_scale | 2.5 ns | 1.81 ns (ff_1v98_85C) | 1.71 to 1.81 ns | extracted layout |
-| settling_400 (stretch, 400 MS/s) | 1.25 ns at tt | 1.68 ns, missed | tt only | extracted layout |
-| replica_phase_margin | 45 deg | 84.2 deg (ff_1v98_85C) | 84.2 to 85.2 deg | schematic |
-| startup | 5 us | 0.56 us (ss_1v62_m40C) | 0.38 to 0.56 us | extracted layout |
-| dnl, 5 samples at each corner | 0.5 LSB | 0.169 LSB (ss_1v62_m40C) | 0.049 to 0.169 LSB | model |
-| inl, 5 samples at each corner | 0.75 LSB | 0.153 LSB (ss_1v62_m40C) | 0.073 to 0.153 LSB | model |
-| sfdr_19mhz, 18.95 MHz, 5 samples at each corner | 48 dBc | 52.6 dBc (ff_1v98_85C) | 52.6 to 62.4 dBc | model |
-| sfdr_90mhz (stretch), 90.04 MHz, 5 samples at each corner | 42 dBc | 53.2 dBc (ss_1v62_m40C) | 53.2 to 60.6 dBc | model |
-| agreement, 64-code ramp | 0.3 LSB | 0.0131 LSB (ff_1v98_85C) | 0.0107 to 0.0131 LSB | model against extracted layout |
+| full_scale | 1.877 to 2.203 mA | 2.041 mA (ff_1v98_85C) | 2.039 to 2.041 mA | extracted layout |
+| decoder_swing, 24 sel nets | 0.3 to 0.6 V | 0.490 V (ff_1v98_85C) | 0.427 to 0.490 V | schematic decoder, extracted array |
+| power at 200 MS/s | 17 mW at tt | 15.55 mW | tt only | extracted layout |
+| settling_midscale | 2.5 ns | 0.96 ns (ss_1v62_m40C) | 0.94 to 0.96 ns | extracted layout |
+| settling_full_scale | 2.5 ns | 1.22 ns (ff_1v98_85C) | 1.20 to 1.22 ns | extracted layout |
+| settling_400 (stretch, 400 MS/s) | 1.25 ns at tt | 1.19 ns, met | tt only | extracted layout |
+| replica_phase_margin | 45 deg | 82.0 deg (ff_1v98_85C) | 82.0 to 85.6 deg | schematic |
+| startup | 5 us | 2.01 us (ss_1v62_m40C) | 0.91 to 2.01 us | extracted layout |
+| dnl, 5 samples at each corner | 0.5 LSB | 0.157 LSB (ss_1v62_m40C) | 0.065 to 0.157 LSB | model |
+| inl, 5 samples at each corner | 0.75 LSB | 0.161 LSB (ss_1v62_m40C) | 0.064 to 0.161 LSB | model |
+| sfdr_19mhz, 18.95 MHz, 5 samples at each corner | 48 dBc | 62.7 dBc (tt_1v80_27C) | 62.7 to 66.8 dBc | model |
+| sfdr_90mhz (stretch), 90.04 MHz, 5 samples at each corner | 42 dBc | 57.1 dBc (ss_1v62_m40C) | 57.1 to 63.8 dBc | model |
+| agreement, 64-code ramp | 0.3 LSB | 0.0156 LSB (ff_1v98_85C) | 0.0088 to 0.0156 LSB | model against extracted layout |
 | full_scale of the array alone (unit_array.toml) | 1.877 to 2.203 mA | 2.039 mA (ss_1v62_m40C) | 2.039 to 2.041 mA | extracted array, schematic bias |
-| cascode_headroom (own row) | above 0 V | 0.184 V (ss_1v62_m40C) | 0.184 to 0.464 V | extracted layout |
+| cascode_headroom (own row) | above 0 V | 0.195 V (ss_1v62_m40C) | 0.195 to 0.479 V | extracted layout |
 | startup_final_value (own row) | 0.99 to 1.01 | 1.000 | 1.000 | extracted layout |
-| unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 1.07% | ss only | schematic |
-| load_triode_margin (own row) | above 0 V | 0.114 V (ss_1v62_m40C) | 0.114 to 0.187 V | schematic |
-| line_skew (own row), full-scale steps | 40 ps | 21.9 ps (ff_1v98_85C) | 14.8 to 21.9 ps | extracted layout |
-| gain_drift (own row) | 0.1 LSB | 0.084 LSB (ss_1v62_m40C) | 0.062 to 0.084 LSB | extracted layout |
-| held_line_tt, _ss, _ff (own rows) | 0.307, 0.267, 0.338 V | 0.3195, 0.2983, 0.3410 V | one corner each | extracted layout |
+| unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 0.965% | ss only | schematic |
+| load_triode_margin (own row) | above 0 V | 0.121 V (ss_1v62_m40C) | 0.121 to 0.189 V | schematic |
+| line_skew (own row), full-scale steps | 40 ps | 11.9 ps (ff_1v98_85C) | 11.4 to 11.9 ps | extracted layout |
+| group_step_skew (own row), every kind of group step | 40 ps | 15.7 ps (ss_1v62_m40C) | 13.5 to 15.7 ps | extracted layout |
+| gain_drift (own row) | 0.1 LSB | 0.042 LSB (ss_1v62_m40C) | 0.027 to 0.042 LSB | extracted layout |
+| held_line_tt, _ss, _ff (own rows) | 0.307, 0.267, 0.338 V | 0.445, 0.413, 0.477 V | one corner each | extracted layout |
+| dnl_systematic (own row), no mismatch | 0.05 LSB at ss | 0.0002 LSB | ss only | model |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis: 17.4 to
 20.1 pA/sqrt(Hz) of white output current noise and an SNR of 77.0 to 78.2 dB from DC to fs/2 for
@@ -66,19 +69,17 @@ a full-scale sine, over the corners and samples. The drawn array is 114.80 x 133
 um2 (the lvs figure unit_array.area_um2). The register, decoder and bias are not drawn.
 
 A tone record outside CI (doc/tone_record.rst, `make tone-record`) runs a 256-sample tone near
-19 and 90 MHz through the whole DAC on transistors at tt_1v80_27C and ss_1v62_m40C without
-mismatch. It gives 51.4 to 52.6 dBc, set by the third harmonic, against 56.2 to 59.5 dBc for the
-model, so the model is optimistic by 4.3 to 7.0 dB. The model reads the line delays that set
-that harmonic through transparent latches, and the clocked register makes them spread further.
+19 and 90 MHz through the whole DAC on transistors. At 19.53 MHz it gives 62.0 to 62.4 dBc at
+tt_1v80_27C and ss_1v62_m40C without mismatch, at two mismatch samples at ss_1v62_m40C and at
+two at ss_1v62_m40C run at 85 C, each limited by a spur of the 8-bit codes, where the previous
+decoder gave 51.4 to 52.6 dBc set by the third harmonic. The model without mismatch lands
+within 0.1 to 0.8 dB of the transistor tones at both corners and both tones.
 
-Both configurations end in SIGNOFF PASS in that run, and all five planted faults are caught.
-The 400 MS/s stretch row is missed. `signoff/pending` keeps the held-line margin at two supply
-and temperature crossings outside the sign-off corners, missed after three recorded attempts
-(doc/attempts, doc/corner_crossings.rst). The whole of `.ci/run` took 23.1 minutes on eight
-cores, over the 20 minutes aimed at: the model bench now runs .ac, .noise and a step pattern for
-every sample, and the weak_gate_swing fault runs it again at all 15 samples. A second whole run, on
-the commit that adds the datasheet, also ended in SIGNOFF PASS for both configurations and took
-39.4 minutes, most of the difference in the planted-fault runs (1,475 s against 784 s).
+Both configurations end in SIGNOFF PASS in that run, all five planted faults are caught, and
+`signoff/pending` is empty. The whole of `.ci/run` took 20.6 minutes (1,236 s) on eight cores:
+pytest 18 s, signoff/unit_array.toml 10 s, and signoff/gasket_steer.toml 1,195 s, of which the
+specification rows took 973 s and the planted faults 222 s (the faults run after the rows, and
+the rows alongside the other checks, as `make signoff` prints them).
 
 ![Unit array layout](doc/layout.png)
 
