@@ -2,8 +2,9 @@
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
-* Slave latches held transparent, as in cml_register while ck is high. The
-* bench sets vd and vdb of each bit to CMOS levels for every DC state.
+* Masters and the decoder's clocked gates both held transparent, so that the
+* DC state follows the inputs. The bench sets vd and vdb of each bit to CMOS
+* levels for every DC state.
 vck ck_drive 0 {vdd}
 rck ck_drive ck 100
 vckb ckb_drive 0 0

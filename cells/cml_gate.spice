@@ -1,9 +1,12 @@
 * Clocked CML OR gate, q = a OR b, transparent while ck is high
 .subckt cml_gate a b ab bb ck ckb q qb vtail vload avdd avss
 
-* triode loads
-Xloadq q vload avdd avdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ avdd/4 at 165 uA
-Xloadqb qb vload avdd avdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ avdd/4 at 165 uA
+* loads
+* Sized for avdd/4 at 165 uA, but the keep-alives bring the low side to about 190 uA,
+* so the low load leaves triode and the gate swings about 0.9 V at tt_1v80_27C. Only
+* the buffer reads it.
+Xloadq q vload avdd avdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ three quarters of a buffer load
+Xloadqb qb vload avdd avdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ three quarters of a buffer load
 
 * parallel side over an always-on device
 Xa qb a par avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input pair

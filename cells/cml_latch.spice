@@ -1,6 +1,6 @@
 * CML D latch, transparent while ck is high
 .subckt cml_latch d db ck ckb q qb vtail vload avdd avss params: size=1
-* size 1 is the 100 uA master, size 2.5 the 250 uA slave
+* size 1 is the 100 uA master
 
 * triode loads
 Xloadq q vload avdd avdd sky130_fd_pr__pfet_01v8 w={2.1*size} l=0.15 ad={2.1*size*0.29} as={2.1*size*0.29} pd={2*(2.1*size+0.29)} ps={2*(2.1*size+0.29)} $ swing at tail current

@@ -19,7 +19,7 @@ Xckdrvp ck clk2 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd
 Xckbdrvn ckb clk1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ skewed, high crossing
 Xckbdrvp ckb clk1 avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ skewed, high crossing
 
-* clock spine along 16 latches
+* clock spine along the eight masters
 Cwire_ck ck avss 60f
 Cwire_ckb ckb avss 60f
 

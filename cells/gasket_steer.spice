@@ -20,8 +20,8 @@ Cck ck avss 40f $ along the decoder row
 Cckb ckb avss 40f $ along the decoder row
 
 * bias distribution
-Cvtail vtail avss 150f $ to 16 latches and 12 gates
-Cvload vload avss 150f $ to 16 latches and 12 gates
+Cvtail vtail avss 150f $ to 8 masters, 12 gates and 12 buffers
+Cvload vload avss 150f $ to 8 masters, 12 gates and 12 buffers
 Cvcs vcs avss 40f $ bias to array edge
 Cvcas vcas avss 40f $ bias to array edge
 

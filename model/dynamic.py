@@ -16,8 +16,8 @@ from model import settling, static
 
 LINES = static.LINES
 
-# Which bits of a line's group changed. A gate turns over faster when both of its inputs
-# move than when one does, so t1 and t3 each carry a delay for every kind of group step.
+# Which bits of a line's group changed. The delay of t1 and t3 can depend on which bits of
+# their group moved, so each carries a delay for every kind of group step.
 KINDS = ("lower", "upper", "both")
 DIRECTIONS = ("rise", "fall")
 
