@@ -12,7 +12,8 @@ Clocked decoder
 ---------------
 
 These runs were made on the decoder that decodes in the register's slave stage (clocked
-cml_gate and cml_buffer for every line), with the drawn array's extraction in the benches. The
+cml_gate and cml_buffer for every line), with the cells of commit 207fc43 and the drawn
+array's extraction in the benches. The
 dac run at ff, 1.98 V, -40 C was made with the latch outputs held at the first code for the
 initial point (benches/first_code.spice, see the design notes); the other dac runs were made
 just before that file was added.

@@ -71,6 +71,16 @@ Rise and fall balance of the clocked gate
    in which every line turns at once (0 to 255, 255 to 0), early when they rise and late when
    they fall.
 
+Clocked gate loads out of triode
+   The clocked gate's loads (W 3.15 um) were sized for avdd/4 at 165 uA, before the track
+   keep-alive was added. With both keep-alives the low side carries about 190 uA, the low
+   load leaves triode, and the gate's own outputs swing 0.91, 0.89 and 1.00 V at tt_1v80_27C,
+   ss_1v62_m40C and ff_1v98_85C (a copy of the steps deck with the gate outputs saved). Only
+   the buffer reads them, and the buffers' sel swing stays at 0.43 to 0.49 V, so no row moves,
+   but the clocked gate is not the triode-loaded CML stage that the buffer is. Loads of about
+   W 3.7 um would bring it back to avdd/4. They were not tried, because every timing figure
+   above was measured with the present loads.
+
 Unit matching after the replica change
    The replica in the bias lost four devices with the gate's cross-coupled pair, which
    reshuffles the mismatch draws of the unit_match bench once more. Its 30 fixed samples at
