@@ -395,6 +395,8 @@ Layout
 Open items
 ----------
 
-Every row of the specification is met and ``signoff/pending`` is empty. The model has been set
+Every row of the specification is met. ``signoff/pending`` lists only the cells and faults of
+the 10-bit version, which are not built yet. The clocked gates' own outputs swing about 0.9 V,
+because their loads leave triode at the low level (design notes). The model has been set
 against the transistor tones without mismatch at tt_1v80_27C and ss_1v62_m40C only, and the
 two decks of a model sample do not share a mismatch draw.

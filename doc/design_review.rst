@@ -7,7 +7,7 @@ faults that they could show. A second reading of the plan added the start-up cas
 review of the first whole circuit, made by reading its netlists and waveforms and by runs of
 its benches, added the cases C1 to C7. A review of the signed-off circuit, made by reading its
 cells, benches, model and records and by runs of its benches and of stimuli outside the
-project, added E1 to E5. The table keeps each fault, how serious it was, what
+project, added E1 to E5, and a review of the 10-bit plan added D1 to D5. The table keeps each fault, how serious it was, what
 the design does about it and which run shows that the fix holds. Where the covering part is
 not built yet, the last column names it and the item stands in ``signoff/pending``. Figures
 in the Fix column come from the stand-alone runs kept in the design notes, and those in the
@@ -261,3 +261,40 @@ last column from the runs that it names.
        python3 has no ensurepip.
      - a clean clone with an empty HOME and only the system's directories on PATH (make
        pytest, and a Python command bench traced to the environment's interpreter)
+   * - D1
+     - The kit's Verilog and SPICE views list a standard cell's pins in different orders, so a
+       netlist written in the Verilog order wires Q onto CLK or stops ngspice, and the
+       synthesis netlist lacks the flow's clock buffers and resized cells.
+     - no 10-bit bench runs
+     - Simulate the routed netlist with supply pins, converted by matching each pin by name to
+       the kit's SPICE subcircuit. Not built yet.
+     - the converter's tests and function10, once built; msb_rotator stands in
+       ``signoff/pending``
+   * - D2
+     - The slave's falling-edge handover reaches the output near 3.2 ns, about 2.7 uA at codes 0
+       and 255 in the 8-bit DAC, against the 10-bit band of 2 uA.
+     - breaks settling10 at every corner
+     - A handover that moves neither the tail current nor the output common mode, proven first
+       on the 8-bit settling bench. Not built yet. The clocked gates of the 8-bit DAC now hand
+       over behind a buffer, which the kick measurement of the next work will read.
+     - kick10 and settling10, once built; gasket_steer10 stands in ``signoff/pending``
+   * - D3
+     - Every code in both rand_en states takes about 8 hours a corner, and the plan's CPU
+       budget undercounted the model and the start-up run.
+     - CI cannot finish
+     - A covering sequence of about 100 cycles in CI, the every-code run and the other
+       mismatch samples as recorded make targets. Not built yet.
+     - dac10 and the CPU table, once built; gasket_steer10 stands in ``signoff/pending``
+   * - D4
+     - A unit sigma read from 30 samples scatters by 13%, so unit_matching10 at 0.7% fails a
+       right unit about one seed in nine.
+     - a row that fails by chance
+     - 200 samples. Not built yet.
+     - unit_matching10, once built; unit_source10 stands in ``signoff/pending``
+   * - D5
+     - vcs drives about 160 pF in the 10-bit array, so the 40 uA reference needs about 4 us to
+       charge it, beyond the 8-bit start-up run.
+     - startup10 cannot pass as sized
+     - A charging path in bias10 that is off in operation, and a run sized for the load. Not
+       built yet.
+     - startup10, once built; bias10 stands in ``signoff/pending``

@@ -75,8 +75,9 @@ two at ss_1v62_m40C run at 85 C, each limited by a spur of the 8-bit codes, wher
 decoder gave 51.4 to 52.6 dBc set by the third harmonic. The model without mismatch lands
 within 0.1 to 0.8 dB of the transistor tones at both corners and both tones.
 
-Both configurations end in SIGNOFF PASS in that run, all five planted faults are caught, and
-`signoff/pending` is empty. The whole of `.ci/run` took 20.6 minutes (1,236 s) on eight cores:
+Both configurations end in SIGNOFF PASS in that run and all five planted faults are caught.
+Every row of the 8-bit DAC is met. `signoff/pending` lists only the cells and faults of the
+10-bit version, which are not built yet. The whole of `.ci/run` took 20.6 minutes (1,236 s) on eight cores:
 pytest 18 s, signoff/unit_array.toml 10 s, and signoff/gasket_steer.toml 1,195 s, of which the
 specification rows took 973 s and the planted faults 222 s (the faults run after the rows, and
 the rows alongside the other checks, as `make signoff` prints them).
