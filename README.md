@@ -80,7 +80,9 @@ Every row of the 8-bit DAC is met. `signoff/pending` lists only the cells and fa
 10-bit version, which are not built yet. The whole of `.ci/run` took 20.6 minutes (1,236 s) on eight cores:
 pytest 18 s, signoff/unit_array.toml 10 s, and signoff/gasket_steer.toml 1,195 s, of which the
 specification rows took 973 s and the planted faults 222 s (the faults run after the rows, and
-the rows alongside the other checks, as `make signoff` prints them).
+the rows alongside the other checks, as `make signoff` prints them). A second whole run, on commit
+4397603, which changes only comments, documents and the pending list, gave the same figures
+and took 20.9 minutes (specification rows 925 s, planted faults 279 s).
 
 ![Unit array layout](doc/layout.png)
 
