@@ -1,4 +1,4 @@
-* Gasket-Steer whole DAC at 200 MS/s: function, full scale, swing, power, cascode margin, gain drift
+* Gasket-Steer whole DAC at 200 MS/s: function, full scale, stage swing, power, cascode and load triode margins, gain drift
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
 
@@ -114,6 +114,20 @@ save v(xdut.xarray.x0) v(xdut.xarray.xu0_0.cs) v(xdut.xarray.x1) v(xdut.xarray.x
 + v(xdut.xarray.x3) v(xdut.xarray.xu3_0.cs) v(xdut.xarray.x4) v(xdut.xarray.xu4_0.cs) v(xdut.xarray.x5) v(xdut.xarray.xu5_0.cs)
 + v(xdut.xarray.x6) v(xdut.xarray.xu6_0.cs) v(xdut.xarray.x7) v(xdut.xarray.xu7_0.cs) v(xdut.xarray.x8) v(xdut.xarray.xu8_0.cs)
 + v(xdut.xarray.x9) v(xdut.xarray.xu9_0.cs) v(xdut.xarray.x10) v(xdut.xarray.xu10_0.cs) v(xdut.xarray.x11) v(xdut.xarray.xu11_0.cs)
+save v(xdut.vload)
+save v(xdut.q0) v(xdut.qb0) v(xdut.q1) v(xdut.qb1) v(xdut.q2) v(xdut.qb2) v(xdut.q3) v(xdut.qb3)
++ v(xdut.q4) v(xdut.qb4) v(xdut.q5) v(xdut.qb5) v(xdut.q6) v(xdut.qb6) v(xdut.q7) v(xdut.qb7)
+save v(xdut.xdec.line0) v(xdut.xdec.lineb0) v(xdut.xdec.line1) v(xdut.xdec.lineb1) v(xdut.xdec.line2) v(xdut.xdec.lineb2)
++ v(xdut.xdec.line3) v(xdut.xdec.lineb3) v(xdut.xdec.line4) v(xdut.xdec.lineb4) v(xdut.xdec.line5) v(xdut.xdec.lineb5)
++ v(xdut.xdec.line6) v(xdut.xdec.lineb6) v(xdut.xdec.line7) v(xdut.xdec.lineb7) v(xdut.xdec.line8) v(xdut.xdec.lineb8)
++ v(xdut.xdec.line9) v(xdut.xdec.lineb9) v(xdut.xdec.line10) v(xdut.xdec.lineb10) v(xdut.xdec.line11) v(xdut.xdec.lineb11)
+foreach k 0 1 2 3 4 5 6 7
+  save @m.xdut.xreg.xmaster{$k}.xloadq.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xreg.xmaster{$k}.xloadqb.msky130_fd_pr__pfet_01v8[vth]
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  save @m.xdut.xdec.xline{$k}.xloadq.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xdec.xline{$k}.xloadqb.msky130_fd_pr__pfet_01v8[vth]
+  save @m.xdut.xdec.xbuffer{$k}.xloady.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xdec.xbuffer{$k}.xloadyb.msky130_fd_pr__pfet_01v8[vth]
+end
 save @m.xdut.xarray.xu0_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu1_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xarray.xu2_0.xcas.msky130_fd_pr__nfet_01v8[vdsat]
@@ -154,11 +168,11 @@ let power = -isupply * v(avdd)[0] * 1e3
 echo "power_mw = $&power"
 echo "cascode_margin_v = $&margin"
 
-* settled samples at multiples of 5 ns, 0.2 ns before each rising edge
+* settled samples of every waveform at multiples of 5 ns, 0.2 ns before each rising edge
+* linearize warns on every scalar, so the figures already printed are dropped first
+unlet power isupply mseg margin
 let idiff = (v(outn) - v(outp)) / 50
-linearize idiff v(xdut.sel_p0) v(xdut.sel_n0) v(xdut.sel_p1) v(xdut.sel_n1) v(xdut.sel_p2) v(xdut.sel_n2) v(xdut.sel_p3) v(xdut.sel_n3)
-+ v(xdut.sel_p4) v(xdut.sel_n4) v(xdut.sel_p5) v(xdut.sel_n5) v(xdut.sel_p6) v(xdut.sel_n6) v(xdut.sel_p7) v(xdut.sel_n7)
-+ v(xdut.sel_p8) v(xdut.sel_n8) v(xdut.sel_p9) v(xdut.sel_n9) v(xdut.sel_p10) v(xdut.sel_n10) v(xdut.sel_p11) v(xdut.sel_n11)
+linearize
 compose codes values 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0
 + 255 0 255 127 128 127 128 1 2 3 4 8 12 16 32 48 64 128 192 85
 + 170 51 204 102 153 17 34 68 136 255 254 253 252 191 63 192 0 240 15 165
@@ -195,10 +209,121 @@ echo "full_scale_ma = $&full_scale"
 let drift = abs(full - idiff[1]) / lsb
 echo "gain_drift_lsb = $&drift"
 
+* buffer swing at the switch gates
+let buffer_swing_min = 10
+let buffer_swing_max = 0
 foreach net xdut.sel_p0 xdut.sel_n0 xdut.sel_p1 xdut.sel_n1 xdut.sel_p2 xdut.sel_n2 xdut.sel_p3 xdut.sel_n3 xdut.sel_p4 xdut.sel_n4 xdut.sel_p5 xdut.sel_n5 xdut.sel_p6 xdut.sel_n6 xdut.sel_p7 xdut.sel_n7 xdut.sel_p8 xdut.sel_n8 xdut.sel_p9 xdut.sel_n9 xdut.sel_p10 xdut.sel_n10 xdut.sel_p11 xdut.sel_n11
   let settled = v($net)[1,count]
   let swing = vecmax(settled) - vecmin(settled)
   echo "swing_v = $&swing"
+  if swing < buffer_swing_min
+    let buffer_swing_min = swing
+  end
+  if swing > buffer_swing_max
+    let buffer_swing_max = swing
+  end
 end
+
+* master latch swing
+let master_swing_min = 10
+let master_swing_max = 0
+foreach net xdut.q0 xdut.qb0 xdut.q1 xdut.qb1 xdut.q2 xdut.qb2 xdut.q3 xdut.qb3 xdut.q4 xdut.qb4 xdut.q5 xdut.qb5 xdut.q6 xdut.qb6 xdut.q7 xdut.qb7
+  let settled = v($net)[1,count]
+  let swing = vecmax(settled) - vecmin(settled)
+  if swing < master_swing_min
+    let master_swing_min = swing
+  end
+  if swing > master_swing_max
+    let master_swing_max = swing
+  end
+end
+
+* clocked gate swing
+let gate_swing_min = 10
+let gate_swing_max = 0
+foreach net xdut.xdec.line0 xdut.xdec.lineb0 xdut.xdec.line1 xdut.xdec.lineb1 xdut.xdec.line2 xdut.xdec.lineb2 xdut.xdec.line3 xdut.xdec.lineb3 xdut.xdec.line4 xdut.xdec.lineb4 xdut.xdec.line5 xdut.xdec.lineb5 xdut.xdec.line6 xdut.xdec.lineb6 xdut.xdec.line7 xdut.xdec.lineb7 xdut.xdec.line8 xdut.xdec.lineb8 xdut.xdec.line9 xdut.xdec.lineb9 xdut.xdec.line10 xdut.xdec.lineb10 xdut.xdec.line11 xdut.xdec.lineb11
+  let settled = v($net)[1,count]
+  let swing = vecmax(settled) - vecmin(settled)
+  if swing < gate_swing_min
+    let gate_swing_min = swing
+  end
+  if swing > gate_swing_max
+    let gate_swing_max = swing
+  end
+end
+
+echo "master_swing_min_v = $&master_swing_min"
+echo "master_swing_max_v = $&master_swing_max"
+echo "gate_swing_min_v = $&gate_swing_min"
+echo "gate_swing_max_v = $&gate_swing_max"
+echo "buffer_swing_min_v = $&buffer_swing_min"
+echo "buffer_swing_max_v = $&buffer_swing_max"
+echo "stage_swing_v = $&master_swing_min"
+echo "stage_swing_v = $&master_swing_max"
+echo "stage_swing_v = $&gate_swing_min"
+echo "stage_swing_v = $&gate_swing_max"
+echo "stage_swing_v = $&buffer_swing_min"
+echo "stage_swing_v = $&buffer_swing_max"
+
+* Triode margin |Vgs| - |Vth| - |Vds| of each load at the settled samples. The least
+* falls in the load's low state, where it carries the tail current.
+let headroom = v(avdd) - v(xdut.vload)
+
+* master latch loads
+foreach k 0 1 2 3 4 5 6 7
+  let master_q{$k} = headroom - abs(@m.xdut.xreg.xmaster{$k}.xloadq.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.q{$k}))
+  let master_qb{$k} = headroom - abs(@m.xdut.xreg.xmaster{$k}.xloadqb.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.qb{$k}))
+end
+let master_triode = 10
+foreach k 0 1 2 3 4 5 6 7
+  foreach load master_q{$k} master_qb{$k}
+    let low = vecmin({$load}[1,count])
+    if low < master_triode
+      let master_triode = low
+    end
+  end
+end
+
+* clocked gate loads
+foreach k 0 1 3 4 6 7 9 10
+  let gate_q{$k} = headroom - abs(@m.xdut.xdec.xline{$k}.xloadq.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.xdec.line{$k}))
+  let gate_qb{$k} = headroom - abs(@m.xdut.xdec.xline{$k}.xloadqb.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.xdec.lineb{$k}))
+end
+* the gates of lines 2, 5, 8 and 11 are wired inverted, with lineb on their q side
+foreach k 2 5 8 11
+  let gate_q{$k} = headroom - abs(@m.xdut.xdec.xline{$k}.xloadq.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.xdec.lineb{$k}))
+  let gate_qb{$k} = headroom - abs(@m.xdut.xdec.xline{$k}.xloadqb.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.xdec.line{$k}))
+end
+let gate_triode = 10
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  foreach load gate_q{$k} gate_qb{$k}
+    let low = vecmin({$load}[1,count])
+    if low < gate_triode
+      let gate_triode = low
+    end
+  end
+end
+
+* buffer loads
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  let buffer_y{$k} = headroom - abs(@m.xdut.xdec.xbuffer{$k}.xloady.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.sel_p{$k}))
+  let buffer_yb{$k} = headroom - abs(@m.xdut.xdec.xbuffer{$k}.xloadyb.msky130_fd_pr__pfet_01v8[vth]) - (v(avdd) - v(xdut.sel_n{$k}))
+end
+let buffer_triode = 10
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+  foreach load buffer_y{$k} buffer_yb{$k}
+    let low = vecmin({$load}[1,count])
+    if low < buffer_triode
+      let buffer_triode = low
+    end
+  end
+end
+
+echo "master_triode_margin_v = $&master_triode"
+echo "gate_triode_margin_v = $&gate_triode"
+echo "buffer_triode_margin_v = $&buffer_triode"
+echo "stage_triode_margin_v = $&master_triode"
+echo "stage_triode_margin_v = $&gate_triode"
+echo "stage_triode_margin_v = $&buffer_triode"
 .endc
 .end
