@@ -157,7 +157,7 @@ def plot_settling(folder, command, path):
     axis.set_zorder(clock.get_zorder() + 1)
     axis.patch.set_visible(False)
     axis.grid(alpha=0.3)
-    axis.set_title(f"{command}, codes 0 0 127 128 127 128 0 255 0 255 0", fontsize=7)
+    axis.set_title(f"{command}, codes 0 0 127 128 128 127 128 0 255 255 0 255 0", fontsize=7)
     save(figure, path)
 
 

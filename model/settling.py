@@ -1,4 +1,5 @@
-"""Settling time, line delays and held-line margin from the settling bench's waveforms."""
+"""Settling time, line delays, held-line margin, falling-edge kick and midscale glitch area
+from the settling bench's waveforms."""
 
 import os
 import sys
@@ -7,6 +8,8 @@ import numpy as np
 
 SAMPLE_LEAD = 0.2e-9
 LINE_TYPES = ("t1", "t2", "t3")
+KICK_CODES = (0, 128, 255)
+LOAD = 50.0
 
 
 class WaveformError(ValueError):
@@ -89,10 +92,57 @@ def held_margin(time, sel_p, sel_n, before, after, start, end):
     return least
 
 
+def falling_kick(time, output, falls, start, end):
+    """Largest |output - output at the falling edge| from the one falling edge in (start, end)
+    to end.
+    """
+    fall = falls[(falls > start) & (falls < end)]
+    if fall.size != 1:
+        raise WaveformError(f"{fall.size} falling clock edges after the rising edge at {start:.3e} s")
+    inside = (time > fall[0]) & (time < end)
+    values = np.concatenate((sample(time, output, fall), output[inside], sample(time, output, [end])))
+    return float(np.max(np.abs(values - values[0])))
+
+
+def areas(time, error):
+    """Integrals of a piecewise-linear error and of its magnitude."""
+    width = np.diff(time)
+    left, right = error[:-1], error[1:]
+    net = np.sum(width * (left + right) / 2)
+    magnitude = width * (np.abs(left) + np.abs(right)) / 2
+    # a segment that crosses zero holds two triangles
+    cross = left * right < 0
+    magnitude[cross] = width[cross] * (left[cross]**2 + right[cross]**2) / (
+        2 * (np.abs(left[cross]) + np.abs(right[cross])))
+    return float(net), float(np.sum(magnitude))
+
+
+def glitch_area(time, vdiff, start, end, initial, final):
+    """Net and absolute area of vdiff against an ideal step from initial to final, placed at
+    the first crossing of their midpoint after start, from start to end.
+    """
+    middle = (initial + final) / 2
+    cross = crossings(time, vdiff, middle, rising=final > initial)
+    cross = cross[(cross > start) & (cross < end)]
+    if cross.size == 0:
+        raise WaveformError(f"no midpoint crossing after the edge at {start:.3e} s")
+    step = cross[0]
+    net, magnitude = 0.0, 0.0
+    for low, high, level in ((start, step, initial), (step, end, final)):
+        inside = (time > low) & (time < high)
+        t = np.concatenate(([low], time[inside], [high]))
+        part = areas(t, sample(time, vdiff, t) - level)
+        net += part[0]
+        magnitude += part[1]
+    return net, magnitude
+
+
 def analyse(time, clock, output, sel_p, sel_n):
     """Each rising clock edge launches the code that the register captured. The settled value
     is the output 0.2 ns before the next rising edge, and the settling time runs from the
     clock's 50% point to the last exit from half an LSB around it, checked up to that instant.
+    The kick is read only in periods that launch the code of the period before, so that no
+    step's own settling is inside.
     """
     for name, lines in (("sel_p", sel_p), ("sel_n", sel_n)):
         if np.shape(lines) != (12, len(time)):
@@ -112,12 +162,18 @@ def analyse(time, clock, output, sel_p, sel_n):
     steps = {"midscale": [], "full_scale": []}
     line_delays = {f"{kind}_{edge}": [] for kind in LINE_TYPES for edge in ("rise", "fall")}
     held = []
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    kicks = {code: [] for code in KICK_CODES}
+    glitches = {True: [], False: []}
     for i in range(1, len(edges) - 1):
         before, after = codes[i], codes[i + 1]
         start, end = edges[i], edges[i + 1] - SAMPLE_LEAD
         margin = held_margin(time, sel_p, sel_n, before, after, start, end)
         if margin is not None:
             held.append(margin)
+
+        if before == after and after in kicks:
+            kicks[after].append(falling_kick(time, output, falls, start, edges[i + 1]))
 
         pair = {before, after}
         if pair == {127, 128}:
@@ -127,6 +183,9 @@ def analyse(time, clock, output, sel_p, sel_n):
         else:
             continue
         steps[kind].append(settling_time(time, output, start, end, settled[i + 1], lsb / 2))
+        if kind == "midscale":
+            glitches[after > before].append(
+                glitch_area(time, LOAD * output, start, end, LOAD * settled[i], LOAD * settled[i + 1]))
 
         if kind == "full_scale":
             rising = after > before
@@ -147,6 +206,12 @@ def analyse(time, clock, output, sel_p, sel_n):
             raise WaveformError(f"{name}: no line delay found")
     if not held:
         raise WaveformError("no step in which a line keeps its state")
+    for code, values in kicks.items():
+        if not values:
+            raise WaveformError(f"code {code}: no held period")
+    for rising, values in glitches.items():
+        if not values:
+            raise WaveformError(f"no {'127-to-128' if rising else '128-to-127'} step for the glitch area")
 
     figures = {
         "midscale_ns": max(steps["midscale"]) * 1e9,
@@ -158,6 +223,13 @@ def analyse(time, clock, output, sel_p, sel_n):
         figures[f"delay_{name}_ns"] = value * 1e9
     figures["line_skew_ps"] = (max(delays.values()) - min(delays.values())) * 1e12
     figures["hazard_v"] = min(held)
+    kick = {code: max(values) * 1e6 for code, values in kicks.items()}
+    figures["kick_ua"] = max(kick.values())
+    for code, value in kick.items():
+        figures[f"kick_{code}_ua"] = value
+    nets, magnitudes = zip(*(area for values in glitches.values() for area in values))
+    figures["glitch_net_pvs"] = max(nets, key=abs) * 1e12
+    figures["glitch_abs_pvs"] = max(magnitudes) * 1e12
     return figures
 
 
