@@ -1,12 +1,13 @@
+import dataclasses
 import importlib.util
-import lzma
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import linearity, settling, static, steps
+import test_steps as synthetic_steps
+from model import dynamic, linearity, settling, static, steps
 
 DECODER = Path(__file__).resolve().parents[1] / "cells" / "cml_decoder.spice"
 UNIT = 8e-6
@@ -161,9 +162,13 @@ def load_bench():
 
 bench = load_bench()
 CASE = Path(__file__).resolve().parent / "cases" / "model_states_tt_1v80_27C_sample_2.log"
-# model_states.log, model_noise.txt and steps.txt (compressed with xz) of the run
+# model_states.log and model_noise.txt of the run
 # signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0
 DYNAMIC_CASE = Path(__file__).resolve().parent / "cases" / "model_tt_1v80_27C_nominal"
+# The clocked run's steps.txt is written by the tests with known line delays and straight
+# output ramps. Its grid is coarser than the steps tests' to keep the file small, and the
+# crossings stay exact because every edge is a straight ramp.
+RECORD_STEP = 10e-12
 
 
 def test_bench_reads_recorded_states():
@@ -230,9 +235,10 @@ def test_dc_deck_runs_no_dynamic_analysis():
         assert analysis not in text
 
 
-def fake_run(monkeypatch, tmp_path, log, case=None):
+def fake_run(monkeypatch, tmp_path, log, case=None, table=synthetic_steps.BASE):
     """main() reads log in place of ngspice's output, and the decks it would run are kept, the
-    clocked one as (name, text). With case, the runs leave that folder's noise and steps files."""
+    clocked one as (name, text). With case, the runs leave that folder's noise file and a steps
+    record whose lines take the delays of table."""
     decks = []
 
     def simulate(folder, text):
@@ -246,7 +252,7 @@ def fake_run(monkeypatch, tmp_path, log, case=None):
     def run(folder, text, root, name):
         decks.append((name, text))
         if case is not None:
-            (folder / steps.WAVEFORMS).write_bytes(lzma.decompress((case / "steps.txt.xz").read_bytes()))
+            synthetic_steps.write(folder, *synthetic_steps.record(table, step=RECORD_STEP))
 
     monkeypatch.setattr(bench, "simulate", simulate)
     monkeypatch.setattr(bench.dac_bench, "run", run)
@@ -279,27 +285,72 @@ def test_without_switch_the_deck_is_dynamic(monkeypatch, tmp_path):
     assert "\nnoise " in text and "\ntran " not in text
 
 
-def test_dynamic_run_reads_the_recorded_decks(monkeypatch, tmp_path, capsys):
+def known_delays(table, direction):
+    """KINDS by LINES delays of the synthetic record, as the bench must tabulate them."""
+    # t2 never changes on a lower-bit step, and that entry takes the delay of a step of both bits
+    return np.array([[synthetic_steps.expected(table, direction, "both" if kind == "lower" and line % 3 == 1 else kind,
+                                               line) for line in range(static.LINES)] for kind in dynamic.KINDS])
+
+
+def known_step(edge, delay):
+    """The synthetic output's full-scale step at a launching edge, timed from that edge plus delay."""
+    since_edge = np.linspace(0.0, synthetic_steps.PERIOD, 1001)
+    start = synthetic_steps.OUTPUT_DELAY + edge * synthetic_steps.OUTPUT_STEP
+    return since_edge - delay, np.clip((since_edge - start) / synthetic_steps.RAMP, 0, 1)
+
+
+def known_model(saved, table):
+    """The saved model with the delays and step shapes that the synthetic record was built from."""
+    both = dynamic.KINDS.index("both")
+    weights = np.asarray(saved.segment_p) + np.asarray(saved.segment_n)
+    rise, fall = known_delays(table, "rise"), known_delays(table, "fall")
+    rise_time, rise_shape = known_step(steps.FULL_RISE, dynamic.weighted_delay(rise[both], weights))
+    fall_time, fall_shape = known_step(steps.FULL_FALL, dynamic.weighted_delay(fall[both], weights))
+    return dataclasses.replace(saved, rise_delay=rise, fall_delay=fall, step_rise_time=rise_time, step_rise=rise_shape,
+                               step_fall_time=fall_time, step_fall=fall_shape)
+
+
+@pytest.mark.parametrize("table", [synthetic_steps.BASE, synthetic_steps.swapped_directions(synthetic_steps.BASE)],
+                         ids=["base", "swapped_directions"])
+def test_dynamic_run_takes_the_known_delays_and_steps(monkeypatch, tmp_path, capsys, table):
     log = (DYNAMIC_CASE / "model_states.log").read_text()
-    decks = fake_run(monkeypatch, tmp_path, log, DYNAMIC_CASE)
+    decks = fake_run(monkeypatch, tmp_path, log, DYNAMIC_CASE, table)
     assert bench.main([]) == 0
     states, (name, clocked) = decks
     assert "\nac dec 1 1e+07 1e+08\n" in states and name == "steps.sp"
     assert clocked == bench.clocked_deck("/run/header.spice", "/run/cells.spice")
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
-    # the figures that the bench printed for this run
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    expected = {
-        "dnl_lsb": 0.000301285, "sfdr_19mhz_dbc": 66.7923, "sfdr_90mhz_dbc": 63.715, "line_skew_ps": 16.3168,
-        "delay_rise_lower_line0_ns": 0.422347, "delay_fall_both_line11_ns": 0.413462,
-        "snr_nyquist_db_estimate": 77.5502, "capacitance_p_code255_ff": 378.544,
-    }
+    # the figures that the bench printed for the recorded states and noise
+    recorded = {"dnl_lsb": 0.000301285, "snr_nyquist_db_estimate": 77.5502, "capacitance_p_code255_ff": 378.544}
+    for key, value in recorded.items():
+        assert printed[key] == pytest.approx(value, rel=1e-5), key
+
+    # delays and skew straight from the synthetic record
+    line_step = synthetic_steps.LINE_STEP
+    assert printed["delay_rise_lower_line0_ns"] == pytest.approx(table[("rise", "lower")] * 1e9, abs=1e-5)
+    assert printed["delay_fall_both_line11_ns"] == pytest.approx((table[("fall", "both")] + 11 * line_step) * 1e9,
+                                                                 abs=1e-5)
+    assert printed["line_skew_ps"] == pytest.approx(synthetic_steps.SKEW_PS, abs=0.01)
+
+    # step shapes timed from their own edge and weighted delay, half done halfway up each ramp
+    saved = dynamic.Parameters.load(tmp_path / bench.PARAMETER_FILE)
+    known = known_model(saved, table)
+    for direction, edge in (("rise", steps.FULL_RISE), ("fall", steps.FULL_FALL)):
+        assert np.asarray(getattr(saved, f"{direction}_delay")) == pytest.approx(known_delays(table, direction),
+                                                                                abs=0.5e-12)
+        time, shape = (np.asarray(getattr(saved, name)) for name in (f"step_{direction}_time", f"step_{direction}"))
+        assert time[0] == pytest.approx(getattr(known, f"step_{direction}_time")[0], abs=1e-15)
+        middle = synthetic_steps.OUTPUT_DELAY + edge * synthetic_steps.OUTPUT_STEP + synthetic_steps.RAMP / 2 + time[0]
+        assert np.interp(middle, time, shape) == pytest.approx(0.5, abs=1e-3)
+
+    # every printed figure, the tones included, is what the known model gives
+    expected = bench.dynamic_figures(known)
     for key, value in expected.items():
-        assert float(printed[key]) == pytest.approx(value, rel=1e-5), key
-    assert (tmp_path / bench.PARAMETER_FILE).is_file()
+        assert printed[key] == pytest.approx(value, rel=1e-5, abs=1e-6), key
 
 
-@pytest.mark.parametrize("damage", ["missing", "without_output", "output_inverted"])
+@pytest.mark.parametrize("damage", ["missing", "without_output", "output_inverted", "garbled"])
 def test_dynamic_run_refuses_a_bad_steps_file(monkeypatch, tmp_path, damage):
     log = (DYNAMIC_CASE / "model_states.log").read_text()
     fake_run(monkeypatch, tmp_path, log, DYNAMIC_CASE)
@@ -310,6 +361,13 @@ def test_dynamic_run_refuses_a_bad_steps_file(monkeypatch, tmp_path, damage):
         path = folder / steps.WAVEFORMS
         if damage == "missing":
             path.unlink()
+            return
+        if damage == "garbled":
+            lines = path.read_text().splitlines()
+            fields = lines[len(lines) // 2].split()
+            fields[7] = fields[7][:-1] + "x"
+            lines[len(lines) // 2] = " ".join(fields)
+            path.write_text("\n".join(lines) + "\n")
             return
         table = np.loadtxt(path)
         if damage == "without_output":

@@ -40,12 +40,12 @@ def codes():
     return [sum(value << (2 * group) for group in range(static.GROUPS)) for value in steps.LAUNCHED]
 
 
-def record(table=BASE, late=None):
+def record(table=BASE, late=None, step=STEP):
     """Clock at the pin and sel pairs of the bench's pattern, with one rising edge past the
     last step. Each line changes at its edge plus its delay from `table`, and late maps
     (edge, line) to an extra delay of that one change."""
     count = len(steps.LAUNCHED) + 1
-    time = np.arange(0.0, (count + 0.4) * PERIOD, STEP)
+    time = np.arange(0.0, (count + 0.4) * PERIOD, step)
     clock = np.interp(np.mod(time, PERIOD), [0, 0.15e-9, 0.25e-9, 2.65e-9, 2.75e-9, PERIOD],
                       [0, 0, 1.8, 1.8, 0, 0])
     launched = codes()
