@@ -8,7 +8,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python3
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: test requirements pytest signoff gds doc/layout.png tone-record tone-transistors plots
+.PHONY: test requirements pytest signoff typical gds doc/layout.png tone-record tone-transistors plots
 
 test: requirements pytest signoff
 
@@ -37,6 +37,14 @@ signoff: gds requirements
 		$(VENV_PATH) signoff run $$config || status=1; \
 		$(PYTHON) .ci/phase_times.py $$name --started $$started --report build/signoff/$$name/report.json || status=1; \
 	done; \
+	exit $$status
+
+# the dac and settling benches at tt_1v80_27C, and their main figures even when a row missed
+typical: gds requirements
+	status=0; \
+	$(VENV_PATH) signoff sim signoff/gasket_steer.toml dac settling --corner tt_1v80_27C -j 2 \
+		--out build/typical || status=$$?; \
+	$(PYTHON) .ci/typical_figures.py build/typical/spec/values.csv || status=1; \
 	exit $$status
 
 # drawn unit array, needs klayout.db (PYTHON_EXE has it on the design machines)

@@ -98,12 +98,31 @@ off them. vcas comes from sixteen parallel stacks so that switching activity doe
 
 ## Sign-off and tests
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines
-(`signoff help` describes it). Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Two commands cover everyday use:
+
+```
+make typical
+make test
+```
+
+`make typical` runs the whole DAC at tt_1v80_27C and prints its main figures in a few minutes
+(one run of `make typical` took 4.6 minutes of wall time on eight shared cores). It runs the dac
+bench and the settling bench side by side with `signoff sim` into build/typical, the settling
+bench once more at 400 MS/s for the settling_400 row, and then prints the code errors, the full
+scale, the least and largest sel swing, the power and the midscale and full-scale settling
+times, all read from build/typical/spec/values.csv. The target fails if any of these figures is
+missing or if a row missed its limit. It is a quick look and not a sign-off, since it covers one
+corner and none of the model rows.
+
+`make test` runs pytest and then the whole sign-off, every bench at every corner with the
+planted faults, which takes about 20 minutes on eight cores. Both need the `signoff` command,
+the sign-off tool installed on the design machines (`signoff help` describes it). The last line
+of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 | Command | Does |
 |---|---|
+| `make typical` | builds the array's GDS, then runs the dac and settling benches at tt_1v80_27C, two at a time, into build/typical and prints their main figures |
 | `make signoff` | builds the array's GDS, then `signoff run` on signoff/unit_array.toml and signoff/gasket_steer.toml, every bench at every corner and the planted faults |
 | `make test` | `make requirements`, then `make pytest`, then `make signoff` |
 | `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, scipy, pytest) into it, again only when requirements.txt has changed |
