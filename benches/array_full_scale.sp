@@ -4,7 +4,7 @@
 
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
-xbias iref vcs vcas vtail vload vload avdd 0 bias
+xbias iref vcs vcas vtail vtail_buffer vload vload avdd 0 bias
 
 * code 255, each sel_n one decoder swing (avdd/4) below its sel_p
 vhigh high 0 {vdd}

@@ -62,7 +62,7 @@ xmaster0 d0 db0 ck ckb q0 qb0 vtail vload avdd 0 cml_latch size=1
 xdecoder q7 qb7 q6 qb6 q5 qb5 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 qb0 ck ckb
 + sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel_p5 sel_n5
 + sel_p6 sel_n6 sel_p7 sel_n7 sel_p8 sel_n8 sel_p9 sel_n9 sel_p10 sel_n10 sel_p11 sel_n11
-+ vtail vload avdd 0 cml_decoder
++ vtail vtail_buffer vload avdd 0 cml_decoder
 
 * array
 xarray sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel_p5 sel_n5
@@ -70,7 +70,7 @@ xarray sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel
 + vcs vcas array_p array_n 0 unit_array
 
 * bias, replica load gate tied to vload as in the top cell
-xbias iref vcs vcas vtail vload vload avdd 0 bias
+xbias iref vcs vcas vtail vtail_buffer vload vload avdd 0 bias
 
 * output probes, ammeters into the array and test currents for .ac
 vsensep outp array_p 0

@@ -28,12 +28,12 @@ Rclk clk_src clk 100
 * Tian probe: copy 1 is driven by the voltage source, copy 2 by the current
 * source. Each copy keeps its own register and decoder on vload.
 Iref1 avdd iref1 40u
-Xbias1 iref1 vcs1 vcas1 vtail1 vload1 sense1 avdd 0 bias
+Xbias1 iref1 vcs1 vcas1 vtail1 vtail_buffer1 vload1 sense1 avdd 0 bias
 Vprobe1 vload1 probe1 0
 Vinject1 sense1 probe1 dc 0 ac 1
 Iinject1 0 sense1 dc 0 ac 0
 Xregister1 d7 d6 d5 d4 d3 d2 d1 d0 clk ck_1 ckb_1 q7_1 qb7_1 q6_1 qb6_1 q5_1 qb5_1 q4_1 qb4_1 q3_1 qb3_1 q2_1 qb2_1 q1_1 qb1_1 q0_1 qb0_1 vtail1 vload1 avdd 0 cml_register
-Xdecoder1 q7_1 qb7_1 q6_1 qb6_1 q5_1 qb5_1 q4_1 qb4_1 q3_1 qb3_1 q2_1 qb2_1 q1_1 qb1_1 q0_1 qb0_1 ck_1 ckb_1 sel_p0_1 sel_n0_1 sel_p1_1 sel_n1_1 sel_p2_1 sel_n2_1 sel_p3_1 sel_n3_1 sel_p4_1 sel_n4_1 sel_p5_1 sel_n5_1 sel_p6_1 sel_n6_1 sel_p7_1 sel_n7_1 sel_p8_1 sel_n8_1 sel_p9_1 sel_n9_1 sel_p10_1 sel_n10_1 sel_p11_1 sel_n11_1 vtail1 vload1 avdd 0 cml_decoder
+Xdecoder1 q7_1 qb7_1 q6_1 qb6_1 q5_1 qb5_1 q4_1 qb4_1 q3_1 qb3_1 q2_1 qb2_1 q1_1 qb1_1 q0_1 qb0_1 ck_1 ckb_1 sel_p0_1 sel_n0_1 sel_p1_1 sel_n1_1 sel_p2_1 sel_n2_1 sel_p3_1 sel_n3_1 sel_p4_1 sel_n4_1 sel_p5_1 sel_n5_1 sel_p6_1 sel_n6_1 sel_p7_1 sel_n7_1 sel_p8_1 sel_n8_1 sel_p9_1 sel_n9_1 sel_p10_1 sel_n10_1 sel_p11_1 sel_n11_1 vtail1 vtail_buffer1 vload1 avdd 0 cml_decoder
 Cswp0_1 sel_p0_1 0 100f
 Cswn0_1 sel_n0_1 0 100f
 Cswp1_1 sel_p1_1 0 100f
@@ -60,12 +60,12 @@ Cswp11_1 sel_p11_1 0 100f
 Cswn11_1 sel_n11_1 0 100f
 
 Iref2 avdd iref2 40u
-Xbias2 iref2 vcs2 vcas2 vtail2 vload2 sense2 avdd 0 bias
+Xbias2 iref2 vcs2 vcas2 vtail2 vtail_buffer2 vload2 sense2 avdd 0 bias
 Vprobe2 vload2 probe2 0
 Vinject2 sense2 probe2 dc 0 ac 0
 Iinject2 0 sense2 dc 0 ac 1
 Xregister2 d7 d6 d5 d4 d3 d2 d1 d0 clk ck_2 ckb_2 q7_2 qb7_2 q6_2 qb6_2 q5_2 qb5_2 q4_2 qb4_2 q3_2 qb3_2 q2_2 qb2_2 q1_2 qb1_2 q0_2 qb0_2 vtail2 vload2 avdd 0 cml_register
-Xdecoder2 q7_2 qb7_2 q6_2 qb6_2 q5_2 qb5_2 q4_2 qb4_2 q3_2 qb3_2 q2_2 qb2_2 q1_2 qb1_2 q0_2 qb0_2 ck_2 ckb_2 sel_p0_2 sel_n0_2 sel_p1_2 sel_n1_2 sel_p2_2 sel_n2_2 sel_p3_2 sel_n3_2 sel_p4_2 sel_n4_2 sel_p5_2 sel_n5_2 sel_p6_2 sel_n6_2 sel_p7_2 sel_n7_2 sel_p8_2 sel_n8_2 sel_p9_2 sel_n9_2 sel_p10_2 sel_n10_2 sel_p11_2 sel_n11_2 vtail2 vload2 avdd 0 cml_decoder
+Xdecoder2 q7_2 qb7_2 q6_2 qb6_2 q5_2 qb5_2 q4_2 qb4_2 q3_2 qb3_2 q2_2 qb2_2 q1_2 qb1_2 q0_2 qb0_2 ck_2 ckb_2 sel_p0_2 sel_n0_2 sel_p1_2 sel_n1_2 sel_p2_2 sel_n2_2 sel_p3_2 sel_n3_2 sel_p4_2 sel_n4_2 sel_p5_2 sel_n5_2 sel_p6_2 sel_n6_2 sel_p7_2 sel_n7_2 sel_p8_2 sel_n8_2 sel_p9_2 sel_n9_2 sel_p10_2 sel_n10_2 sel_p11_2 sel_n11_2 vtail2 vtail_buffer2 vload2 avdd 0 cml_decoder
 Cswp0_2 sel_p0_2 0 100f
 Cswn0_2 sel_n0_2 0 100f
 Cswp1_2 sel_p1_2 0 100f

@@ -3,7 +3,7 @@
 
 vsupply avdd 0 {vdd}
 iref avdd iref 40u
-xbias iref vcs vcas vtail vload vload avdd 0 bias
+xbias iref vcs vcas vtail vtail_buffer vload vload avdd 0 bias
 
 * drain held where a segment node sits with its switch on
 vdrain drain 0 {0.43*vdd}

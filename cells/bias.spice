@@ -1,5 +1,5 @@
 * Gasket-Steer bias: cell, cascode and CML biases, replica loop
-.subckt bias iref vcs vcas vtail vload vload_sense avdd avss
+.subckt bias iref vcs vcas vtail vtail_buffer vload vload_sense avdd avss
 
 * reference, five units
 Xref1 iref iref vcas avss unit_source $ wide-swing reference unit
@@ -80,15 +80,22 @@ Xstart iref iref vcas avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd
 Xptail vtail pbias avdd avdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 25 uA, widened for its lower Vsd
 Xtdiode vtail vtail avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail density reference
 
+* vtail_buffer, the same for the buffers alone
+* Every clock edge of the masters and clocked gates kicks vtail by a few mV. On a shared
+* line that moved every buffer's tail current, and with it the sel levels and the output.
+Xptail_buffer vtail_buffer pbias avdd avdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ copy of Xptail
+Xtdiode_buffer vtail_buffer vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of Xtdiode
+
 * decoupling
 Xdcs avss vcs avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 Xdcas avss vcas avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
+Xdtail_buffer avss vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 
 * replica buffer half, the low side of a switch buffer
-Xrtail rtail vtail avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same tail as a buffer
-Xrin rbelow avdd rtail avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same input, on
-Xrcas replica avdd rbelow avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same output cascode
+Xrtail rtail vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same tail as a buffer
+Xrin rbelow avdd rtail avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same input, on
+Xrcas replica avdd rbelow avss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same output cascode
 Xrload replica vload_sense avdd avdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.78 ps=8.78 $ same load as a buffer
 
 * divider, tap at 3/4 avdd
@@ -100,8 +107,8 @@ Xdiv4 divider3 avss avss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 57 kohm e
 * matched followers, Vgs near 0.95 V at ss
 Xfrep avdd replica replica_shift avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, large Vgs
 Xftap avdd tap tap_shift avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, large Vgs
-Xsrep replica_shift vtail avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small sink, stays saturated
-Xstap tap_shift vtail avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small sink, stays saturated
+Xsrep replica_shift vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small sink, stays saturated
+Xstap tap_shift vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small sink, stays saturated
 
 * Replica on inp: vload up, replica down, out down.
 Xota replica_shift tap_shift vload pbias avdd avss ota5

@@ -1,41 +1,41 @@
 * Thermometer decoder, twelve clocked CML gates and their buffers
-.subckt cml_decoder q7 qb7 q6 qb6 q5 qb5 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 qb0 ck ckb sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel_p5 sel_n5 sel_p6 sel_n6 sel_p7 sel_n7 sel_p8 sel_n8 sel_p9 sel_n9 sel_p10 sel_n10 sel_p11 sel_n11 vtail vload avdd avss
+.subckt cml_decoder q7 qb7 q6 qb6 q5 qb5 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 qb0 ck ckb sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel_p5 sel_n5 sel_p6 sel_n6 sel_p7 sel_n7 sel_p8 sel_n8 sel_p9 sel_n9 sel_p10 sel_n10 sel_p11 sel_n11 vtail vtail_buffer vload avdd avss
 
 * group 3, weight 64
 xline9 q7 q6 qb7 qb6 ck ckb line9 lineb9 vtail vload avdd avss cml_gate
-xbuffer9 line9 lineb9 sel_p9 sel_n9 vtail vload avdd avss cml_buffer
+xbuffer9 line9 lineb9 sel_p9 sel_n9 vtail_buffer vload avdd avss cml_buffer
 xline10 q7 q7 qb7 qb7 ck ckb line10 lineb10 vtail vload avdd avss cml_gate
-xbuffer10 line10 lineb10 sel_p10 sel_n10 vtail vload avdd avss cml_buffer
+xbuffer10 line10 lineb10 sel_p10 sel_n10 vtail_buffer vload avdd avss cml_buffer
 * AND read with its outputs swapped
 xline11 qb7 qb6 q7 q6 ck ckb lineb11 line11 vtail vload avdd avss cml_gate
-xbuffer11 line11 lineb11 sel_p11 sel_n11 vtail vload avdd avss cml_buffer
+xbuffer11 line11 lineb11 sel_p11 sel_n11 vtail_buffer vload avdd avss cml_buffer
 
 * group 2, weight 16
 xline6 q5 q4 qb5 qb4 ck ckb line6 lineb6 vtail vload avdd avss cml_gate
-xbuffer6 line6 lineb6 sel_p6 sel_n6 vtail vload avdd avss cml_buffer
+xbuffer6 line6 lineb6 sel_p6 sel_n6 vtail_buffer vload avdd avss cml_buffer
 xline7 q5 q5 qb5 qb5 ck ckb line7 lineb7 vtail vload avdd avss cml_gate
-xbuffer7 line7 lineb7 sel_p7 sel_n7 vtail vload avdd avss cml_buffer
+xbuffer7 line7 lineb7 sel_p7 sel_n7 vtail_buffer vload avdd avss cml_buffer
 * AND read with its outputs swapped
 xline8 qb5 qb4 q5 q4 ck ckb lineb8 line8 vtail vload avdd avss cml_gate
-xbuffer8 line8 lineb8 sel_p8 sel_n8 vtail vload avdd avss cml_buffer
+xbuffer8 line8 lineb8 sel_p8 sel_n8 vtail_buffer vload avdd avss cml_buffer
 
 * group 1, weight 4
 xline3 q3 q2 qb3 qb2 ck ckb line3 lineb3 vtail vload avdd avss cml_gate
-xbuffer3 line3 lineb3 sel_p3 sel_n3 vtail vload avdd avss cml_buffer
+xbuffer3 line3 lineb3 sel_p3 sel_n3 vtail_buffer vload avdd avss cml_buffer
 xline4 q3 q3 qb3 qb3 ck ckb line4 lineb4 vtail vload avdd avss cml_gate
-xbuffer4 line4 lineb4 sel_p4 sel_n4 vtail vload avdd avss cml_buffer
+xbuffer4 line4 lineb4 sel_p4 sel_n4 vtail_buffer vload avdd avss cml_buffer
 * AND read with its outputs swapped
 xline5 qb3 qb2 q3 q2 ck ckb lineb5 line5 vtail vload avdd avss cml_gate
-xbuffer5 line5 lineb5 sel_p5 sel_n5 vtail vload avdd avss cml_buffer
+xbuffer5 line5 lineb5 sel_p5 sel_n5 vtail_buffer vload avdd avss cml_buffer
 
 * group 0, weight 1
 xline0 q1 q0 qb1 qb0 ck ckb line0 lineb0 vtail vload avdd avss cml_gate
-xbuffer0 line0 lineb0 sel_p0 sel_n0 vtail vload avdd avss cml_buffer
+xbuffer0 line0 lineb0 sel_p0 sel_n0 vtail_buffer vload avdd avss cml_buffer
 xline1 q1 q1 qb1 qb1 ck ckb line1 lineb1 vtail vload avdd avss cml_gate
-xbuffer1 line1 lineb1 sel_p1 sel_n1 vtail vload avdd avss cml_buffer
+xbuffer1 line1 lineb1 sel_p1 sel_n1 vtail_buffer vload avdd avss cml_buffer
 * AND read with its outputs swapped
 xline2 qb1 qb0 q1 q0 ck ckb lineb2 line2 vtail vload avdd avss cml_gate
-xbuffer2 line2 lineb2 sel_p2 sel_n2 vtail vload avdd avss cml_buffer
+xbuffer2 line2 lineb2 sel_p2 sel_n2 vtail_buffer vload avdd avss cml_buffer
 
 * register to decoder routing
 Cwire_q7 q7 avss 15f

@@ -3,8 +3,8 @@
 * size 1 is the 100 uA master
 
 * triode loads
-Xloadq q vload avdd avdd sky130_fd_pr__pfet_01v8 w={2.1*size} l=0.15 ad={2.1*size*0.29} as={2.1*size*0.29} pd={2*(2.1*size+0.29)} ps={2*(2.1*size+0.29)} $ swing at tail current
-Xloadqb qb vload avdd avdd sky130_fd_pr__pfet_01v8 w={2.1*size} l=0.15 ad={2.1*size*0.29} as={2.1*size*0.29} pd={2*(2.1*size+0.29)} ps={2*(2.1*size+0.29)} $ swing at tail current
+Xloadq q vload avdd avdd sky130_fd_pr__pfet_01v8 w={2.35*size} l=0.15 ad={2.35*size*0.29} as={2.35*size*0.29} pd={2*(2.35*size+0.29)} ps={2*(2.35*size+0.29)} $ avdd/4 at tail plus keep-alive
+Xloadqb qb vload avdd avdd sky130_fd_pr__pfet_01v8 w={2.35*size} l=0.15 ad={2.35*size*0.29} as={2.35*size*0.29} pd={2*(2.35*size+0.29)} ps={2*(2.35*size+0.29)} $ avdd/4 at tail plus keep-alive
 
 * track pair
 Xtrackd qb d track avss sky130_fd_pr__nfet_01v8 w={3*size} l=0.15 ad={3*size*0.29} as={3*size*0.29} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)} $ full switch on avdd/4

@@ -7,20 +7,21 @@ xreg d7 d6 d5 d4 d3 d2 d1 d0 clk ck ckb
 
 xdec q7 qb7 q6 qb6 q5 qb5 q4 qb4 q3 qb3 q2 qb2 q1 qb1 q0 qb0 ck ckb
 + sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel_p5 sel_n5 sel_p6 sel_n6 sel_p7 sel_n7 sel_p8 sel_n8 sel_p9 sel_n9 sel_p10 sel_n10 sel_p11 sel_n11
-+ vtail vload avdd avss cml_decoder
++ vtail vtail_buffer vload avdd avss cml_decoder
 
 xarray sel_p0 sel_n0 sel_p1 sel_n1 sel_p2 sel_n2 sel_p3 sel_n3 sel_p4 sel_n4 sel_p5 sel_n5 sel_p6 sel_n6 sel_p7 sel_n7 sel_p8 sel_n8 sel_p9 sel_n9 sel_p10 sel_n10 sel_p11 sel_n11
 + vcs vcas outp outn avss unit_array
 
 * replica load gate tied to vload
-xbias iref vcs vcas vtail vload vload avdd avss bias
+xbias iref vcs vcas vtail vtail_buffer vload vload avdd avss bias
 
 * clock spine to the twelve gates
 Cck ck avss 40f $ along the decoder row
 Cckb ckb avss 40f $ along the decoder row
 
 * bias distribution
-Cvtail vtail avss 150f $ to 8 masters, 12 gates and 12 buffers
+Cvtail vtail avss 150f $ to 8 masters and 12 gates
+Cvtail_buffer vtail_buffer avss 100f $ to 12 buffers
 Cvload vload avss 150f $ to 8 masters, 12 gates and 12 buffers
 Cvcs vcs avss 40f $ bias to array edge
 Cvcas vcas avss 40f $ bias to array edge
