@@ -8,6 +8,58 @@ signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE``. The dac 
 the register, the decoder and the array, steps and settling cover the whole signal path, and
 replica_loop covers the bias block and ota5.
 
+Every stage at avdd/4
+---------------------
+
+These runs were made on the cells of the commit that carries this section, in which every
+CML stage swings avdd/4 with its loads in triode, the clocked gate's hold half copies its
+track half and the buffers have a tail line of their own, with the drawn array's
+extraction in the benches. Each crossing was one ``signoff sim signoff/gasket_steer.toml dac
+settling steps replica_loop --corner CORNER --at PARAMETER=VALUE`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dac (code errors, full scale, sel swing, least stage triode margin, gain drift)
+     - settling (midscale / full scale, line skew, hazard_v, kick)
+     - steps (group_step_skew)
+     - replica_loop
+   * - ss, 1.98 V, -40 C (``--corner ss_1v62_m40C --at vdd=1.98``)
+     - 0, 2.041 mA, 0.500 V, 0.050 V, 0.058 LSB
+     - 1.25 / 1.40 ns, 13.4 ps, 0.491 V, 0.84 uA
+     - 22.9 ps
+     - 81.7 deg, triode margin 0.050 V, OTA input 0.47 V
+   * - ss, 1.62 V, 85 C (``--corner ss_1v62_m40C --at temp=85``)
+     - 0, 2.039 mA, 0.418 V, 0.278 V, 0.071 LSB
+     - 1.21 / 1.59 ns, 14.9 ps, 0.409 V, 0.63 uA
+     - 35.9 ps
+     - 90.0 deg, triode margin 0.277 V, OTA input 0.26 V
+   * - ff, 1.62 V, 85 C (``--corner ff_1v98_85C --at vdd=1.62``)
+     - 0, 2.040 mA, 0.409 V, 0.268 V, 0.069 LSB
+     - 1.13 / 1.51 ns, 17.1 ps, 0.401 V, 0.53 uA
+     - 26.4 ps
+     - 88.3 deg, triode margin 0.269 V, OTA input 0.29 V
+   * - ff, 1.98 V, -40 C (``--corner ff_1v98_85C --at temp=-40``)
+     - 0, 2.042 mA, 0.496 V, 0.016 V, 0.056 LSB
+     - 1.20 / 1.37 ns, 11.3 ps, 0.486 V, 0.98 uA
+     - 19.7 ps
+     - 80.9 deg, triode margin 0.022 V, OTA input 0.51 V
+
+Every row holds at every crossing, and the clocked gate keeps its state at ss, 1.62 V, 85 C
+(no code error, held lines at 0.409 V). The stage swings stay between 0.385 and 0.514 V. The
+400 MS/s stretch figure misses 1.25 ns at every crossing (1.34 to 1.56 ns), as it does at
+tt_1v80_27C. The power at ss, 1.98 V, -40 C is 17.45 mW; the power row is judged at
+tt_1v80_27C only.
+
+Three margins are thin. The cascode margin is 60 mV when slow and hot at low supply. When fast
+and cold at high supply the loads' triode margin is 16 mV (the clocked gate's) to 22 mV (the
+replica's), and the kick is 0.98 uA against the 1 uA of the kick row. With the first gate
+loads of this version (W 3.65 um) the gate's margin there was -0.013 V (design notes, "Clocked
+gate load out of triode when fast and cold"). The loads were mended, and the row
+stage_triode_margin_cold now holds that crossing in CI. The kick is held at the three
+sign-off corners only.
+
 Clocked decoder
 ---------------
 

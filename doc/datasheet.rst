@@ -28,7 +28,7 @@ is launched by the rising edge from inputs that settled half a period earlier, w
 of its group moved. A CML buffer (cml_buffer) after each clocked gate drives the switch pair
 and keeps the latch's clock-edge handovers off the sel nets. In the specification's terms the
 register is cml_register (CMOS input stage, clock drivers and masters) with the clock pair and
-hold pair of each clocked gate, and the decoder is the OR stacks of the clocked gates and the
+hold half of each clocked gate, and the decoder is the OR stacks of the clocked gates and the
 buffers.
 
 Pins
@@ -341,9 +341,9 @@ Settling
 
 .. figure:: settling.png
 
-   Differential output of the settling bench at tt_1v80_27C, codes 0 0 127 128 127 128 0 255 0
-   255 0 at 200 MS/s, from ``signoff sim signoff/gasket_steer.toml settling --corner
-   tt_1v80_27C`` (``make plots``).
+   Differential output of the settling bench at tt_1v80_27C, codes 0 0 127 128 128 127 128 0
+   255 255 0 255 0 at 200 MS/s, from ``signoff sim signoff/gasket_steer.toml settling --corner
+   tt_1v80_27C`` (drawn by doc/plots.py, as in ``make plots``).
 
 Noise
 -----

@@ -77,9 +77,107 @@ Clocked gate loads out of triode
    load leaves triode, and the gate's own outputs swing 0.91, 0.89 and 1.00 V at tt_1v80_27C,
    ss_1v62_m40C and ff_1v98_85C (a copy of the steps deck with the gate outputs saved). Only
    the buffer reads them, and the buffers' sel swing stays at 0.43 to 0.49 V, so no row moves,
-   but the clocked gate is not the triode-loaded CML stage that the buffer is. Loads of about
-   W 3.7 um would bring it back to avdd/4. They were not tried, because every timing figure
-   above was measured with the present loads.
+   but the clocked gate is not the triode-loaded CML stage that the buffer is. The loads are
+   now W 3.75 um and the gate is rebuilt around them (see the entries that follow).
+
+Every stage at avdd/4
+   The masters, the clocked gates and the buffers now all swing about avdd/4 with their loads
+   in triode, on the one vload that the buffer replica sets. Each load is sized for its own
+   low-side current, the tail plus the keep-alive that the low side carries: W 2.35 um per
+   size unit in the master (2.1 before) and W 3.75 um in the clocked gate (see the last entry
+   of this group). The dac bench
+   prints the least and largest settled swing of every kind of stage and the least triode
+   margin of its conducting loads, and the rows stage_swing (0.3 to 0.6 V) and
+   stage_triode_margin (above 0 V) hold them at every corner. With the changes of the
+   following entries, ``signoff sim signoff/gasket_steer.toml dac --corner CORNER`` gives
+   masters 0.395, 0.434 and 0.516 V, clocked gates 0.397, 0.442 and 0.493 V and buffers 0.423,
+   0.455 and 0.487 V at ss_1v62_m40C, tt_1v80_27C and ff_1v98_85C (least swing of each kind),
+   and triode margins of 0.123 to 0.191 V.
+
+   The loads alone were not enough. The four entries below are the failures met on the way,
+   and the kick row (kick_ua of the settling bench, at most 1 uA, half an LSB of a 10-bit DAC
+   of the same full scale) is the figure that they were judged by.
+
+Kick of the clocked gate at avdd/4
+   With the gate loads at avdd/4 (W 3.95 um, masters at 2.3 um per size unit) and nothing
+   else changed, the move of Ip - In after the falling edge at code 0 grew from -1.3 to
+   +2.6 uA at ss_1v62_m40C and from -0.4 to +2.4 uA at tt_1v80_27C (copy of the settling
+   deck held at code 0 with the data changing). The low output of the clocked gate jumped by
+   120 to 150 mV at each clock edge. At the handover the track half's stack nodes move by
+   about 0.17 V and carry more capacitance than the hold pair's single node, so the charges
+   of the two halves no longer cancel at the outputs. A buffer fed with 0.45 V of swing also
+   passes more of a move of its input's low level than one fed with 0.9 V.
+
+   Extra capacitance of 15 to 60 fF on the hold node balanced one edge and not the other, and
+   the balance moved with the corner (0.77 to 1.03 uA). The hold half is now a copy of the
+   track half, the same stacks of the same devices, with its gates driven by the gate's own
+   outputs. The tail then lands on the same structure at each edge, and the charge that one
+   half takes is the charge that the other gives back.
+
+Hold half that lost its state
+   The first copy of the track half used the old W 3 um series devices. In the gate bench it
+   lost its state at ss_1v62_m40C and at ff_1v98_85C, both at 1.62 V and 85 C. At avdd/4 the
+   OR stack with W 3 um series devices and a W 3 um always-on device also leaked when hot,
+   and the high side sagged by 17 mV (about 7% of the swing). The off side's Vgs is the swing
+   less the stack's own drop, which is large at W 3 um. With W 6 um for every stack device
+   and for the always-on device both halves steer cleanly there.
+
+Track keep-alive steered by the next word
+   The track keep-alive of W 2 um (about 25 uA) is steered by the next word while the gate
+   holds, and once that word differs it pulls current from the high output. The buffer
+   passed that at avdd/4, and the settling bench at tt_1v80_27C printed data-change kicks of
+   9 to 17 uA. A copy of the deck at ff_1v98_85C flipped one line (247 uA), and the dac and
+   steps benches at ff_1v98_85C gave 45 code errors and 302 ps of group-step
+   spread. That run also had weaker clock pull-downs (below), and which of the two changes
+   caused the ff failure was not separated. Without a track keep-alive the idle track node
+   floats and is pulled down slowly at the rising edge (kicks of about 1.5 uA). A sink of
+   W 0.5 um, L 1 um (about 6 uA) is kept, and the hold keep-alive is W 2 um (about 25 uA).
+
+vtail bounce into the buffers
+   The clock edges pull vtail down by about 5 mV, and the buffers' tails shared it. 1 nF on
+   vtail in a copy of the deck changed the kick by about 1.9 uA, which located the path. The
+   buffers now have their own tail line, vtail_buffer, from a mirror device of their own in
+   the bias block (W 26 um, L 0.5 um, with its own decoupling), and the replica's tail sits on
+   the same line. In the copy of the deck at ss_1v62_m40C the kick went from -1.49 to
+   0.96 uA.
+
+   Weaker final clock pull-downs in the register (W 1.5 and 2.5 um instead of 4 um), which
+   raise the crossing of ck and ckb, cut the bounce in the gate bench, but with the split
+   tail line W 1 um and W 2.5 um gave the same kick. The drivers stay at W 4 um.
+
+Buffer input leak when hot
+   At avdd/4 the buffer's off input leaked 2.8 uA at ss_1v62_m40C run at 85 C, against
+   0.2 uA at -40 C (operating point). Behind the W 8 um cascode the on input sat in triode
+   (Vds 0.08 V), so it needed a high Vgs, and the off input, only the swing below it, was not
+   far enough off. Inputs and cascodes of W 24 um, with the same devices in the replica, cut
+   the kick at the hot and low-supply crossings from 4 to 6 uA to about 0.4 uA (copies of the
+   settling deck at code 0). W 16 um gave 0.47 to 0.58 uA at the three corners, but 1.07 uA
+   at ss_1v62_m40C run at 85 C and 0.76 uA at ff_1v98_85C run at 1.62 V.
+
+   The wider buffer loads the clocked gate three times as much and puts more drain
+   capacitance on the sel nets. Full-scale settling went from 1.20 to 1.22 ns to 1.46 to
+   1.50 ns over the corners, still inside 2.5 ns, and the 400 MS/s stretch figure at
+   tt_1v80_27C from 1.19 ns (met) to 1.44 ns, which misses its 1.25 ns. W 12 um cascodes
+   behind the W 24 um inputs (and in the replica) gave 1.38 ns there and a kick of 1.08 uA
+   (``signoff sim signoff/gasket_steer.toml settling --corner tt_1v80_27C`` on a copy of the
+   project), so they were not kept. The stretch row gates nothing and stands unmet.
+
+Clocked gate load out of triode when fast and cold
+   With loads of W 3.65 um the clocked gate swung 0.54 V at ff_1v98_85C run at -40 C, and
+   its low load had a triode margin of -0.013 V while the buffer's, whose replica sets vload,
+   had 0.020 V (``signoff sim signoff/gasket_steer.toml dac --corner ff_1v98_85C --at
+   temp=-40``). In an operating point of the dac deck the gate's low side carries 190 uA
+   there against the buffer's 213 uA, but 187 against 221 uA at ss_1v62_m40C run at 85 C,
+   where the gate's tail has only 0.39 V across it. So one load width cannot give the gate
+   the buffer's swing at both crossings. Wider loads lower the gate's swing everywhere, and
+   a lower swing leaves the buffer's off input less far off, so the kick grows at the hot
+   crossing. On copies of the project, W 3.9 um gave a margin of 0.055 V at the cold
+   crossing with kicks of 1.05 uA there and 1.23 uA at the hot one, and W 4.0 um gave
+   0.077 V with 1.09 and 1.85 uA. A wider clock pair raises the gate's tail node at the hot
+   crossing, but at W 5 um it moved the gate's swing there by only 3.6% in the operating
+   point, so it was not tried further. Loads of W 3.75 um give a margin of 0.016 V and a kick
+   of 0.98 uA at the cold crossing, and a kick of 0.63 uA at the hot one. The row
+   stage_triode_margin_cold holds the margin at the cold crossing in CI.
 
 Unit matching after the replica change
    The replica in the bias lost four devices with the gate's cross-coupled pair, which

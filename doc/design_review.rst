@@ -7,7 +7,8 @@ faults that they could show. A second reading of the plan added the start-up cas
 review of the first whole circuit, made by reading its netlists and waveforms and by runs of
 its benches, added the cases C1 to C7. A review of the signed-off circuit, made by reading its
 cells, benches, model and records and by runs of its benches and of stimuli outside the
-project, added E1 to E5, and a review of the 10-bit plan added D1 to D5. The table keeps each fault, how serious it was, what
+project, added E1 to E5, a review of the clocked decoder added F1, and a review of the 10-bit
+plan added D1 to D5. The table keeps each fault, how serious it was, what
 the design does about it and which run shows that the fix holds. Where the covering part is
 not built yet, the last column names it and the item stands in ``signoff/pending``. Figures
 in the Fix column come from the stand-alone runs kept in the design notes, and those in the
@@ -261,6 +262,23 @@ last column from the runs that it names.
        python3 has no ensurepip.
      - a clean clone with an empty HOME and only the system's directories on PATH (make
        pytest, and a Python command bench traced to the environment's interpreter)
+   * - F1
+     - The clocked gate's loads (W 3.15 um) were sized for 165 uA, but with both keep-alives
+       the low side carried about 190 uA, so the low load left triode and the gate's outputs
+       swung 0.91, 0.89 and 1.00 V at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. vload is
+       set by the buffer replica and no row read the gate's or the masters' swing.
+     - a decoder stage was not the triode-loaded CML of the design, and its swing was
+       unchecked over corners
+     - Every stage's loads are sized for its own low-side current on the common vload
+       (clocked gate W 3.75 um, masters 2.35 um per size unit). Keeping the falling-edge kick
+       small at that swing took a hold half that copies the track half, a 6 uA track
+       keep-alive, a tail line of the buffers' own and buffer inputs and cascodes of W 24 um
+       (design notes, "Every stage at avdd/4" and the entries after it). The dac bench gives
+       swings of 0.395 to 0.518 V and triode margins of 0.123 V or more at the three corners,
+       and 0.016 V at the fast, cold, high-supply crossing.
+     - the stage_swing (0.3 to 0.6 V) and stage_triode_margin (above 0 V) rows at every
+       corner, and stage_triode_margin_cold at ff_1v98_85C run at -40 C; the dac, settling and steps benches at the four supply and temperature
+       crossings (doc/corner_crossings.rst)
    * - D1
      - The kit's Verilog and SPICE views list a standard cell's pins in different orders, so a
        netlist written in the Verilog order wires Q onto CLK or stops ngspice, and the
@@ -275,9 +293,15 @@ last column from the runs that it names.
        and 255 in the 8-bit DAC, against the 10-bit band of 2 uA.
      - breaks settling10 at every corner
      - A handover that moves neither the tail current nor the output common mode, proven first
-       on the 8-bit settling bench. Not built yet. The clocked gates of the 8-bit DAC now hand
-       over behind a buffer, which the kick measurement of the next work will read.
-     - kick10 and settling10, once built; gasket_steer10 stands in ``signoff/pending``
+       on the 8-bit settling bench. In the 8-bit DAC the clocked gate's hold half copies its
+       track half, so the charges of the two halves cancel at the handover, and the buffers
+       have their own tail line (F1). The settling bench prints kick_ua, the largest move of
+       Ip - In from the falling edge to the end of the period at held codes 0, 128 and 255,
+       which was 0.4, 1.3 and 0.4 uA at code 0 before and is 0.59, 0.72 and 0.68 uA at
+       tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C now. Until kick10 is built, the 10-bit
+       settling budget takes its kick from this row. The 10-bit DAC is not built yet.
+     - the kick row, at most 1 uA at every corner; kick10 and settling10, once built;
+       gasket_steer10 stands in ``signoff/pending``
    * - D3
      - Every code in both rand_en states takes about 8 hours a corner, and the plan's CPU
        budget undercounted the model and the start-up run.

@@ -91,7 +91,7 @@ doc/design_notes.rst. The decoding sits in the register's slave stage, so a line
 longer depends on which bits of its group moved: the spread of line delays over every kind of
 group step fell from 128 to 140 ps to 16 to 19 ps. In the specification's terms the register
 is cml_register (CMOS input stage, clock drivers and the eight masters) together with the clock
-pair and hold pair of each clocked gate, and the decoder is the OR stacks of the twelve clocked
+pair and hold half of each clocked gate, and the decoder is the OR stacks of the twelve clocked
 gates and the twelve buffers in cml_decoder. The buffers keep the latches' clock-edge
 handovers off the sel nets, and their output cascodes keep the inputs' gate-drain capacitance
 off them. vcas comes from sixteen parallel stacks so that switching activity does not move it.
