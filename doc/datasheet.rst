@@ -343,7 +343,8 @@ Settling
 
    Differential output of the settling bench at tt_1v80_27C, codes 0 0 127 128 128 127 128 0
    255 255 0 255 0 at 200 MS/s, from ``signoff sim signoff/gasket_steer.toml settling --corner
-   tt_1v80_27C`` (drawn by doc/plots.py, as in ``make plots``).
+   tt_1v80_27C`` (drawn by doc/plots.py, as in ``make plots``), on the cells of commit 840d3ba
+   except the clocked gate's loads, which were W 3.65 um in that run.
 
 Noise
 -----
@@ -396,7 +397,12 @@ Open items
 ----------
 
 Every row of the specification is met. ``signoff/pending`` lists only the cells and faults of
-the 10-bit version, which are not built yet. The clocked gates' own outputs swing about 0.9 V,
-because their loads leave triode at the low level (design notes). The model has been set
+the 10-bit version, which are not built yet. The tables above come from the cells of commit
+adc20bd. Commit 840d3ba brought every CML stage to avdd/4 with its loads in triode (design
+notes, "Every stage at avdd/4"), and the whole .ci/run on a clean clone of ad746f0 ended in
+SIGNOFF FAIL: the startup and startup_final_value rows missed at ff_1v98_85C, because the
+start-up bench's reference operating point settled on a wrong state (-0.66 mA), so the fault
+startup_device_missing could not be judged. The other 26 specification items passed in that
+run, and the 400 MS/s stretch figure was 1.44 ns, now missed. The model has been set
 against the transistor tones without mismatch at tt_1v80_27C and ss_1v62_m40C only, and the
 two decks of a model sample do not share a mismatch draw.

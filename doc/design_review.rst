@@ -273,8 +273,8 @@ last column from the runs that it names.
        (clocked gate W 3.75 um, masters 2.35 um per size unit). Keeping the falling-edge kick
        small at that swing took a hold half that copies the track half, a 6 uA track
        keep-alive, a tail line of the buffers' own and buffer inputs and cascodes of W 24 um
-       (design notes, "Every stage at avdd/4" and the entries after it). The dac bench gives
-       swings of 0.395 to 0.518 V and triode margins of 0.123 V or more at the three corners,
+       (design notes, "Every stage at avdd/4" and the entries after it). The dac bench on 840d3ba
+       (``signoff sim``, one corner a run) gives swings of 0.395 to 0.518 V and triode margins of 0.123 V or more at the three corners,
        and 0.016 V at the fast, cold, high-supply crossing.
      - the stage_swing (0.3 to 0.6 V) and stage_triode_margin (above 0 V) rows at every
        corner, and stage_triode_margin_cold at ff_1v98_85C run at -40 C; the dac, settling and steps benches at the four supply and temperature
@@ -298,7 +298,8 @@ last column from the runs that it names.
        have their own tail line (F1). The settling bench prints kick_ua, the largest move of
        Ip - In from the falling edge to the end of the period at held codes 0, 128 and 255,
        which was 0.4, 1.3 and 0.4 uA at code 0 before and is 0.59, 0.72 and 0.68 uA at
-       tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C now. Until kick10 is built, the 10-bit
+       tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C now (``signoff sim signoff/gasket_steer.toml
+       settling --corner CORNER`` on 840d3ba). Until kick10 is built, the 10-bit
        settling budget takes its kick from this row. The 10-bit DAC is not built yet.
      - the kick row, at most 1 uA at every corner; kick10 and settling10, once built;
        gasket_steer10 stands in ``signoff/pending``

@@ -76,6 +76,9 @@ decoder gave 51.4 to 52.6 dBc set by the third harmonic. The model without misma
 within 0.1 to 0.8 dB of the transistor tones at both corners and both tones.
 
 Both configurations end in SIGNOFF PASS in that run and all five planted faults are caught.
+That run predates commit 840d3ba, which brought every CML stage to avdd/4 in triode. The whole
+.ci/run on a clean clone of ad746f0 ended in SIGNOFF FAIL, because the start-up bench's
+reference operating point settled on a wrong state at ff_1v98_85C (datasheet, "Open items").
 Every row of the 8-bit DAC is met. `signoff/pending` lists only the cells and faults of the
 10-bit version, which are not built yet. The whole of `.ci/run` took 20.6 minutes (1,236 s) on eight cores:
 pytest 18 s, signoff/unit_array.toml 10 s, and signoff/gasket_steer.toml 1,195 s, of which the
