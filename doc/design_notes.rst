@@ -569,6 +569,24 @@ Operating point with balanced gates
    itl1 option sit in benches/dac_fixture.spice, and each bench picks its first code with
    first_high (1 for code 255 in dac and startup, 0 for code 0 in settling).
 
+Start-up reference in the wrong state when fast and hot
+   With every stage at avdd/4 the startup bench's reference came out at -0.665 mA at
+   ff_1v98_85C, and both start-up rows failed there (the whole run of .ci/run on commit
+   ad746f0). Newton gave up on the guesses within its 1000 iterations, and gmin stepping left
+   eight of the twelve clocked gates (lines 0, 1, 3, 4, 6, 7, 9 and 10) low where they should
+   be high. The same deck converged straight to 2.017 mA when ngspice ran it without the
+   ngbehavior=hsa that signoff sets, so the guesses were only ever good enough by chance.
+   Guesses on the five bias lines as well made it converge at ff_1v98_85C but sent the
+   tt_1v80_27C and ss_1v62_m40C references to -0.70 and -0.45 mA. The bench now closes each
+   register and line output that is high at code 255 onto avdd through a switch that is shut
+   only while the operating point is solved, as the .ic lines hold them in the other DAC
+   benches. Its control source is 0 for the whole transient, which sees 1e12 ohm. The
+   references are then 2.0044, 1.9842 and 2.0170 mA, and the DAC starts in 1.17, 2.10 and
+   0.92 us at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (``signoff sim
+   signoff/gasket_steer.toml startup --corner CORNER``). With the fault
+   startup_device_missing applied to a copy, the reference still solves to 2.0044 and 2.0170
+   mA at tt_1v80_27C and ff_1v98_85C, and the output stays at zero (time_us 6.1).
+
 Code check and gain drift in one run
    The dac bench starts at code 255 from the operating point, runs 22 full-scale toggles, then
    the 39 codes of the code check, and ends with 0 and 255 at 305 and 310 ns. These last two
