@@ -88,8 +88,8 @@ Timing
 ------
 
 The register samples d7 to d0 on the rising edge of clk, and the output starts to move to the
-new code about 0.4 ns after that edge (the line delays of the settling bench at tt_1v80_27C are
-0.41 to 0.42 ns). It settles within the same period and is read 0.2 ns before the next rising
+new code about 0.55 ns after that edge (the line delays of the settling bench at tt_1v80_27C
+are 0.540 to 0.555 ns). It settles within the same period and is read 0.2 ns before the next rising
 edge. The benches change the data at the falling edge, so that it is stable for half a period
 on each side of the sampling edge.
 
@@ -97,7 +97,7 @@ Results
 -------
 
 Every figure below comes from one whole run of ``.ci/run`` (``signoff run`` on
-signoff/gasket_steer.toml and signoff/unit_array.toml) on a clean clone of commit adc20bd with
+signoff/gasket_steer.toml and signoff/unit_array.toml) on a clean clone of commit 603ddd9 with
 an empty HOME on 2026-12-24, read from its build/signoff/gasket_steer/spec/values.csv and the
 command logs beside it, unless a row names another run. The source column says where the figure
 comes from:
@@ -143,79 +143,79 @@ Specification rows
      - 2.041 mA
      - ff_1v98_85C
      - extracted layout
-     - 2.039 to 2.041 mA
+     - 2.040 to 2.041 mA
    * - decoder_swing, 24 sel nets
      - 0.3 to 0.6 V
-     - 0.490 V
+     - 0.487 V
      - ff_1v98_85C
      - schematic decoder, extracted array
-     - 0.427 to 0.490 V
+     - 0.423 to 0.487 V
    * - power at 200 MS/s
      - 17 mW at tt
-     - 15.55 mW
+     - 15.38 mW
      - tt_1v80_27C
      - extracted layout
      - tt only
    * - settling_midscale, 127 to 128 and back
      - 2.5 ns
-     - 0.96 ns
+     - 1.12 ns
      - ss_1v62_m40C
      - extracted layout
-     - 0.94 to 0.96 ns
+     - 1.11 to 1.12 ns
    * - settling_full_scale, 0 to 255 and back
      - 2.5 ns
-     - 1.22 ns
+     - 1.50 ns
      - ff_1v98_85C
      - extracted layout
-     - 1.20 to 1.22 ns
+     - 1.46 to 1.50 ns
    * - settling_400, stretch, 400 MS/s
      - 1.25 ns at tt
-     - 1.19 ns, met
+     - 1.44 ns, missed
      - tt_1v80_27C
      - extracted layout
      - tt only
    * - replica_phase_margin
      - 45 deg
-     - 82.0 deg
+     - 84.7 deg
      - ff_1v98_85C
      - schematic
-     - 82.0 to 85.6 deg
+     - 84.7 to 86.4 deg
    * - startup, from 90% supply to 1% of final
      - 5 us
-     - 2.01 us
+     - 2.10 us
      - ss_1v62_m40C
      - extracted layout
-     - 0.91 to 2.01 us
+     - 0.92 to 2.10 us
    * - dnl, 5 samples at each corner
      - 0.5 LSB
-     - 0.157 LSB
+     - 0.205 LSB
      - ss_1v62_m40C sample 2
      - model
-     - 0.065 to 0.157 LSB
+     - 0.062 to 0.205 LSB
    * - inl, 5 samples at each corner
      - 0.75 LSB
-     - 0.161 LSB
-     - ss_1v62_m40C sample 4
+     - 0.151 LSB
+     - ss_1v62_m40C sample 1
      - model
-     - 0.064 to 0.161 LSB
+     - 0.083 to 0.151 LSB
    * - sfdr_19mhz, 18.95 MHz, 5 samples at each corner
      - 48 dBc
-     - 62.7 dBc
-     - tt_1v80_27C sample 4
-     - model
-     - 62.7 to 66.8 dBc
-   * - sfdr_90mhz, stretch, 90.04 MHz, 5 samples at each corner
-     - 42 dBc
-     - 57.1 dBc
+     - 60.3 dBc
      - ss_1v62_m40C sample 4
      - model
-     - 57.1 to 63.8 dBc
+     - 60.3 to 67.0 dBc
+   * - sfdr_90mhz, stretch, 90.04 MHz, 5 samples at each corner
+     - 42 dBc
+     - 55.8 dBc
+     - tt_1v80_27C sample 4
+     - model
+     - 55.8 to 63.8 dBc
    * - agreement, 64-code ramp
      - 0.3 LSB
-     - 0.0156 LSB
+     - 0.0152 LSB
      - ff_1v98_85C
      - model against extracted layout
-     - 0.0088 to 0.0156 LSB
+     - 0.0086 to 0.0152 LSB
    * - full_scale of the array alone (signoff/unit_array.toml)
      - 1.877 to 2.203 mA
      - 2.039 mA
@@ -227,7 +227,7 @@ Specification rows
 agreement row compares the model's settled output, from its own DC states, with the settled
 samples of the whole DAC at each corner without mismatch. The start-up bench feeds iref
 through a PMOS mirror from avdd, whose output is 1 to 2% off 40 uA, and it compares the output
-with its own operating point.
+with its own reference: a 50 ns run on a steady supply from an initial point held at code 255.
 
 Rows of the project's own
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -253,32 +253,52 @@ Rows of the project's own
      - extracted layout
    * - unit_matching, sigma/mean of one unit, 30 samples
      - 1.3% at ss
-     - 0.965%
+     - 1.072%
      - ss_1v62_m40C
      - schematic
-   * - load_triode_margin
+   * - load_triode_margin, replica load
      - above 0 V
-     - 0.121 V
+     - 0.123 V
      - ss_1v62_m40C
      - schematic
+   * - stage_swing, settled swing of the masters, clocked gates and buffers, each kind
+     - 0.3 to 0.6 V
+     - 0.395 V least, 0.518 V largest
+     - ss_1v62_m40C, ff_1v98_85C
+     - schematic stages, extracted array
+   * - stage_triode_margin, least |Vgs| - |Vth| - |Vds| of a conducting load, each kind
+     - above 0 V
+     - 0.123 V
+     - ss_1v62_m40C
+     - schematic stages, extracted array
+   * - stage_triode_margin_cold, the same at ff_1v98_85C run at -40 C
+     - above 0 V
+     - 0.016 V
+     - ff_1v98_85C at -40 C
+     - schematic stages, extracted array
+   * - kick, move of Ip - In after the falling clock edge at held codes 0, 128 and 255
+     - 1 uA
+     - 0.72 uA
+     - ss_1v62_m40C
+     - extracted layout
    * - line_skew, full-scale steps
      - 40 ps
-     - 11.9 ps
-     - ff_1v98_85C
+     - 15.6 ps
+     - ss_1v62_m40C
      - extracted layout
    * - group_step_skew, every line, direction and kind of group step
      - 40 ps
-     - 15.7 ps
+     - 25.2 ps
      - ss_1v62_m40C
      - extracted layout
    * - gain_drift over 305 ns of activity
      - 0.1 LSB
-     - 0.042 LSB
+     - 0.057 LSB
      - ss_1v62_m40C
      - extracted layout
    * - held_line_tt, held_line_ss, held_line_ff
      - 0.307, 0.267, 0.338 V
-     - 0.445, 0.413, 0.477 V
+     - 0.447, 0.415, 0.478 V
      - one corner each
      - extracted layout
    * - dnl_systematic, DC states without mismatch
@@ -290,10 +310,16 @@ Rows of the project's own
 line_skew is read on the full-scale steps, where both bits of every group move together.
 group_step_skew is read on the steps bench, where every group steps through 0 1 0 2 0 3 2 3 1
 3 0 on the whole clocked DAC, so a line also turns on a step of its lower bit alone and of its
-upper bit alone. Its range over the corners is 13.5 to 15.7 ps. The model bench reads the same
-delays on the whole clocked DAC at every mismatch sample, where they spread by 26 to 51 ps over
-the fifteen samples (its line_skew_ps). dnl_systematic catches a gate that steers only part of
+upper bit alone. Its range over the corners is 19.6 to 25.2 ps. The model bench reads the same
+delays on the whole clocked DAC at every mismatch sample, where they spread by 26.8 to 60.1 ps
+over the fifteen samples (its line_skew_ps). dnl_systematic catches a gate that steers only part of
 its segment, on a short bench.
+
+The stage rows read the dac bench's settled states: the swing of every master, clocked gate
+and buffer output pair, and the triode margin of each load that carries current. Their
+ranges over the corners are 0.395 to 0.518 V and 0.123 to 0.191 V. The kick is 0.59, 0.72
+and 0.68 uA at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, half an LSB of a 10-bit DAC of
+the same full scale being 1 uA.
 
 Linearity
 ---------
@@ -330,7 +356,9 @@ and 62.3 dBc for two mismatch samples at ss_1v62_m40C, and 62.1 and 62.4 dBc for
 at ss_1v62_m40C run at 85 C, always limited by a spur of the 8-bit codes themselves. At 89.84
 MHz it is 58.8 and 59.1 dBc. The model without mismatch lands within 0.1 to 0.8 dB of each of
 these four tones. The previous decoder gave 51.4 to 52.6 dBc, limited by the third harmonic
-(tone record on commit 18a95de). The transistor tones were not run at ff_1v98_85C.
+(tone record on commit 18a95de). The transistor tones were not run at ff_1v98_85C, and the
+tone record ran on the cells of commit f198766: it has not been run on the avdd/4 stages of
+commit 840d3ba.
 
 .. figure:: tone_spectra.png
 
@@ -343,8 +371,42 @@ Settling
 
    Differential output of the settling bench at tt_1v80_27C, codes 0 0 127 128 128 127 128 0
    255 255 0 255 0 at 200 MS/s, from ``signoff sim signoff/gasket_steer.toml settling --corner
-   tt_1v80_27C`` (drawn by doc/plots.py, as in ``make plots``), on the cells of commit 840d3ba
-   except the clocked gate's loads, which were W 3.65 um in that run.
+   tt_1v80_27C`` on commit 603ddd9 (drawn by doc/plots.py, as in ``make plots``).
+
+The settling bench runs the codes above at 200 MS/s and once more at 400 MS/s. The settled
+level of each period is the output 0.2 ns before the next rising edge, and the settling time
+runs from the rising clock edge's 50% point to the last exit from half an LSB around it.
+
+The midscale glitch area is read on the 127 to 128 and 128 to 127 steps, on vdiff = 50 ohm x
+(Ip - In). The ideal step goes from the settled level before the launching edge to the
+settled level after it, and stands at the first crossing of their midpoint after the edge.
+vdiff minus that step is integrated from the launching edge to the next settled sample. The
+net area is the signed integral and the absolute area the integral of its magnitude; each
+is the larger of the two steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Net glitch area
+     - Absolute glitch area
+     - Kick
+   * - tt_1v80_27C
+     - 0.569 pV s
+     - 0.889 pV s
+     - 0.59 uA
+   * - ss_1v62_m40C
+     - 0.496 pV s
+     - 1.019 pV s
+     - 0.72 uA
+   * - ff_1v98_85C
+     - 0.643 pV s
+     - 0.927 pV s
+     - 0.68 uA
+
+The kick is the largest move of Ip - In from the falling clock edge to the next rising edge,
+over the periods that hold code 0, 128 or 255. The glitch areas are printed by the settling
+bench and hold no row.
 
 Noise
 -----
@@ -361,13 +423,13 @@ fixed seed.
      - Output current noise, white part (estimate)
      - SNR from DC to fs/2, full-scale sine (estimate)
    * - tt_1v80_27C
-     - 18.7 to 19.0 pA/sqrt(Hz)
+     - 18.8 to 18.9 pA/sqrt(Hz)
      - 77.5 to 77.6 dB
    * - ss_1v62_m40C
-     - 17.4 to 17.7 pA/sqrt(Hz)
-     - 78.0 to 78.2 dB
+     - 17.5 to 17.7 pA/sqrt(Hz)
+     - 78.0 to 78.1 dB
    * - ff_1v98_85C
-     - 19.9 to 20.1 pA/sqrt(Hz)
+     - 20.0 to 20.1 pA/sqrt(Hz)
      - 77.0 to 77.1 dB
 
 The ranges are over the five mismatch samples of the CI run.
@@ -381,7 +443,7 @@ switch pairs, and it passes the kit's KLayout DRC deck, Magic's full rules and L
 script prints a worst avss drop of 65.2 uV between unit sources at full scale. The register,
 the decoder and the bias are not drawn, so the area of the whole IP is not known.
 
-The supply power at tt_1v80_27C and 200 MS/s is 15.55 mW, measured over whole periods of the
+The supply power at tt_1v80_27C and 200 MS/s is 15.38 mW, measured over whole periods of the
 dac bench with the loads and the reference returned to the one supply. The 2.04 mA of output
 current through the loads is about 3.7 mW of it.
 
@@ -396,13 +458,10 @@ Layout
 Open items
 ----------
 
-Every row of the specification is met. ``signoff/pending`` lists only the cells and faults of
-the 10-bit version, which are not built yet. The tables above come from the cells of commit
-adc20bd. Commit 840d3ba brought every CML stage to avdd/4 with its loads in triode (design
-notes, "Every stage at avdd/4"), and the whole .ci/run on a clean clone of ad746f0 ended in
-SIGNOFF FAIL: the startup and startup_final_value rows missed at ff_1v98_85C, because the
-start-up bench's reference operating point settled on a wrong state (-0.66 mA), so the fault
-startup_device_missing could not be judged. The other 26 specification items passed in that
-run, and the 400 MS/s stretch figure was 1.44 ns, now missed. The model has been set
-against the transistor tones without mismatch at tt_1v80_27C and ss_1v62_m40C only, and the
-two decks of a model sample do not share a mismatch draw.
+Every row of the specification is met except the 400 MS/s stretch row settling_400, which
+gates nothing: the avdd/4 stages of commit 840d3ba (design notes, "Every stage at avdd/4")
+slowed its full-scale step from 1.19 ns (commit adc20bd) to 1.44 ns, against 1.25 ns.
+``signoff/pending`` lists that stretch row and the cells and faults of the 10-bit version,
+which are not built yet. The model has been set against the transistor tones without mismatch at tt_1v80_27C and
+ss_1v62_m40C only, on the cells of commit f198766, and the two decks of a model sample do not
+share a mismatch draw.

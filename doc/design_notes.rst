@@ -184,7 +184,8 @@ Unit matching after the replica change
    reshuffles the mismatch draws of the unit_match bench once more. Its 30 fixed samples at
    ss_1v62_m40C read 0.965% (``signoff sim signoff/gasket_steer.toml unit_match --corner
    ss_1v62_m40C --samples 30``), against 1.072% before. This is the same unit, not better
-   matching.
+   matching. The avdd/4 stages of commit 840d3ba changed the replica and the buffers' bias
+   again, and the whole CI run on commit 603ddd9 reads 1.072% once more, on the same unit.
 
 Falling-edge kick at the output
    The first full-scale settling run (``signoff sim signoff/gasket_steer.toml settling``,
@@ -572,20 +573,28 @@ Operating point with balanced gates
 Start-up reference in the wrong state when fast and hot
    With every stage at avdd/4 the startup bench's reference came out at -0.665 mA at
    ff_1v98_85C, and both start-up rows failed there (the whole run of .ci/run on commit
-   ad746f0). Newton gave up on the guesses within its 1000 iterations, and gmin stepping left
-   eight of the twelve clocked gates (lines 0, 1, 3, 4, 6, 7, 9 and 10) low where they should
-   be high. The same deck converged straight to 2.017 mA when ngspice ran it without the
-   ngbehavior=hsa that signoff sets, so the guesses were only ever good enough by chance.
-   Guesses on the five bias lines as well made it converge at ff_1v98_85C but sent the
-   tt_1v80_27C and ss_1v62_m40C references to -0.70 and -0.45 mA. The bench now closes each
-   register and line output that is high at code 255 onto avdd through a switch that is shut
-   only while the operating point is solved, as the .ic lines hold them in the other DAC
-   benches. Its control source is 0 for the whole transient, which sees 1e12 ohm. The
-   references are then 2.0044, 1.9842 and 2.0170 mA, and the DAC starts in 1.17, 2.10 and
-   0.92 us at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (``signoff sim
-   signoff/gasket_steer.toml startup --corner CORNER``). With the fault
-   startup_device_missing applied to a copy, the reference still solves to 2.0044 and 2.0170
-   mA at tt_1v80_27C and ff_1v98_85C, and the output stays at zero (time_us 6.1).
+   ad746f0). Its reference was a plain operating point on the nodesets alone. Newton gave up
+   on them within its 1000 iterations, and gmin stepping left eight of the twelve clocked
+   gates (lines 0, 1, 3, 4, 6, 7, 9 and 10) low where they should be high. The same deck
+   converged straight to 2.017 mA when ngspice ran it without the ngbehavior=hsa that signoff
+   sets, so the guesses had only been good enough by chance. Guesses on the five bias lines as
+   well made it converge at ff_1v98_85C but sent the tt_1v80_27C and ss_1v62_m40C references
+   to -0.70 and -0.45 mA. A dc sweep of the clock from low to high in steps of vdd/40 went
+   through gmin stepping at each of its points at ff_1v98_85C and had not passed 1.09 V when
+   its 15 minute limit stopped it. Commit 603ddd9 closed the high outputs onto avdd by
+   switches at the operating point, but the specification allows no ideal switch on the IP's
+   nodes, so that was taken out again.
+
+   The bench now takes its reference from a 50 ns run on a steady supply whose initial point
+   is held at code 255 by the .ic lines of benches/first_code.spice, as in the other DAC
+   benches. Then alterparam sets first_hold to 0, which ramps the sources from 0 and sets
+   every .ic to 0 V, and reset rebuilds the deck for the start-up run with uic. The references
+   are 2.0044, 1.9842 and 2.0170 mA, and the DAC starts in 1.17393, 2.10032 and 0.922093 us
+   at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C (``signoff sim signoff/gasket_steer.toml
+   startup --corner CORNER``), the same start-up times to six digits as with the switches, so
+   the held nodes start the run at 0 V as before. With the fault startup_device_missing
+   applied to a copy, the references are the same and the output stays at zero at all three
+   corners (time_us 6.1).
 
 Code check and gain drift in one run
    The dac bench starts at code 255 from the operating point, runs 22 full-scale toggles, then

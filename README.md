@@ -27,7 +27,7 @@ avdd/4.
 ## Results
 
 The datasheet (doc/datasheet.rst) gives every row with its source and run. The figures below
-are the same, from one whole run of `.ci/run` on a clean clone of commit adc20bd with an empty
+are the same, from one whole run of `.ci/run` on a clean clone of commit 603ddd9 with an empty
 HOME on 2026-12-24, at the three corners tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "Extracted
 layout" is the drawn unit array's Magic extraction with wire capacitance, driven by the
 schematic register, decoder and bias. The model rows come from the numpy model, fed by the model
@@ -39,32 +39,36 @@ step shapes.
 |---|---|---|---|---|
 | function_typ: code errors, 62 codes at 200 MS/s | 0 at tt | 0 | tt only | extracted layout |
 | function: code errors | 0 | 0 | 0 at every corner | extracted layout |
-| full_scale | 1.877 to 2.203 mA | 2.041 mA (ff_1v98_85C) | 2.039 to 2.041 mA | extracted layout |
-| decoder_swing, 24 sel nets | 0.3 to 0.6 V | 0.490 V (ff_1v98_85C) | 0.427 to 0.490 V | schematic decoder, extracted array |
-| power at 200 MS/s | 17 mW at tt | 15.55 mW | tt only | extracted layout |
-| settling_midscale | 2.5 ns | 0.96 ns (ss_1v62_m40C) | 0.94 to 0.96 ns | extracted layout |
-| settling_full_scale | 2.5 ns | 1.22 ns (ff_1v98_85C) | 1.20 to 1.22 ns | extracted layout |
-| settling_400 (stretch, 400 MS/s) | 1.25 ns at tt | 1.19 ns, met | tt only | extracted layout |
-| replica_phase_margin | 45 deg | 82.0 deg (ff_1v98_85C) | 82.0 to 85.6 deg | schematic |
-| startup | 5 us | 2.01 us (ss_1v62_m40C) | 0.91 to 2.01 us | extracted layout |
-| dnl, 5 samples at each corner | 0.5 LSB | 0.157 LSB (ss_1v62_m40C) | 0.065 to 0.157 LSB | model |
-| inl, 5 samples at each corner | 0.75 LSB | 0.161 LSB (ss_1v62_m40C) | 0.064 to 0.161 LSB | model |
-| sfdr_19mhz, 18.95 MHz, 5 samples at each corner | 48 dBc | 62.7 dBc (tt_1v80_27C) | 62.7 to 66.8 dBc | model |
-| sfdr_90mhz (stretch), 90.04 MHz, 5 samples at each corner | 42 dBc | 57.1 dBc (ss_1v62_m40C) | 57.1 to 63.8 dBc | model |
-| agreement, 64-code ramp | 0.3 LSB | 0.0156 LSB (ff_1v98_85C) | 0.0088 to 0.0156 LSB | model against extracted layout |
+| full_scale | 1.877 to 2.203 mA | 2.041 mA (ff_1v98_85C) | 2.040 to 2.041 mA | extracted layout |
+| decoder_swing, 24 sel nets | 0.3 to 0.6 V | 0.487 V (ff_1v98_85C) | 0.423 to 0.487 V | schematic decoder, extracted array |
+| power at 200 MS/s | 17 mW at tt | 15.38 mW | tt only | extracted layout |
+| settling_midscale | 2.5 ns | 1.12 ns (ss_1v62_m40C) | 1.11 to 1.12 ns | extracted layout |
+| settling_full_scale | 2.5 ns | 1.50 ns (ff_1v98_85C) | 1.46 to 1.50 ns | extracted layout |
+| settling_400 (stretch, 400 MS/s) | 1.25 ns at tt | 1.44 ns, missed | tt only | extracted layout |
+| replica_phase_margin | 45 deg | 84.7 deg (ff_1v98_85C) | 84.7 to 86.4 deg | schematic |
+| startup | 5 us | 2.10 us (ss_1v62_m40C) | 0.92 to 2.10 us | extracted layout |
+| dnl, 5 samples at each corner | 0.5 LSB | 0.205 LSB (ss_1v62_m40C) | 0.062 to 0.205 LSB | model |
+| inl, 5 samples at each corner | 0.75 LSB | 0.151 LSB (ss_1v62_m40C) | 0.083 to 0.151 LSB | model |
+| sfdr_19mhz, 18.95 MHz, 5 samples at each corner | 48 dBc | 60.3 dBc (ss_1v62_m40C) | 60.3 to 67.0 dBc | model |
+| sfdr_90mhz (stretch), 90.04 MHz, 5 samples at each corner | 42 dBc | 55.8 dBc (tt_1v80_27C) | 55.8 to 63.8 dBc | model |
+| agreement, 64-code ramp | 0.3 LSB | 0.0152 LSB (ff_1v98_85C) | 0.0086 to 0.0152 LSB | model against extracted layout |
 | full_scale of the array alone (unit_array.toml) | 1.877 to 2.203 mA | 2.039 mA (ss_1v62_m40C) | 2.039 to 2.041 mA | extracted array, schematic bias |
-| cascode_headroom (own row) | above 0 V | 0.195 V (ss_1v62_m40C) | 0.195 to 0.479 V | extracted layout |
+| cascode_headroom (own row) | above 0 V | 0.195 V (ss_1v62_m40C) | 0.195 to 0.478 V | extracted layout |
 | startup_final_value (own row) | 0.99 to 1.01 | 1.000 | 1.000 | extracted layout |
-| unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 0.965% | ss only | schematic |
-| load_triode_margin (own row) | above 0 V | 0.121 V (ss_1v62_m40C) | 0.121 to 0.189 V | schematic |
-| line_skew (own row), full-scale steps | 40 ps | 11.9 ps (ff_1v98_85C) | 11.4 to 11.9 ps | extracted layout |
-| group_step_skew (own row), every kind of group step | 40 ps | 15.7 ps (ss_1v62_m40C) | 13.5 to 15.7 ps | extracted layout |
-| gain_drift (own row) | 0.1 LSB | 0.042 LSB (ss_1v62_m40C) | 0.027 to 0.042 LSB | extracted layout |
-| held_line_tt, _ss, _ff (own rows) | 0.307, 0.267, 0.338 V | 0.445, 0.413, 0.477 V | one corner each | extracted layout |
+| unit_matching (own row), 30 samples | sigma/mean 1.3% at ss | 1.072% | ss only | schematic |
+| load_triode_margin (own row) | above 0 V | 0.123 V (ss_1v62_m40C) | 0.123 to 0.191 V | schematic |
+| stage_swing (own row), masters, clocked gates and buffers | 0.3 to 0.6 V | 0.395 and 0.518 V (ss_1v62_m40C, ff_1v98_85C) | 0.395 to 0.518 V | schematic stages, extracted array |
+| stage_triode_margin (own row), every kind of stage | above 0 V | 0.123 V (ss_1v62_m40C) | 0.123 to 0.191 V | schematic stages, extracted array |
+| stage_triode_margin_cold (own row) | above 0 V at ff_1v98_85C run at -40 C | 0.016 V | that crossing only | schematic stages, extracted array |
+| kick (own row), output move after the falling clock edge | 1 uA | 0.72 uA (ss_1v62_m40C) | 0.59 to 0.72 uA | extracted layout |
+| line_skew (own row), full-scale steps | 40 ps | 15.6 ps (ss_1v62_m40C) | 14.9 to 15.6 ps | extracted layout |
+| group_step_skew (own row), every kind of group step | 40 ps | 25.2 ps (ss_1v62_m40C) | 19.6 to 25.2 ps | extracted layout |
+| gain_drift (own row) | 0.1 LSB | 0.057 LSB (ss_1v62_m40C) | 0.040 to 0.057 LSB | extracted layout |
+| held_line_tt, _ss, _ff (own rows) | 0.307, 0.267, 0.338 V | 0.447, 0.415, 0.478 V | one corner each | extracted layout |
 | dnl_systematic (own row), no mismatch | 0.05 LSB at ss | 0.0002 LSB | ss only | model |
 
-The noise is an estimate from .noise, because ngspice has no periodic noise analysis: 17.4 to
-20.1 pA/sqrt(Hz) of white output current noise and an SNR of 77.0 to 78.2 dB from DC to fs/2 for
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis: 17.5 to
+20.1 pA/sqrt(Hz) of white output current noise and an SNR of 77.0 to 78.1 dB from DC to fs/2 for
 a full-scale sine, over the corners and samples. The drawn array is 114.80 x 133.68 um, 15,346
 um2 (the lvs figure unit_array.area_um2). The register, decoder and bias are not drawn.
 
@@ -73,26 +77,26 @@ A tone record outside CI (doc/tone_record.rst, `make tone-record`) runs a 256-sa
 tt_1v80_27C and ss_1v62_m40C without mismatch, at two mismatch samples at ss_1v62_m40C and at
 two at ss_1v62_m40C run at 85 C, each limited by a spur of the 8-bit codes, where the previous
 decoder gave 51.4 to 52.6 dBc set by the third harmonic. The model without mismatch lands
-within 0.1 to 0.8 dB of the transistor tones at both corners and both tones.
+within 0.1 to 0.8 dB of the transistor tones at both corners and both tones. The tone record
+ran on the cells of commit f198766 (see the record) and has not been run on the avdd/4 stages
+of commit 840d3ba.
 
 Both configurations end in SIGNOFF PASS in that run and all five planted faults are caught.
-That run predates commit 840d3ba, which brought every CML stage to avdd/4 in triode. The whole
-.ci/run on a clean clone of ad746f0 ended in SIGNOFF FAIL, because the start-up bench's
-reference operating point settled on a wrong state at ff_1v98_85C (datasheet, "Open items").
-Every row of the 8-bit DAC is met. `signoff/pending` lists only the cells and faults of the
-10-bit version, which are not built yet. The whole of `.ci/run` took 20.6 minutes (1,236 s) on eight cores:
-pytest 18 s, signoff/unit_array.toml 10 s, and signoff/gasket_steer.toml 1,195 s, of which the
-specification rows took 973 s and the planted faults 222 s (the faults run after the rows, and
-the rows alongside the other checks, as `make signoff` prints them). A second whole run, on commit
-4397603, which changes only comments, documents and the pending list, gave the same figures
-and took 20.9 minutes (specification rows 925 s, planted faults 279 s).
+Every row of the 8-bit DAC is met except the 400 MS/s stretch row settling_400, which the
+specification does not require: the avdd/4 stages of commit 840d3ba slowed the full-scale step
+at 400 MS/s from 1.19 to 1.44 ns (datasheet, "Open items"). `signoff/pending` lists that
+stretch row and the cells and faults of the 10-bit version, which are not built yet. The whole of `.ci/run` took
+25.5 minutes (1,531 s) on eight cores: pytest 27 s, signoff/unit_array.toml 12 s, and
+signoff/gasket_steer.toml 1,480 s, of which the specification rows took 1,189 s and the planted
+faults 291 s (the faults run after the rows, and the rows alongside the other checks, as
+`make signoff` prints them).
 
 ![Unit array layout](doc/layout.png)
 
 The design has moved from the plan in a few places, each with its reason in
 doc/design_notes.rst. The decoding sits in the register's slave stage, so a line's timing no
 longer depends on which bits of its group moved: the spread of line delays over every kind of
-group step fell from 128 to 140 ps to 16 to 19 ps. In the specification's terms the register
+group step fell from 128 to 140 ps to 19.6 to 25.2 ps. In the specification's terms the register
 is cml_register (CMOS input stage, clock drivers and the eight masters) together with the clock
 pair and hold half of each clocked gate, and the decoder is the OR stacks of the twelve clocked
 gates and the twelve buffers in cml_decoder. The buffers keep the latches' clock-edge
@@ -118,7 +122,7 @@ missing or if a row missed its limit. It is a quick look and not a sign-off, sin
 corner and none of the model rows.
 
 `make test` runs pytest and then the whole sign-off, every bench at every corner with the
-planted faults, which takes about 20 minutes on eight cores. Both need the `signoff` command,
+planted faults, which takes about 25 minutes on eight cores. Both need the `signoff` command,
 the sign-off tool installed on the design machines (`signoff help` describes it). The last line
 of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
