@@ -275,7 +275,8 @@ last column from the runs that it names.
        keep-alive, a tail line of the buffers' own and buffer inputs and cascodes of W 24 um
        (design notes, "Every stage at avdd/4" and the entries after it). The dac bench on 840d3ba
        (``signoff sim``, one corner a run) gives swings of 0.395 to 0.518 V and triode margins of 0.123 V or more at the three corners,
-       and 0.016 V at the fast, cold, high-supply crossing.
+       and 0.016 V at the fast, cold, high-supply crossing, and the whole CI run on 603ddd9
+       gives the same figures.
      - the stage_swing (0.3 to 0.6 V) and stage_triode_margin (above 0 V) rows at every
        corner, and stage_triode_margin_cold at ff_1v98_85C run at -40 C; the dac, settling and steps benches at the four supply and temperature
        crossings (doc/corner_crossings.rst)

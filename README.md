@@ -89,7 +89,9 @@ stretch row and the cells and faults of the 10-bit version, which are not built 
 25.5 minutes (1,531 s) on eight cores: pytest 27 s, signoff/unit_array.toml 12 s, and
 signoff/gasket_steer.toml 1,480 s, of which the specification rows took 1,189 s and the planted
 faults 291 s (the faults run after the rows, and the rows alongside the other checks, as
-`make signoff` prints them).
+`make signoff` prints them). A second whole run, on commit 95e38c6, which changes the start-up
+bench's reference and documents, gave the same figures, all five faults caught, and took 23.5
+minutes (specification rows 1,058 s, planted faults 307 s).
 
 ![Unit array layout](doc/layout.png)
 
