@@ -100,8 +100,8 @@ Every figure below comes from one whole run of ``.ci/run`` (``signoff run`` on
 signoff/gasket_steer.toml and signoff/unit_array.toml) on a clean clone of commit 603ddd9 with
 an empty HOME on 2026-12-24, read from its build/signoff/gasket_steer/spec/values.csv and the
 command logs beside it, unless a row names another run. A second whole run, on commit 95e38c6,
-which changes the start-up bench's reference and documents, gave the same figures. The source column says where the figure
-comes from:
+which changes the start-up bench's reference and documents, gave the same figures. The source
+column says where the figure comes from:
 
 - extracted layout: the drawn unit array's Magic extraction with wire capacitance, driven by
   the schematic register, decoder and bias (schematic transistors with junction areas and
