@@ -55,7 +55,14 @@ let time_us = (last - 0.9e-6) * 1e6
 if last >= 7e-6 - 1e-12
   echo "startup: output still outside 1% of the reference at the end of the run"
 end
-echo "final_ratio = $&final_ratio"
-echo "time_us = $&time_us"
+* A run that did not start from a dead supply proves no start-up, so it prints no figure
+* and both rows fail as unmeasured.
+let supply_start = v(avdd)[0]
+if supply_start > 1e-3
+  echo "startup: the run began at $&supply_start V of supply, not from a dead supply"
+else
+  echo "final_ratio = $&final_ratio"
+  echo "time_us = $&time_us"
+end
 .endc
 .end

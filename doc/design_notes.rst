@@ -594,7 +594,10 @@ Start-up reference in the wrong state when fast and hot
    startup --corner CORNER``), the same start-up times to six digits as with the switches, so
    the held nodes start the run at 0 V as before. With the fault startup_device_missing
    applied to a copy, the references are the same and the output stays at zero at all three
-   corners (time_us 6.1).
+   corners (time_us 6.1). Should the reset not take, the run would start on a full supply and
+   pass without proving any start-up, so the bench prints no figure when its supply starts above
+   1 mV. In a copy without the alterparam line both start-up rows failed as unmeasured at
+   tt_1v80_27C ("the run began at 1.8 V of supply").
 
 Code check and gain drift in one run
    The dac bench starts at code 255 from the operating point, runs 22 full-scale toggles, then
