@@ -89,9 +89,9 @@ Timing
 
 The register samples d7 to d0 on the rising edge of clk, and the output starts to move to the
 new code about 0.55 ns after that edge (the line delays of the settling bench at tt_1v80_27C
-are 0.540 to 0.555 ns). It settles within the same period and is read 0.2 ns before the next rising
-edge. The benches change the data at the falling edge, so that it is stable for half a period
-on each side of the sampling edge.
+are 0.540 to 0.555 ns in the CI run on 603ddd9). It settles within the same period and is read
+0.2 ns before the next rising edge. The benches change the data at the falling edge, so that
+it is stable for half a period on each side of the sampling edge.
 
 Results
 -------
@@ -313,14 +313,13 @@ group_step_skew is read on the steps bench, where every group steps through 0 1 
 3 0 on the whole clocked DAC, so a line also turns on a step of its lower bit alone and of its
 upper bit alone. Its range over the corners is 19.6 to 25.2 ps. The model bench reads the same
 delays on the whole clocked DAC at every mismatch sample, where they spread by 26.8 to 60.1 ps
-over the fifteen samples (its line_skew_ps). dnl_systematic catches a gate that steers only part of
-its segment, on a short bench.
+over the fifteen samples (its line_skew_ps). dnl_systematic catches a gate that steers only
+part of its segment, on a short bench.
 
 The stage rows read the dac bench's settled states: the swing of every master, clocked gate
 and buffer output pair, and the triode margin of each load that carries current. Their
-ranges over the corners are 0.395 to 0.518 V and 0.123 to 0.191 V. The kick is 0.59, 0.72
-and 0.68 uA at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, half an LSB of a 10-bit DAC of
-the same full scale being 1 uA.
+ranges over the corners are 0.395 to 0.518 V and 0.123 to 0.191 V. The kick row's 1 uA is
+half an LSB of a 10-bit DAC of the same full scale; its figure at each corner is in Settling.
 
 Linearity
 ---------
@@ -463,6 +462,6 @@ Every row of the specification is met except the 400 MS/s stretch row settling_4
 gates nothing: the avdd/4 stages of commit 840d3ba (design notes, "Every stage at avdd/4")
 slowed its full-scale step from 1.19 ns (commit adc20bd) to 1.44 ns, against 1.25 ns.
 ``signoff/pending`` lists that stretch row and the cells and faults of the 10-bit version,
-which are not built yet. The model has been set against the transistor tones without mismatch at tt_1v80_27C and
-ss_1v62_m40C only, on the cells of commit f198766, and the two decks of a model sample do not
-share a mismatch draw.
+which are not built yet. The model has been set against the transistor tones without mismatch
+at tt_1v80_27C and ss_1v62_m40C only, on the cells of commit f198766, and the two decks of a
+model sample do not share a mismatch draw.

@@ -85,8 +85,8 @@ Both configurations end in SIGNOFF PASS in that run and all five planted faults 
 Every row of the 8-bit DAC is met except the 400 MS/s stretch row settling_400, which the
 specification does not require: the avdd/4 stages of commit 840d3ba slowed the full-scale step
 at 400 MS/s from 1.19 to 1.44 ns (datasheet, "Open items"). `signoff/pending` lists that
-stretch row and the cells and faults of the 10-bit version, which are not built yet. The whole of `.ci/run` took
-25.5 minutes (1,531 s) on eight cores: pytest 27 s, signoff/unit_array.toml 12 s, and
+stretch row and the cells and faults of the 10-bit version, which are not built yet. The whole
+of `.ci/run` took 25.5 minutes (1,531 s) on eight cores: pytest 27 s, signoff/unit_array.toml 12 s, and
 signoff/gasket_steer.toml 1,480 s, of which the specification rows took 1,189 s and the planted
 faults 291 s (the faults run after the rows, and the rows alongside the other checks, as
 `make signoff` prints them). A second whole run, on commit 95e38c6, which changes the start-up
