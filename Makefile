@@ -57,10 +57,11 @@ doc/layout.png:
 
 # Tone record on transistors, outside CI. Each run folder is kept, so a second make only
 # rewrites the record. The first tone is 19.53 MHz, the second 89.84 MHz.
-TONE_CORNERS = tt_1v80_27C ss_1v62_m40C
+TONE_CORNERS = tt_1v80_27C ss_1v62_m40C ff_1v98_85C
 TONE_CYCLES = 25 115
 TONE_RUNS = $(foreach corner,$(TONE_CORNERS),$(foreach cycles,$(TONE_CYCLES),build/tone/$(corner)/$(cycles).log))
-TONE_MODELS = $(foreach corner,$(TONE_CORNERS),build/tone/$(corner)/model.log)
+TONE_MODELS = $(foreach corner,$(TONE_CORNERS),build/tone/$(corner)/model.log) \
+	$(foreach run,$(TONE_MISMATCH),build/tone/mismatch/$(run)/model.log)
 
 tone-record: $(TONE_RUNS) $(TONE_MISMATCH_RUNS) $(TONE_MODELS) | requirements
 	$(PYTHON) doc/tone_record.py $(TONE_RECORD_RUNS) --out doc/tone_record.rst
@@ -71,9 +72,9 @@ build/tone/%.log: | gds requirements
 	mv $@.part $@
 
 # Tones with mismatch, both samples of each run recorded. A run named CORNER_temp_T is the
-# corner run at T degrees, here the hot crossing of ss_1v62_m40C.
+# corner run at T degrees.
 TONE_SAMPLES = 2
-TONE_MISMATCH = ss_1v62_m40C ss_1v62_m40C_temp_85
+TONE_MISMATCH = ss_1v62_m40C ff_1v98_85C
 TONE_MISMATCH_CYCLES = 25
 TONE_MISMATCH_RUNS = $(foreach run,$(TONE_MISMATCH),$(foreach cycles,$(TONE_MISMATCH_CYCLES),build/tone/mismatch/$(run)/$(cycles).log))
 tone_point = --corner $(word 1,$(subst _temp_, ,$(1)))$(if $(word 2,$(subst _temp_, ,$(1))), --at temp=$(word 2,$(subst _temp_, ,$(1))))
@@ -82,6 +83,15 @@ build/tone/mismatch/%.log: | gds requirements
 	mkdir -p $(@D)
 	$(VENV_PATH) signoff sim signoff/gasket_steer.toml tone $(call tone_point,$(*D)) --at cycles=$(*F) \
 		--samples $(TONE_SAMPLES) -j $(TONE_SAMPLES) --out build/tone/mismatch/$* > $@.part
+	mv $@.part $@
+
+# The model at the same point and samples as each mismatch run. make takes the pattern with the
+# shortest stem, so this rule makes these and the tone rules above do not.
+build/tone/mismatch/%/model.log: | gds requirements
+	mkdir -p $(@D)
+	-$(VENV_PATH) signoff sim signoff/gasket_steer.toml model $(call tone_point,$*) --samples $(TONE_SAMPLES) \
+		-j $(TONE_SAMPLES) --out build/tone/mismatch/$*/model > $@.part
+	grep -q "^model $(word 1,$(subst _temp_, ,$*)).* mismatch: dnl_lsb=" $@.part
 	mv $@.part $@
 
 TONE_RECORD_RUNS = --corners $(TONE_CORNERS) --cycles $(TONE_CYCLES) \

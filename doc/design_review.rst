@@ -194,8 +194,9 @@ last column from the runs that it names.
      - ``make test`` on a fresh machine lacked pytest and numpy, which only .ci/run
        installed.
      - the README's two commands did not set up
-     - One requirements file (numpy, scipy, pytest). ``make test`` installs it before pytest
-       and the sign-off, into a virtual environment since E5.
+     - One requirements file (numpy and pytest; scipy was listed too until no file was found
+       to import it). ``make test`` installs it before pytest and the sign-off, into a virtual
+       environment since E5.
      - .ci/run on a clean clone with an empty HOME
    * - C7
      - The dac bench saved every node.

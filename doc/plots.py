@@ -167,7 +167,7 @@ def plot_tone_record(runs, corners, cycles_list, path):
     samples = tone_record.SAMPLES
     frequency = np.arange(samples // 2 + 1) * 200 / samples
     for row, corner in enumerate(corners):
-        parameters = tone_record.model_folder(runs, corner)
+        parameters, = tone_record.model_folders(runs, tone_record.Run(corner, cycles_list[0]))
         for column, cycles in enumerate(cycles_list):
             folder, = tone_record.tone_folders(runs, tone_record.Run(corner, cycles))
             transistor = tone_record.read_record(folder / "tone_record.txt")
@@ -194,7 +194,7 @@ def main(argv=None):
                         help="signoff --out folders of model runs with mismatch samples, each named after its corner")
     parser.add_argument("--settling", type=Path, required=True, help="signoff --out folder of a settling run")
     parser.add_argument("--tone", type=Path, default=ROOT / "build/tone")
-    parser.add_argument("--corners", nargs="+", default=["tt_1v80_27C", "ss_1v62_m40C"])
+    parser.add_argument("--corners", nargs="+", default=["tt_1v80_27C", "ss_1v62_m40C", "ff_1v98_85C"])
     parser.add_argument("--cycles", nargs="+", type=int, default=[25, 115])
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)

@@ -73,6 +73,26 @@ class Run:
             return [name]
         return [f"{name}_sample_{seed}" for seed in range(1, self.samples + 1)]
 
+    def model_names(self):
+        """signoff's names of the model bench's run folders at the same point and samples."""
+        name = self.corner if self.temp is None else f"{self.corner}_temp_{float(self.temp)}"
+        if not self.samples:
+            return [name]
+        return [f"{name}_sample_{seed}" for seed in range(1, self.samples + 1)]
+
+    def model_out(self, runs):
+        """The --out folder that make gives the model run at this run's point."""
+        if self.samples:
+            return Path(runs) / "mismatch" / self.name / "model"
+        return Path(runs) / self.corner / "model"
+
+    def model_command(self):
+        words = ["signoff sim signoff/gasket_steer.toml model", f"--corner {self.corner}"]
+        if self.temp is not None:
+            words.append(f"--at temp={self.temp:g}")
+        words.append(f"--samples {self.samples} -j {self.samples}" if self.samples else "--samples 0")
+        return " ".join(words)
+
     def out(self, runs):
         """The --out folder that make gives this run under runs."""
         if self.samples:
@@ -108,9 +128,9 @@ def tone_folders(runs, run):
     return run_folders(run.out(runs), "tone", run.folder_names(), "tone_record.txt")
 
 
-def model_folder(runs, corner):
-    """The model run without mismatch at corner, whose run folder signoff names after the corner."""
-    return run_folders(Path(runs) / corner / "model", "model", [corner], "model_parameters.json")[0]
+def model_folders(runs, run):
+    """The model runs at the run's point, one for each of its samples, in seed order."""
+    return run_folders(run.model_out(runs), "model", run.model_names(), "model_parameters.json")
 
 
 def read_record(path, samples=SAMPLES, points=POINTS):
@@ -157,6 +177,24 @@ def spectrum_of(record, cycles, samples):
     return Tone(result.sfdr_dbc, int(result.spur_bin))
 
 
+HARMONICS = (2, 3, 5, 7)
+
+
+def harmonics(record, cycles, samples):
+    """Level in dBc of each harmonic of HARMONICS at its folded bin, from the extractor's amplitudes."""
+    from model import spectrum
+
+    band = spectrum.amplitudes(record, samples)
+    with np.errstate(divide="ignore"):
+        return {order: float(20 * np.log10(band[folded(order, cycles, samples)] / band[cycles])) for order in HARMONICS}
+
+
+def level_text(level):
+    """A harmonic's level, or 'none' for one that is not there at all (an even harmonic of
+    symmetric codes)."""
+    return "none" if level < -200 else f"{level:.1f}"
+
+
 def model_record(parameters_path, cycles, samples, points=POINTS):
     from model import dynamic
 
@@ -192,35 +230,58 @@ def grid(header, body):
     return lines + [rule]
 
 
+def beside(transistor, model, cycles):
+    """The model's columns beside a transistor tone, or none where the model did not run."""
+    if model is None:
+        return ()
+    difference, flagged = compare(transistor, model)
+    return (f"{model.sfdr_dbc:.1f}", spur_name(model.spur_bin, cycles, SAMPLES), f"{difference:+.1f}",
+            "yes" if flagged else "no")
+
+
+MODEL_HEADER = ("Model SFDR (dBc)", "Model spur", "Difference (dB)", f"Over {LIMIT_DB:g} dB")
+
+
 def table(rows):
     """The runs without mismatch, beside the model where it ran."""
-    header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur",
-              "Model SFDR (dBc)", "Model spur", "Difference (dB)", f"Over {LIMIT_DB:g} dB")
-    body = []
-    for run, transistor, model in rows:
-        tone = (run.corner, f"{run.tone_mhz:.2f}", f"{transistor.sfdr_dbc:.1f}",
-                spur_name(transistor.spur_bin, run.cycles, SAMPLES))
-        if model is None:
-            body.append(tone)
-            continue
-        difference, flagged = compare(transistor, model)
-        body.append(tone + (
-            f"{model.sfdr_dbc:.1f}",
-            spur_name(model.spur_bin, run.cycles, SAMPLES),
-            f"{difference:+.1f}",
-            "yes" if flagged else "no",
-        ))
-    if any(model is None for *_, model in rows):
-        header = header[:4]
+    header = ("Corner", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur")
+    body = [(run.corner, f"{run.tone_mhz:.2f}", f"{transistor.sfdr_dbc:.1f}",
+             spur_name(transistor.spur_bin, run.cycles, SAMPLES)) + beside(transistor, model, run.cycles)
+            for run, transistor, model in rows]
+    if all(model is not None for *_, model in rows):
+        header += MODEL_HEADER
+    else:
+        body = [row[:len(header)] for row in body]
     return grid(header, body)
 
 
 def sample_table(rows):
-    """Every mismatch sample, by run and seed."""
+    """Every mismatch sample, by run and seed, beside the model's sample of the same seed where it ran."""
     header = ("Corner", "Temperature", "Sample", "Tone (MHz)", "Transistor SFDR (dBc)", "Transistor spur")
     body = [(run.corner, "corner's" if run.temp is None else f"{run.temp:g} C", str(seed), f"{run.tone_mhz:.2f}",
-             f"{tone.sfdr_dbc:.1f}", spur_name(tone.spur_bin, run.cycles, SAMPLES))
-            for run, seed, tone in rows]
+             f"{transistor.sfdr_dbc:.1f}", spur_name(transistor.spur_bin, run.cycles, SAMPLES))
+            + beside(transistor, model, run.cycles)
+            for run, seed, transistor, model in rows]
+    if all(model is not None for *_, model in rows):
+        header += MODEL_HEADER
+    else:
+        body = [row[:len(header)] for row in body]
+    return grid(header, body)
+
+
+def held_codes(cycles, samples, points=POINTS):
+    """The tone's codes on an ideal DAC, each held for a whole period."""
+    return np.repeat(static.tone_codes(cycles, samples).astype(float), points)
+
+
+def harmonic_table(rows):
+    """The harmonics of each run without mismatch: transistor, model and the ideal held codes."""
+    header = ("Corner", "Tone (MHz)") + tuple(f"H{order} T / M / codes" for order in HARMONICS)
+    body = []
+    for run, transistor, model in rows:
+        codes = harmonics(held_codes(run.cycles, SAMPLES), run.cycles, SAMPLES)
+        body.append((run.corner, f"{run.tone_mhz:.2f}") + tuple(
+            " / ".join(level_text(levels[order]) for levels in (transistor, model, codes)) for order in HARMONICS))
     return grid(header, body)
 
 
@@ -228,12 +289,11 @@ def fill(text):
     return textwrap.fill(text, width=96, break_on_hyphens=False)
 
 
-def document(rows, sample_rows, runs, stamp, kept):
-    with_model = all(model is not None for *_, model in rows)
+def document(rows, sample_rows, runs, stamp, kept, harmonic_rows=()):
+    with_model = all(model is not None for *_, model in rows + sample_rows)
     commands = [f"   {run.command()}" for run in runs]
     if with_model:
-        corners = dict.fromkeys(run.corner for run, *_ in rows)
-        commands += [f"   signoff sim signoff/gasket_steer.toml model --corner {corner} --samples 0" for corner in corners]
+        commands += list(dict.fromkeys(f"   {run.model_command()}" for run in runs))
     source = "``make tone-record``" if with_model else "``make tone-transistors``, with no model runs,"
     lines = [
         "Tone record",
@@ -244,8 +304,8 @@ def document(rows, sample_rows, runs, stamp, kept):
              "schematic register, decoder and bias). Its output is the differential current Ip - In over "
              f"exactly {SAMPLES} periods at {POINTS} points a period. SFDR is the fundamental over the "
              f"largest other bin from bin 1 to bin {SAMPLES // 2} (fs/2)."
-             + (" The runs without mismatch also go through the model at the same corner without mismatch, "
-                f"and the last column of their table says whether the two differ by more than {LIMIT_DB:g} dB."
+             + (" Every run also goes through the model at the same corner and sample, and the last "
+                f"column of each table says whether the two differ by more than {LIMIT_DB:g} dB."
                 if with_model else "")),
         "",
         fill(f"The record was written by {source} on {stamp[0]} at commit {stamp[1]}, from these runs:"),
@@ -257,16 +317,30 @@ def document(rows, sample_rows, runs, stamp, kept):
         *table(rows),
         "",
     ]
+    if harmonic_rows:
+        lines += [
+            fill("The harmonics of the same runs without mismatch, in dBc at their folded bins: "
+                 "transistor (T), model (M), and the tone's codes on an ideal DAC, each held for a whole "
+                 "period (codes). A harmonic near its codes figure is mostly the 8-bit codes' own spur."),
+            "",
+            *harmonic_table(harmonic_rows),
+            "",
+        ]
     if sample_rows:
-        seeds = sorted({seed for _, seed, _ in sample_rows})
+        seeds = sorted({seed for _, seed, *_ in sample_rows})
         numbers = " and ".join(map(str, seeds)) if len(seeds) == 2 else f"{seeds[0]} to {seeds[-1]}"
         lines += [
             fill(f"Every sample of a mismatch run is listed under its signoff sample number ({numbers}), "
                  "each drawn from a fixed seed. A run at a temperature of its own keeps the corner's "
-                 "process and supply. No model figure is given for the mismatch samples. The model bench's "
-                 "mismatch draws differ from the tone deck's, because ngspice draws device by device in "
-                 "netlist order and the netlists differ, so a model sample would not hold the same devices "
-                 "as the tone sample of the same seed."),
+                 "process and supply."
+                 + (" A model sample is the model bench's run of the same seed, and only part of it holds "
+                    "the tone sample's draw. ngspice draws device by device in netlist order. The model's "
+                    "line delays and step shapes come from its steps deck, which includes the same netlist "
+                    "and fixture as the tone deck, in the same order, so they come from the tone sample's "
+                    "own draw. Its segment currents, output admittance and noise come from the deck of the "
+                    "DC states, which holds the decoder, array and bias alone, so that part is another "
+                    "draw of the same spread, and a model sample is not the tone sample's static error."
+                    if with_model else " The model did not run at these samples.")),
             "",
             *sample_table(sample_rows),
             "",
@@ -315,30 +389,42 @@ def main(argv=None):
     mismatch = [Run.parse(text, cycles, options.samples) for text in options.mismatch
                 for cycles in options.mismatch_cycles]
 
-    rows = []
+    def models(run):
+        if options.transistor_only:
+            return [None] * max(run.samples, 1)
+        return [spectrum_of(model_record(folder / "model_parameters.json", run.cycles, SAMPLES), run.cycles, SAMPLES)
+                for folder in model_folders(options.runs, run)]
+
+    rows, harmonic_rows = [], []
     for run in plain:
         folder, = tone_folders(options.runs, run)
-        transistor = transistor_tone(folder, run, options.transistor_only)
-        model = None
+        model, = models(run)
+        rows.append((run, transistor_tone(folder, run, options.transistor_only), model))
         if not options.transistor_only:
-            parameters = model_folder(options.runs, run.corner) / "model_parameters.json"
-            model = spectrum_of(model_record(parameters, run.cycles, SAMPLES), run.cycles, SAMPLES)
-        rows.append((run, transistor, model))
-    sample_rows = [(run, seed, transistor_tone(folder, run, options.transistor_only))
+            model_folder, = model_folders(options.runs, run)
+            harmonic_rows.append((
+                run,
+                harmonics(read_record(folder / "tone_record.txt"), run.cycles, SAMPLES),
+                harmonics(model_record(model_folder / "model_parameters.json", run.cycles, SAMPLES), run.cycles, SAMPLES),
+            ))
+    sample_rows = [(run, seed, transistor_tone(folder, run, options.transistor_only), model)
                    for run in mismatch
-                   for seed, folder in enumerate(tone_folders(options.runs, run), start=1)]
+                   for seed, (folder, model) in enumerate(zip(tone_folders(options.runs, run), models(run)), start=1)]
 
     stamp = (datetime.date.today().isoformat(), commit())
-    text = document(rows, sample_rows, plain + mismatch, stamp, kept_text(options.out))
+    text = document(rows, sample_rows, plain + mismatch, stamp, kept_text(options.out), harmonic_rows)
     options.out.write_text(text)
     for run, transistor, model in rows:
         line = f"{run.name} {run.cycles} cycles: transistor {transistor.sfdr_dbc:.1f} dBc at bin {transistor.spur_bin}"
         if model is not None:
             line += f", model {model.sfdr_dbc:.1f} dBc at bin {model.spur_bin}, {compare(transistor, model)[0]:+.1f} dB"
         print(line)
-    for run, seed, transistor in sample_rows:
-        print(f"{run.name} {run.cycles} cycles sample {seed}: transistor {transistor.sfdr_dbc:.1f} dBc "
-              f"at bin {transistor.spur_bin}")
+    for run, seed, transistor, model in sample_rows:
+        line = (f"{run.name} {run.cycles} cycles sample {seed}: transistor {transistor.sfdr_dbc:.1f} dBc "
+                f"at bin {transistor.spur_bin}")
+        if model is not None:
+            line += f", model {model.sfdr_dbc:.1f} dBc at bin {model.spur_bin}, {compare(transistor, model)[0]:+.1f} dB"
+        print(line)
     return 0
 
 

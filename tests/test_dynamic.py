@@ -284,3 +284,93 @@ def test_weighted_delay_follows_the_large_segments():
     delays[9:] = 0.5e-9
     expected = (0.4e-9 * 63 + 0.5e-9 * 192) / 255
     assert dynamic.weighted_delay(delays, static.WEIGHTS) == pytest.approx(expected)
+
+
+# A known delay pattern and the harmonics that it must give. To first order in the delays, a
+# line that changes d later than its base delay moves the area of Ip - In by
+# -(s_k[n] - s_k[n-1]) (I_k,p + I_k,n) d in period n. The harmonics of those areas, over the
+# fundamental of the held codes, are what the model's continuous record must show. The
+# prediction below forms the kinds of group step from the code bits itself.
+BASE = 0.5e-9
+TOLERANCE_DB = 0.1
+
+
+def known_pattern(seed=3):
+    """Extra delays of 0 to 80 ps, different for every line, direction and kind of group step."""
+    rng = np.random.default_rng(seed)
+    return rng.uniform(0, 80e-12, (len(dynamic.KINDS), static.LINES)), rng.uniform(0, 80e-12, (len(dynamic.KINDS), static.LINES))
+
+
+def first_order_harmonics(codes, rise, fall, orders):
+    codes = np.asarray(codes)
+    states = static.line_table(codes)
+    change = states - np.roll(states, 1, axis=0)
+    bits = codes ^ np.roll(codes, 1)
+    kind = np.repeat(np.stack([((bits >> (2 * group)) & 3) - 1 for group in range(static.GROUPS)], axis=1), 3, axis=1)
+    extra = np.where(change > 0, rise[np.maximum(kind, 0), np.arange(static.LINES)],
+                     fall[np.maximum(kind, 0), np.arange(static.LINES)])
+    currents = 2 * UNIT * static.WEIGHTS
+    areas = -(change * extra) @ currents
+    held = states @ currents
+    cycles, samples = orders[0], codes.size
+    hold = abs(np.sum(np.exp(-2j * np.pi * cycles * np.arange(POINTS) / (samples * POINTS))))
+    fundamental = abs(np.fft.fft(held)[cycles]) * hold
+    return {order: np.fft.fft(areas)[folded(order * cycles, samples)] * POINTS / PERIOD / fundamental
+            for order in orders[1:]}
+
+
+def folded(position, samples):
+    position %= samples
+    return min(position, samples - position)
+
+
+def model_harmonics(codes, rise, fall, orders):
+    base = np.fft.rfft(dynamic.waveform(ideal(), codes))
+    moved = np.fft.rfft(dynamic.waveform(ideal(rise_delay=BASE + rise, fall_delay=BASE + fall), codes))
+    cycles, samples = orders[0], len(codes)
+    return {order: (moved - base)[folded(order * cycles, samples)] / abs(base[cycles]) for order in orders[1:]}
+
+
+@pytest.mark.parametrize("cycles, samples", [(97, 1024), (461, 1024), (25, 256)])
+def test_known_delay_pattern_gives_its_harmonics(cycles, samples):
+    codes = static.tone_codes(cycles, samples)
+    rise, fall = known_pattern()
+    orders = (cycles, 2, 3, 5)
+    expected = first_order_harmonics(codes, rise, fall, orders)
+    found = model_harmonics(codes, rise, fall, orders)
+    for order in orders[1:]:
+        # each harmonic above the code spurs of the held codes, and within TOLERANCE_DB of its prediction
+        assert 20 * np.log10(abs(expected[order])) > -75
+        assert 20 * np.log10(abs(found[order]) / abs(expected[order])) == pytest.approx(0, abs=TOLERANCE_DB)
+
+
+def test_swapped_rise_and_fall_change_the_harmonics():
+    # A sine's codes fall as they rise, so swapping the tables keeps each harmonic's size and
+    # turns its phase: the complex harmonics are compared, and each must follow its own tables.
+    codes = static.tone_codes(97, 1024)
+    rise, fall = known_pattern()
+    orders = (97, 2, 3)
+    found = model_harmonics(codes, rise, fall, orders)
+    swapped = model_harmonics(codes, fall, rise, orders)
+    expected = first_order_harmonics(codes, fall, rise, orders)
+    for order in orders[1:]:
+        assert abs(swapped[order] - found[order]) > 0.5 * abs(found[order])
+        assert 20 * np.log10(abs(swapped[order]) / abs(expected[order])) == pytest.approx(0, abs=TOLERANCE_DB)
+
+
+@pytest.mark.parametrize(
+    "table",
+    [
+        np.full((2, static.LINES), BASE),
+        np.full((len(dynamic.KINDS), static.LINES + 1), BASE),
+        [[BASE] * static.LINES, [BASE] * static.LINES, [BASE] * (static.LINES - 1)],
+        np.where(np.arange(static.LINES) == 4, -1e-12, BASE) * np.ones((len(dynamic.KINDS), 1)),
+        [["0.5n"] * static.LINES] * len(dynamic.KINDS),
+        np.where(np.arange(static.LINES) == 9, np.inf, BASE) * np.ones((len(dynamic.KINDS), 1)),
+    ],
+    ids=["two_kinds", "thirteen_lines", "ragged", "negative", "text", "infinite"],
+)
+@pytest.mark.parametrize("direction", ["rise_delay", "fall_delay"])
+def test_garbled_delay_table_fails(table, direction):
+    with pytest.raises(static.ModelError):
+        dynamic.waveform(ideal(**{direction: table}), static.tone_codes(97, 1024))

@@ -61,6 +61,29 @@ def test_run_folders_are_named_as_signoff_names_them():
     assert tone_record.Run("tt_1v80_27C", 115).out("runs") == Path("runs/tt_1v80_27C/115")
 
 
+def test_model_runs_are_named_as_signoff_names_them():
+    run = tone_record.Run.parse("ss_1v62_m40C", 25, 2)
+    assert run.model_names() == ["ss_1v62_m40C_sample_1", "ss_1v62_m40C_sample_2"]
+    assert run.model_out("runs") == Path("runs/mismatch/ss_1v62_m40C/model")
+    assert run.model_command().endswith("model --corner ss_1v62_m40C --samples 2 -j 2")
+    plain = tone_record.Run("tt_1v80_27C", 115)
+    assert plain.model_names() == ["tt_1v80_27C"] and plain.model_out("runs") == Path("runs/tt_1v80_27C/model")
+    assert plain.model_command().endswith("model --corner tt_1v80_27C --samples 0")
+    hot = tone_record.Run.parse("ss_1v62_m40C_temp_85", 25, 2)
+    assert hot.model_names()[0] == "ss_1v62_m40C_temp_85.0_sample_1"
+    assert "--at temp=85 --samples 2" in hot.model_command()
+
+
+def test_sample_table_sets_each_model_sample_beside_its_tone():
+    run = tone_record.Run.parse("ff_1v98_85C", 25, 2)
+    rows = [(run, 1, tone_record.Tone(58.0, 75), tone_record.Tone(62.0, 19)),
+            (run, 2, tone_record.Tone(60.0, 29), tone_record.Tone(59.0, 75))]
+    lines = tone_record.sample_table(rows)
+    assert "Model SFDR (dBc)" in lines[1]
+    assert " ".join(lines[3].split()[5:10]) == "H3 (bin 75) 62.0 bin"
+    assert lines[3].split()[-2:] == ["-4.0", "yes"] and lines[4].split()[-2:] == ["+1.0", "no"]
+
+
 @pytest.mark.parametrize("text", ["ss_1v62_m40C_temp_", "ss_1v62_m40C_temp_hot", "_temp_85"])
 def test_garbled_run_name_fails(text):
     with pytest.raises(tone_record.RecordError):
@@ -139,7 +162,7 @@ def test_record_lists_every_sample_with_its_own_figures(tmp_path, order):
                "ss_1v62_m40C_temp_85": [(48.2, 75), (47.4, 19)][::order]}
     rows, text = record_rows(tmp_path, figures)
     assert "--corner ss_1v62_m40C --at temp=85 --at cycles=25 --samples 2 -j 2" in text
-    assert "No model figure is given for the mismatch samples" in " ".join(text.split())
+    assert "The model did not run at these samples" in " ".join(text.split())
     expected = [["ss_1v62_m40C", "corner's", "1", "19.53", f"{figures['ss_1v62_m40C'][0][0]:.1f}"],
                 ["ss_1v62_m40C", "corner's", "2", "19.53", f"{figures['ss_1v62_m40C'][1][0]:.1f}"],
                 ["ss_1v62_m40C", "85", "C", "1", "19.53", f"{figures['ss_1v62_m40C_temp_85'][0][0]:.1f}"],
@@ -161,3 +184,21 @@ def test_record_fails_on_a_garbled_bench_line(tmp_path):
     (folder / "command.log").write_text("sfdr_dbc = 60.0\nspur_bin: 75\n")
     with pytest.raises(tone_record.RecordError):
         tone_record.printed_tone(folder)
+
+
+def test_harmonics_are_read_at_their_folded_bins():
+    cycles, samples = 115, 256
+    time = np.arange(samples * tone_record.POINTS) / tone_record.POINTS
+    # a spur at -60 dBc on bin 89, where H3 (bin 345) folds about fs/2
+    record = np.sin(2 * np.pi * cycles * time / samples) + 1e-3 * np.sin(2 * np.pi * 89 * time / samples)
+    levels = tone_record.harmonics(record, cycles, samples)
+    assert levels[3] == pytest.approx(-60, abs=0.05)
+    assert max(levels[2], levels[5], levels[7]) < -200
+    assert tone_record.level_text(levels[2]) == "none" and tone_record.level_text(levels[3]) == "-60.0"
+
+
+def test_held_codes_show_the_code_spurs_only():
+    # the codes are symmetric, so their even harmonics vanish and the odd ones sit near -70 dBc
+    levels = tone_record.harmonics(tone_record.held_codes(25, 256), 25, 256)
+    assert levels[2] < -200
+    assert all(-80 < levels[order] < -65 for order in (3, 5, 7))

@@ -134,11 +134,16 @@ everything that failed is listed in `signoff/pending`.
 | `make typical` | builds the array's GDS, then runs the dac and settling benches at tt_1v80_27C, two at a time, into build/typical and prints their main figures |
 | `make signoff` | builds the array's GDS, then `signoff run` on signoff/unit_array.toml and signoff/gasket_steer.toml, every bench at every corner and the planted faults |
 | `make test` | `make requirements`, then `make pytest`, then `make signoff` |
-| `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, scipy, pytest) into it, again only when requirements.txt has changed |
+| `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, pytest) into it, again only when requirements.txt has changed |
 | `make pytest` | pytest on the project's own Python, from build/venv |
 | `make gds` | build/gds/unit_array.gds from layout/unit_array.py |
 | `make tone-record` | the transistor tone record outside CI, written to doc/tone_record.rst |
 | `make plots` | the datasheet's plots in doc/, from model, settling and tone runs (adds requirements-plots.txt, matplotlib, to build/venv) |
+
+The specification writes the model in numpy and scipy. The model calls no scipy routine: its
+spectra are numpy FFTs of coherent records, its crossing times and step shapes are linear
+interpolation, and it fits nothing. So requirements.txt does not install scipy, which no file
+would import.
 
 Any python3 will do, including a system interpreter that is marked externally managed, since
 nothing is installed into it. Every Python bench and post script is written as `python3` in
