@@ -342,27 +342,56 @@ full-scale tone (97 and 461 cycles in 1024 samples, 18.95 and 90.04 MHz) at 32 p
 from the segment currents, the output capacitance of each segment from .ac, a rise and a fall
 delay for every line and kind of group step and the step shapes, both measured on the whole
 clocked DAC, and the white noise estimate, and reads the largest spur from DC to fs/2. The
-DC states and the clocked run are two decks, so within one mismatch sample they do not share
-a draw.
+DC states and the clocked run are two decks. Within one mismatch sample the clocked run holds
+the whole DAC's own draw, the one a transistor tone of the same seed holds, and the DC states
+another draw (tone record, "What the transistor spectra show").
 
 .. figure:: model_spectra.png
 
    Model spectra of the sample with the lowest SFDR at 18.95 MHz, from ``make plots``.
 
 The model is checked against transistors outside CI by a tone record (doc/tone_record.rst,
-``make tone-record``): a 256-sample coherent tone near 19 and 90 MHz on the whole DAC. At 19.53
-MHz the transistor SFDR is 62.3 dBc at tt_1v80_27C and ss_1v62_m40C without mismatch, 62.0
-and 62.3 dBc for two mismatch samples at ss_1v62_m40C, and 62.1 and 62.4 dBc for two samples
-at ss_1v62_m40C run at 85 C, always limited by a spur of the 8-bit codes themselves. At 89.84
-MHz it is 58.8 and 59.1 dBc. The model without mismatch lands within 0.1 to 0.8 dB of each of
-these four tones. The previous decoder gave 51.4 to 52.6 dBc, limited by the third harmonic
-(tone record on commit 18a95de). The transistor tones were not run at ff_1v98_85C, and the
-tone record ran on the cells of commit f198766: it has not been run on the avdd/4 stages of
-commit 840d3ba.
+``make tone-record``, written at commit 06f9e6c from runs on commit 231fd0a, whose cells,
+benches and model are the same): a 256-sample coherent tone near 19 and 90 MHz on the whole
+DAC, beside the model at the same corner and sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Tone record
+     - Transistor SFDR
+     - Model SFDR
+     - Transistor minus model
+   * - 19.53 MHz, tt_1v80_27C, ss_1v62_m40C, ff_1v98_85C
+     - 61.9 to 62.1 dBc
+     - 61.4 to 61.8 dBc
+     - +0.1 to +0.7 dB
+   * - 89.84 MHz, the same three corners
+     - 59.3 to 59.4 dBc
+     - 59.1 to 59.4 dBc
+     - 0.0 to +0.3 dB
+   * - 19.53 MHz, two mismatch samples at each of ss_1v62_m40C and ff_1v98_85C
+     - 61.8 to 62.3 dBc
+     - 61.3 to 62.1 dBc
+     - -0.4 to +1.1 dB
+
+Every transistor tone is set by a spur of the 8-bit codes, except one sample at ff_1v98_85C set
+by H5 at -61.8 dBc, and the same codes on an ideal DAC give 61.6 and 58.6 dBc. The harmonics
+show more than the SFDR figures do. At 19.53 MHz the transistors' H5 is -63.7 to -64.2 dBc where
+the model gives -67.6 to -70.3 dBc, and at 89.84 MHz their H3 is -59.9 to -61.7 dBc where the
+model gives -73.8 to -91.3 dBc. The sel crossings of the tone at tt_1v80_27C lie within 3.9 ps of
+the model's delay table, so the model reads the line timing of the whole clocked DAC, and the
+difference lies in the shape of each line's current step, which the model takes from the
+full-scale steps. On a 1024-sample tone, where the code spurs lie lower, these harmonics would
+set the transistor SFDR about 3 dB under the model's 66.8 dBc at 18.95 MHz and 2 to 4 dB under
+its 63.5 to 63.8 dBc near 90 MHz, all without mismatch. That is an estimate from the 256-sample
+records, since no 1024-sample transistor tone was run. The limits are 48 and 42 dBc.
 
 .. figure:: tone_spectra.png
 
-   Transistor and model spectra of the tone record, from ``make tone-record`` (doc/tone_record.rst).
+   Transistor and model spectra of the tone record's runs without mismatch, drawn by ``make plots``
+   (doc/tone_record.rst).
 
 Settling
 --------
@@ -462,6 +491,7 @@ Every row of the specification is met except the 400 MS/s stretch row settling_4
 gates nothing: the avdd/4 stages of commit 840d3ba (design notes, "Every stage at avdd/4")
 slowed its full-scale step from 1.19 ns (commit adc20bd) to 1.44 ns, against 1.25 ns.
 ``signoff/pending`` lists that stretch row and the cells and faults of the 10-bit version,
-which are not built yet. The model has been set against the transistor tones without mismatch
-at tt_1v80_27C and ss_1v62_m40C only, on the cells of commit f198766, and the two decks of a
-model sample do not share a mismatch draw.
+which are not built yet. The model meets the transistor tones within 1.1 dB of SFDR at the three
+corners and four mismatch samples, but it does not yet carry the transistors' H5 at 19.53 MHz
+and H3 at 89.84 MHz, which come from the shape of each line's current step (Spectra). Within a
+mismatch sample the model's segment currents are another draw than its timing.

@@ -746,8 +746,8 @@ Line delays from the clocked DAC
    (16.61 ps at ff_1v98_85C). The ideal 8-bit codes alone give 66.85
    and 63.66 dBc on the same grid, so at these corners the model sits at the limit of the codes,
    and its largest spurs (23.6 and 1.0 MHz) are those of the codes. The transistor tones of the
-   tone record were run before the gates were clocked, so the model has not yet been compared
-   with a tone of this circuit.
+   tone record of that time were run before the gates were clocked; the entry below compares
+   the model with tones of the present circuit.
    ``signoff sim signoff/gasket_steer.toml model_static --corner ss_1v62_m40C`` still runs the
    DC states alone, in 13 s, and prints a DNL of 0.00022 LSB.
 
@@ -758,3 +758,18 @@ Line delays from the clocked DAC
    is 34 to 50 ps over the five samples, and in sample 4 every change of the steps pattern
    together spans 51.4 ps, beyond the 40 ps that the group_step_skew row holds without
    mismatch. That sample also has the lowest SFDR.
+
+Harmonics of the current step
+   The tone record on commit 06f9e6c (runs on commit 231fd0a) puts the model within 1.1 dB of
+   the transistor SFDR at the three corners, at 19.53 and 89.84 MHz, and at four mismatch
+   samples, but both figures are set by spurs of the 8-bit codes. Its harmonics table shows
+   that the model misses two harmonics: the transistors' H5 at 19.53 MHz is -63.7 to -64.2 dBc
+   against the model's -67.6 to -70.3 dBc, and their H3 at 89.84 MHz is -59.9 to -61.7 dBc
+   against -73.8 to -91.3 dBc. The cause is not the line timing. A scratch copy of the
+   tt_1v80_27C tone deck at 25 cycles that also saved the sel nets puts every class of line
+   change within 3.9 ps of the model's delay table. The two records part only in the first
+   half of each period. The model shapes every line's change with the full-scale step, scaled
+   to the line's current, so whatever makes a single line's current step differ from the
+   full-scale one is missing. Not fixed. The tone record and the datasheet give the estimate
+   that follows from it: the model's SFDR rows read about 2 to 4 dB high without mismatch,
+   against limits 12 dB or more below the worst sample.

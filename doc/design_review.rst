@@ -229,11 +229,21 @@ last column from the runs that it names.
        register spread them further, so the model's SFDR stood 4.3 to 7.0 dB above the
        transistor tones without mismatch.
      - the signed SFDR was optimistic
-     - Open in part. The model bench now takes its delays and step shapes from a second deck,
-       the whole clocked DAC with the steps pattern, so it reads the timing that the steps
-       bench measures. The two decks of one sample do not share a mismatch draw, and the
-       model has not yet been held to the transistor tones within 3 dB at three corners.
-     - model bench; the tone record against the model
+     - The model bench takes its delays and step shapes from a second deck, the whole clocked
+       DAC with the steps pattern, so it reads the timing that the steps bench measures, on
+       the whole DAC's own mismatch draw. The tone record on commit 06f9e6c (runs on commit
+       231fd0a) sets it beside transistor tones at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C at
+       19.53 and 89.84 MHz and at two mismatch samples at ss_1v62_m40C and ff_1v98_85C: the
+       transistors give 59.3 to 62.3 dBc and the model lands within 0.0 to 0.7 dB without
+       mismatch and -0.4 to +1.1 dB with it. The tone's sel crossings at tt_1v80_27C lie within
+       3.9 ps of the model's delay table. Still open: the transistors' H5 at 19.53 MHz and H3 at
+       89.84 MHz stand 3.4 to 6.6 and 12 to 31 dB above the model's, from the shape of each
+       line's current step, which the model takes from the full-scale steps. By those
+       harmonics the model's SFDR reads about 2 to 4 dB high, against limits 12 dB or more
+       below its worst sample.
+     - model bench; the tone record against the model (``make tone-record``), with its
+       harmonics table; tests/test_dynamic.py (a known delay pattern, swapped rise and fall,
+       garbled delay tables)
    * - E3
      - line_skew read only full-scale steps and showed 15 to 22 ps while the group-step spread
        was 94 to 117 ps in the model bench and 128 to 140 ps on the whole clocked DAC, and the

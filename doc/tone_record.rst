@@ -5,10 +5,10 @@ A coherent full-scale sine of 256 samples at 200 MS/s, with the codes of the sta
 tone_codes, runs through the whole DAC on transistors (the extracted array with the schematic
 register, decoder and bias). Its output is the differential current Ip - In over exactly 256
 periods at 32 points a period. SFDR is the fundamental over the largest other bin from bin 1 to
-bin 128 (fs/2). The runs without mismatch also go through the model at the same corner without
-mismatch, and the last column of their table says whether the two differ by more than 3 dB.
+bin 128 (fs/2). Every run also goes through the model at the same corner and sample, and the
+last column of each table says whether the two differ by more than 3 dB.
 
-The record was written by ``make tone-record`` on 2026-12-24 at commit 34bc015, from these runs:
+The record was written by ``make tone-record`` on 2026-12-24 at commit 06f9e6c, from these runs:
 
 .. code-block:: sh
 
@@ -16,10 +16,133 @@ The record was written by ``make tone-record`` on 2026-12-24 at commit 34bc015, 
    signoff sim signoff/gasket_steer.toml tone --corner tt_1v80_27C --at cycles=115
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=25
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=115
+   signoff sim signoff/gasket_steer.toml tone --corner ff_1v98_85C --at cycles=25
+   signoff sim signoff/gasket_steer.toml tone --corner ff_1v98_85C --at cycles=115
    signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at cycles=25 --samples 2 -j 2
-   signoff sim signoff/gasket_steer.toml tone --corner ss_1v62_m40C --at temp=85 --at cycles=25 --samples 2 -j 2
+   signoff sim signoff/gasket_steer.toml tone --corner ff_1v98_85C --at cycles=25 --samples 2 -j 2
    signoff sim signoff/gasket_steer.toml model --corner tt_1v80_27C --samples 0
    signoff sim signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 0
+   signoff sim signoff/gasket_steer.toml model --corner ff_1v98_85C --samples 0
+   signoff sim signoff/gasket_steer.toml model --corner ss_1v62_m40C --samples 2 -j 2
+   signoff sim signoff/gasket_steer.toml model --corner ff_1v98_85C --samples 2 -j 2
+
+============ ========== ===================== =============== ================ ========== =============== =========
+Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur Difference (dB) Over 3 dB
+============ ========== ===================== =============== ================ ========== =============== =========
+tt_1v80_27C  19.53      61.9                  bin 63          61.6             bin 19     +0.3            no
+tt_1v80_27C  89.84      59.4                  bin 31          59.3             bin 15     +0.1            no
+ss_1v62_m40C 19.53      61.9                  bin 63          61.8             bin 19     +0.1            no
+ss_1v62_m40C 89.84      59.4                  bin 31          59.4             bin 31     -0.0            no
+ff_1v98_85C  19.53      62.1                  bin 63          61.4             bin 19     +0.7            no
+ff_1v98_85C  89.84      59.3                  bin 31          59.1             bin 15     +0.3            no
+============ ========== ===================== =============== ================ ========== =============== =========
+
+The harmonics of the same runs without mismatch, in dBc at their folded bins: transistor (T),
+model (M), and the tone's codes on an ideal DAC, each held for a whole period (codes). A
+harmonic near its codes figure is mostly the 8-bit codes' own spur.
+
+============ ========== ==================== ===================== ===================== =====================
+Corner       Tone (MHz) H2 T / M / codes     H3 T / M / codes      H5 T / M / codes      H7 T / M / codes
+============ ========== ==================== ===================== ===================== =====================
+tt_1v80_27C  19.53      -72.0 / -71.5 / none -68.5 / -67.3 / -70.8 -63.8 / -68.7 / -72.6 -70.6 / -71.7 / -77.2
+tt_1v80_27C  89.84      -66.9 / -68.6 / none -61.3 / -79.7 / -68.4 -67.0 / -68.7 / -66.8 -63.6 / -68.7 / -73.1
+ss_1v62_m40C 19.53      -73.0 / -72.0 / none -67.6 / -66.0 / -70.8 -64.2 / -67.6 / -72.6 -70.5 / -70.5 / -77.2
+ss_1v62_m40C 89.84      -68.4 / -69.9 / none -61.7 / -73.8 / -68.4 -67.4 / -69.8 / -66.8 -63.8 / -68.0 / -73.1
+ff_1v98_85C  19.53      -72.2 / -72.1 / none -69.2 / -69.2 / -70.8 -63.7 / -70.3 / -72.6 -71.8 / -73.4 / -77.2
+ff_1v98_85C  89.84      -67.5 / -68.8 / none -59.9 / -91.3 / -68.4 -66.2 / -67.6 / -66.8 -63.5 / -70.3 / -73.1
+============ ========== ==================== ===================== ===================== =====================
+
+Every sample of a mismatch run is listed under its signoff sample number (1 and 2), each drawn
+from a fixed seed. A run at a temperature of its own keeps the corner's process and supply. A
+model sample is the model bench's run of the same seed, and only part of it holds the tone
+sample's draw. ngspice draws device by device in netlist order. The model's line delays and step
+shapes come from its steps deck, which includes the same netlist and fixture as the tone deck,
+in the same order, so they come from the tone sample's own draw. Its segment currents, output
+admittance and noise come from the deck of the DC states, which holds the decoder, array and
+bias alone, so that part is another draw of the same spread, and a model sample is not the tone
+sample's static error.
+
+============ =========== ====== ========== ===================== =============== ================ ========== =============== =========
+Corner       Temperature Sample Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur Difference (dB) Over 3 dB
+============ =========== ====== ========== ===================== =============== ================ ========== =============== =========
+ss_1v62_m40C corner's    1      19.53      61.8                  bin 63          62.1             bin 19     -0.4            no
+ss_1v62_m40C corner's    2      19.53      61.9                  bin 63          61.4             bin 19     +0.5            no
+ff_1v98_85C  corner's    1      19.53      61.8                  H5 (bin 125)    61.6             bin 19     +0.1            no
+ff_1v98_85C  corner's    2      19.53      62.3                  bin 63          61.3             bin 19     +1.1            no
+============ =========== ====== ========== ===================== =============== ================ ========== =============== =========
+
+A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.
+
+.. Everything below this line is kept when the record is rewritten.
+
+What the transistor spectra show
+--------------------------------
+
+The transistor and model runs of the tables above were made on commit 231fd0a, the avdd/4
+stages of commit 840d3ba, whose cells, benches and model are those of the record's commit.
+Each tone took 26 to 33 minutes of wall time, with six to eight ngspice runs at once on eight
+cores.
+
+Every transistor tone meets the 54 dBc aim: 61.9 to 62.1 dBc at 19.53 MHz and 59.3 to 59.4 dBc
+at 89.84 MHz at the three corners without mismatch, and 61.8 to 62.3 dBc at the four mismatch
+samples at ss_1v62_m40C and ff_1v98_85C. Each is set by a spur of the 8-bit codes (bin 63 or
+bin 31), except sample 1 at ff_1v98_85C, which is set by H5 at -61.8 dBc. The same codes held
+for a whole period on an ideal DAC give 61.6 dBc at 19.53 MHz (bin 19 at -61.6, bin 29 at -62.3
+and bin 63 at -64.0 dBc) and 58.6 dBc at 89.84 MHz (bin 15 at -58.6 and bin 31 at -59.4 dBc).
+The shape of the steps lowers bins 19 and 15 and raises bin 63 by about 2 dB, so the continuous
+output scores a little above its own held codes.
+
+The model lands within 0.0 to 0.7 dB of the transistor tones without mismatch, and within -0.4
+to +1.1 dB of the four mismatch samples, so every SFDR pair is within 3 dB. Those figures are
+set by code spurs, though, and the harmonics table shows what the step timing adds. At 19.53
+MHz the transistors' H3 lies within 1.6 dB of the model's, but their H5 is -63.7 to -64.2 dBc
+where the model gives -67.6 to -70.3 dBc and the held codes -72.6 dBc, so the model is 3.4 to
+6.6 dB low there. At 89.84 MHz the transistors' H3 is -59.9 to -61.7 dBc, the held codes give
+-68.4 dBc and the model -73.8 to -91.3 dBc, so the model misses that harmonic by 12 to 31 dB,
+and H7 by 4.2 to 6.8 dB.
+
+The model does read the line timing of the tone. A scratch copy of the tone deck at
+tt_1v80_27C and 25 cycles saved the 24 sel nets as well (the same deck with a longer save line,
+not a make target). From it, each line's zero crossing of sel_p - sel_n was timed from the
+rising clock edge at the pin, for every change in the tone. Averaged by line, direction and
+kind of group step, these times lie within 3.9 ps of the delay table that the model run at that
+corner took from the steps bench, with at most 1.5 ps of spread within a class. The
+difference is in how the output current follows the crossing. The model gives every line the
+step shape of the full-scale steps, scaled to its current, and the transistor records depart
+from it only in the first part of each period: their spectra taken at one point of each period
+agree with the model's from point 16 of 32 on, with H3 near -70 dBc in both at 89.84 MHz at
+tt_1v80_27C and ff_1v98_85C. What shapes a line's current step apart from the full-scale
+step is not yet in the model.
+
+For the signed rows this means the following. Without mismatch the model bench gives 66.8 dBc
+for sfdr_19mhz at all three corners, which is the code floor of its longer tone (97 cycles in
+1024 samples, largest spur at 23.6 MHz), and 63.5 to 63.8 dBc for sfdr_90mhz (model runs of the
+table above). If the transistors' H5 keeps its -63.7 to -64.2 dBc at 18.95 MHz, a transistor
+tone of that length would give about 64 dBc, some 3 dB under the model. Near 90 MHz, H3 at -59.9
+to -61.7 dBc would give 60 to 62 dBc, 2 to 4 dB under it. No 1024-sample transistor tone was run
+(each would take about four times as long as these). The limits are 48 and 42 dBc, and the
+model's worst mismatch samples in CI are 60.3 and 55.8 dBc.
+
+The model's mismatch samples share the tone's draw in their timing only, as the paragraph
+above the sample table says. Read from the runs of this record, the full-scale output at code
+255 in the steps deck of a model sample lies 0.23 to 0.56 uA from the tone deck's at the same
+seed (the tone's first period, held at 255, against the steps bench's settled 255). Without
+mismatch the gap is 0.25 to 0.42 uA, the difference of the two benches' settling. The static
+part of the same model samples gives a code-255 output 9.9 to 18.3 uA away from its steps deck,
+where without mismatch the two agree within 0.43 uA. So the timing of a model sample is the tone
+sample's own draw, and its segment currents are another draw.
+
+Earlier records
+---------------
+
+Record on commit 34bc015
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The previous record was written by ``make tone-record`` on 2026-12-24 at commit 34bc015, on the
+cells of commit f198766, before every stage was triode-loaded at avdd/4. It ran the tones at
+tt_1v80_27C and ss_1v62_m40C without mismatch, and with two mismatch samples at ss_1v62_m40C and
+at ss_1v62_m40C run at 85 C. Its model figures came from the model runs at the same corners
+without mismatch.
 
 ============ ========== ===================== =============== ================ ========== =============== =========
 Corner       Tone (MHz) Transistor SFDR (dBc) Transistor spur Model SFDR (dBc) Model spur Difference (dB) Over 3 dB
@@ -30,11 +153,7 @@ ss_1v62_m40C 19.53      62.3                  bin 29          61.6             b
 ss_1v62_m40C 89.84      59.1                  bin 15          58.7             bin 15     +0.4            no
 ============ ========== ===================== =============== ================ ========== =============== =========
 
-Every sample of a mismatch run is listed under its signoff sample number (1 and 2), each drawn
-from a fixed seed. A run at a temperature of its own keeps the corner's process and supply. No
-model figure is given for the mismatch samples. The model bench's mismatch draws differ from the
-tone deck's, because ngspice draws device by device in netlist order and the netlists differ, so
-a model sample would not hold the same devices as the tone sample of the same seed.
+Its mismatch samples, with no model figure beside them:
 
 ============ =========== ====== ========== ===================== ===============
 Corner       Temperature Sample Tone (MHz) Transistor SFDR (dBc) Transistor spur
@@ -45,12 +164,7 @@ ss_1v62_m40C 85 C        1      19.53      62.1                  bin 63
 ss_1v62_m40C 85 C        2      19.53      62.4                  bin 29
 ============ =========== ====== ========== ===================== ===============
 
-A spur is named by the lowest harmonic, up to the ninth, that folds onto its bin.
-
-.. Everything below this line is kept when the record is rewritten.
-
-What the transistor spectra show
---------------------------------
+The rest of this section is what that record showed, for those cells.
 
 Every line is now decoded in the register's slave stage. Its clocked cml_gate launches it at the
 rising clock edge from inputs that settled half a period earlier, and a cml_buffer drives its
@@ -65,8 +179,8 @@ clock edge (points 20 to 28 of the 32). The shape of the steps moves the code sp
 between the settled samples and the continuous output (bin 19 down, bin 63 up), which is why the
 continuous output can score above its own settled samples.
 
-What is left of the step timing shows in the harmonics, which we read from the records of the
-runs above (tone_record.txt in each run folder). Over the six 19.53 MHz records H3 lies at -65.6
+What was left of the step timing showed in the harmonics, read from the records of that
+record's runs (tone_record.txt in each run folder). Over the six 19.53 MHz records H3 lies at -65.6
 to -68.5 dBc and H5 at -64.6 to -66.9 dBc, against -70.8 and -72.6 dBc for the ideal held codes,
 and H5 is the largest harmonic in each of them. On commit 18a95de H3 was -51.4 to -52.5 dBc at
 this tone without mismatch. The steps bench puts the spread of line delays over every line,
@@ -86,21 +200,19 @@ put H3 at -68.4 dBc at this tone, so the step timing still adds about 7 to 10 dB
 harmonic, and at tt_1v80_27C it just sets the figure. On commit 18a95de the same tone gave 51.5
 and 52.6 dBc, limited by H3.
 
-The model now takes its line delays and step shapes from the whole clocked DAC, and without
-mismatch it lands within 0.1 to 0.8 dB of the transistor tones at both corners and both tones
-(the table at the top). Its largest spur at 19.53 MHz is bin 19, the code floor, where the
-transistors' is bin 29, so the two agree on the level but not yet on which code spur leads.
+The model took its line delays and step shapes from the whole clocked DAC, and without
+mismatch it landed within 0.1 to 0.8 dB of the transistor tones at both corners and both tones
+(the table of that record above). Its largest spur at 19.53 MHz was bin 19, the code floor,
+where the transistors' was bin 29, so the two agreed on the level but not on which code spur
+led.
 
 The tone runs were made with the cells of commit f198766, which the record's commit leaves
 unchanged. The clocked benches have since gained benches/first_code.spice, which holds the
 latch outputs at the first code while the initial point is solved (at ff, 1.98 V, -40 C the
-initial point had otherwise come out balanced), and the tone runs were not repeated with it. Each took 20 to 25 minutes of wall time,
-with four ngspice runs at once on a shared machine. These tones were not run on the new decoder
+initial point had otherwise come out balanced), and the tone runs were not repeated with it.
+Each took 20 to 25 minutes of wall time, with four ngspice runs at once on a shared machine. These tones were not run on the new decoder
 at ff_1v98_85C or at ff_1v98_85C run at 1.62 V. The model runs of the table were made on the
 record's commit.
-
-Earlier records
----------------
 
 Record on commit 18a95de
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -132,8 +244,8 @@ clock edge (points 20 to 28 of the 32) gave the same figure, so the register's f
 added no spur above that floor. The distortion lay in the area of each period, that is in the
 timing of the steps.
 
-We fitted each period's mean, less its settled value, with one rise and one fall term a line (24
-terms). At 19.53 MHz this left 0.7 uA rms of 174 uA and gave back the SFDR of the period
+Each period's mean, less its settled value, was fitted with one rise and one fall term a line
+(24 terms). At 19.53 MHz this left 0.7 uA rms of 174 uA and gave back the SFDR of the period
 means (50.5 dBc at tt_1v80_27C) within 0.1 dB. Turned into delays, the six edges of one group
 spread by 61 to 110 ps in the 16- and 64-unit groups over the four runs. In the 64-unit group at
 tt_1v80_27C and 19.53 MHz, for example, the OR line (t1) rose 83 ps later than it fell, and

@@ -72,14 +72,24 @@ The noise is an estimate from .noise, because ngspice has no periodic noise anal
 a full-scale sine, over the corners and samples. The drawn array is 114.80 x 133.68 um, 15,346
 um2 (the lvs figure unit_array.area_um2). The register, decoder and bias are not drawn.
 
-A tone record outside CI (doc/tone_record.rst, `make tone-record`) runs a 256-sample tone near
-19 and 90 MHz through the whole DAC on transistors. At 19.53 MHz it gives 62.0 to 62.4 dBc at
-tt_1v80_27C and ss_1v62_m40C without mismatch, at two mismatch samples at ss_1v62_m40C and at
-two at ss_1v62_m40C run at 85 C, each limited by a spur of the 8-bit codes, where the previous
-decoder gave 51.4 to 52.6 dBc set by the third harmonic. The model without mismatch lands
-within 0.1 to 0.8 dB of the transistor tones at both corners and both tones. The tone record
-ran on the cells of commit f198766 (see the record) and has not been run on the avdd/4 stages
-of commit 840d3ba.
+A tone record outside CI (doc/tone_record.rst, `make tone-record`, written at commit 06f9e6c from
+runs on commit 231fd0a with the same cells, benches and model) runs a 256-sample tone near 19 and
+90 MHz through the whole DAC on transistors, beside the model at the same corner and sample.
+
+| Tone record | Transistor SFDR | Model SFDR | Transistor minus model |
+|---|---|---|---|
+| 19.53 MHz at tt_1v80_27C, ss_1v62_m40C, ff_1v98_85C | 61.9 to 62.1 dBc | 61.4 to 61.8 dBc | +0.1 to +0.7 dB |
+| 89.84 MHz at the same corners | 59.3 to 59.4 dBc | 59.1 to 59.4 dBc | 0.0 to +0.3 dB |
+| 19.53 MHz, two mismatch samples at each of ss_1v62_m40C and ff_1v98_85C | 61.8 to 62.3 dBc | 61.3 to 62.1 dBc | -0.4 to +1.1 dB |
+
+The transistor tones are set by spurs of the 8-bit codes (one sample by H5 at -61.8 dBc), where
+the decoder before the slave-stage decoding gave 51.4 to 52.6 dBc, set by the third harmonic.
+The model reads the line timing of the whole clocked DAC: the sel crossings of the tone at
+tt_1v80_27C lie within 3.9 ps of its delay table. It does not yet carry the transistors' H5 at
+19.53 MHz (-63.7 to -64.2 dBc against the model's -67.6 to -70.3) or H3 at 89.84 MHz (-59.9 to
+-61.7 against -73.8 to -91.3 dBc), which come from the shape of each line's current step. By
+those harmonics the model's SFDR rows read about 2 to 4 dB high without mismatch, an estimate
+from the 256-sample records (datasheet, "Spectra").
 
 Both configurations end in SIGNOFF PASS in that run and all five planted faults are caught.
 Every row of the 8-bit DAC is met except the 400 MS/s stretch row settling_400, which the
