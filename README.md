@@ -101,7 +101,11 @@ signoff/gasket_steer.toml 1,480 s, of which the specification rows took 1,189 s 
 faults 291 s (the faults run after the rows, and the rows alongside the other checks, as
 `make signoff` prints them). A second whole run, on commit 95e38c6, which changes the start-up
 bench's reference and documents, gave the same figures, all five faults caught, and took 23.5
-minutes (specification rows 1,058 s, planted faults 307 s).
+minutes (specification rows 1,058 s, planted faults 307 s). A third, on commit 6ac1d50, which adds the
+tone record at three corners, the model's tests of a known delay pattern and leaves scipy out of
+the requirements, gave the same figures, SIGNOFF PASS for both configurations and all five
+faults caught, and took 24.1 minutes (pytest 25 s, specification rows 1,079 s, planted faults
+323 s), under the 30 minutes that CI is held to.
 
 ![Unit array layout](doc/layout.png)
 
