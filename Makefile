@@ -1,6 +1,6 @@
 BASE_PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CONFIGS = signoff/unit_array.toml signoff/gasket_steer.toml
+CONFIGS = signoff/unit_array.toml signoff/gasket_steer.toml signoff/gasket_steer10.toml
 
 # Every Python bench is written as python3 in signoff/*.toml, so the environment's bin goes
 # first on PATH for signoff. The signoff command itself starts its own interpreter.
@@ -8,7 +8,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python3
 VENV_PATH = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: test requirements pytest signoff typical gds doc/layout.png tone-record tone-transistors plots
+.PHONY: test requirements pytest signoff typical gds flow doc/layout.png tone-record tone-transistors plots
 
 test: requirements pytest signoff
 
@@ -30,7 +30,7 @@ pytest: requirements
 	exit $$status
 
 # every configuration runs, and the target fails if any of them did
-signoff: gds requirements
+signoff: gds flow requirements
 	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); started=$$(date +%s.%N); \
@@ -50,6 +50,12 @@ typical: gds requirements
 # drawn unit array, needs klayout.db (PYTHON_EXE has it on the design machines)
 gds:
 	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds
+
+# routed rotator of the 10-bit version and its netlist on the kit's standard-cell SPICE
+flow: requirements
+	sh flow/run.sh build/flow
+	$(PYTHON) flow/spice_netlist.py build/flow/msb_rotator_pwr.v build/flow/msb_rotator.spice \
+		--ports clk,rst_n,rand_en,d9,d8,m2,m1,m0
 
 # the layout picture in doc/ is generated here, from a fresh GDS
 doc/layout.png:

@@ -773,3 +773,56 @@ Harmonics of the current step
    full-scale one is missing. Not fixed. The tone record and the datasheet give the estimate
    that follows from it: the model's SFDR rows read about 2 to 4 dB high without mismatch,
    against limits 12 dB or more below the worst sample.
+
+Rotator
+-------
+
+The rotator of the 10-bit version is rtl/msb_rotator.sv. Icarus runs it against
+model/rotator.py in benches/logic_bench.py, flow/run.sh takes it through the kit's stock
+OpenROAD flow on sky130_fd_sc_hd, flow/spice_netlist.py writes the routed netlist as SPICE of
+the kit's cells, and benches/rotator.sp runs that netlist into two 8-bit input registers. The
+entries below were met on the way. The trial flows were run on scratch copies of the RTL and
+of flow/config.mk, and their folders were not kept.
+
+Pointer on the falling edge
+   The architecture registers the pointer p on the falling edge of clk, so that m2..m0 settle
+   in the half period before the register's masters close at the rising edge. The flow could
+   not close that half period at ss_n40C_1v60 with the 5% derate. The worst setup slack was
+   -1.59 ns with a binary pointer, -0.59 ns with a one-hot pointer, and -0.22 and -0.31 ns
+   with hot[0] stored inverted. The path was 0.63 ns of clock tree, 1.06 ns from clock to Q
+   of sky130_fd_sc_hd__dfrtn_1, 0.5 ns through two gates and 0.35 ns through the output
+   buffer. Other clock-tree settings and an explicitly inverted clock changed nothing, since
+   Yosys folds the inverter back into dfrtn_1.
+
+   The pointer now moves on the rising edge, while the masters hold, and has a whole period
+   to reach m2..m0. Its changes must then come after the masters have closed. Stand-alone
+   decks of the 8-bit register show how close to the edge that is: at ss_1v62_m40C the
+   register takes a change of d7 made 0.10 ns before the rising 50% point at the clk pin and
+   misses one made 0.05 ns before it, and at ff_1v98_85C it misses a change made right at the
+   edge. The register's hold time is therefore at most zero, and the architecture's concern
+   of a 0.1 to 0.2 ns hold does not arise. flow/constraint.sdc asks for m2..m0 to stay put
+   until 0.3 ns after the rising edge and to arrive 0.1 ns before it. The flow bench gives
+   0.5882 and 1.3543 ns of setup slack and 0.6179 and 0.1459 ns of hold slack at the slow and
+   fast corners (``signoff sim signoff/gasket_steer10.toml logic_flow --corner tt_1v80_27C``),
+   and the rotator bench on transistors holds the same windows (rotator_setup, rotator_hold).
+
+Set flip-flop slower
+   With a one-hot pointer, reset loads hot = 001, and hot[0] first took a set flip-flop
+   (sky130_fd_sc_hd__dfstp). In the slow Liberty it is about 0.5 ns slower from clock to Q
+   than the reset flip-flop dfrtp, and it set the worst path. hot[0] is now stored inverted
+   in a reset flip-flop (not_hot_0), so reset clears all three.
+
+Delay cells at the ports
+   Left to itself, the flow's buffer_ports step put delay cells on the ports, which
+   lengthened the paths from d9 and d8 in the half period. BUFFER_PORTS_ARGS in flow/config.mk
+   names sky130_fd_sc_hd__buf_2 for both inputs and outputs.
+
+Idle window on the last clock edge
+   The rotator bench reads the idle current over the last 5 ns of the run, once clk, rst_n,
+   d9 and d8 have been still for a while, and it fails if one of them crosses mid-supply
+   after the start of that wait. The clock stays high after its last rising edge, 15 ns
+   before the end. With a wait of 10 ns the still window began exactly on that edge, the
+   edge's crossing fell a rounding step inside it, and the bench failed at every run. It
+   waits 8 ns, so the window begins 2 ns after the last edge. The logic and flow benches
+   first carried time-outs in seconds of their own; they were removed, and signoff's time-out
+   of each bench stands alone.

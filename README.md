@@ -146,11 +146,12 @@ everything that failed is listed in `signoff/pending`.
 | Command | Does |
 |---|---|
 | `make typical` | builds the array's GDS, then runs the dac and settling benches at tt_1v80_27C, two at a time, into build/typical and prints their main figures |
-| `make signoff` | builds the array's GDS, then `signoff run` on signoff/unit_array.toml and signoff/gasket_steer.toml, every bench at every corner and the planted faults |
+| `make signoff` | builds the array's GDS and the routed rotator, then `signoff run` on signoff/unit_array.toml, signoff/gasket_steer.toml and signoff/gasket_steer10.toml, every bench at every corner and the planted faults |
 | `make test` | `make requirements`, then `make pytest`, then `make signoff` |
 | `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, pytest) into it, again only when requirements.txt has changed |
 | `make pytest` | pytest on the project's own Python, from build/venv |
 | `make gds` | build/gds/unit_array.gds from layout/unit_array.py |
+| `make flow` | the 10-bit version's rotator through the kit's stock OpenROAD flow into build/flow (flow/run.sh), then its routed netlist as SPICE of the kit's standard cells, build/flow/msb_rotator.spice (flow/spice_netlist.py) |
 | `make tone-record` | the transistor tone record outside CI, written to doc/tone_record.rst |
 | `make plots` | the datasheet's plots in doc/, from model, settling and tone runs (adds requirements-plots.txt, matplotlib, to build/venv) |
 
@@ -174,18 +175,22 @@ build/signoff/NAME/report.json, where signoff records the wall time of every che
 check runs alongside DRC, LVS and extraction, and the faults check after them, so the two times
 do not add up to the whole run.
 
-CI runs `.ci/run`, which installs make where it is missing, and python3-venv where python3 has
-no ensurepip (Debian's), prints `signoff/pending`, calls `make test` and ends with the phase
-times again.
+CI runs `.ci/run`, which installs make and Icarus Verilog where they are missing, and
+python3-venv where python3 has no ensurepip (Debian's). It stops if signoff, ngspice, iverilog,
+vvp, yosys or openroad is not on PATH, or if PDK_ROOT or FLOW_HOME is not set, since the kit's
+stock OpenROAD flow cannot be installed from a package. It then prints `signoff/pending`,
+calls `make test` and ends with the phase times again.
 
 ## Contents
 
 | Path | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_buffer, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
-| benches/ | ngspice testbenches (dac, settling, steps, replica_loop, startup, unit_match, array_full_scale) and the scripts of the command benches (dac, model, model_static, agreement, tone, full_scale) |
-| model/ | the static DAC model (segment currents, transfer curve), its dynamic part (output admittance, line delays, step shapes, noise), and the DNL and INL, settling and SFDR extractors |
+| benches/ | ngspice testbenches (dac, settling, steps, replica_loop, startup, unit_match, array_full_scale, rotator) and the scripts of the command benches (dac, model, model_static, agreement, tone, full_scale, and for the 10-bit version logic, flow and rotator) |
+| model/ | the static DAC model (segment currents, transfer curve), its dynamic part (output admittance, line delays, step shapes, noise), the DNL and INL, settling and SFDR extractors, and the 10-bit version's LFSR and rotation (rotator.py) |
 | layout/ | unit_array.py, the klayout.db script that draws the array |
-| signoff/ | the locked limits, the configurations of the whole DAC and of the drawn array, and the pending list |
+| rtl/ | msb_rotator.sv, the 10-bit version's rotator in SystemVerilog, with its self-checking Icarus bench and its reset bench |
+| flow/ | run.sh, the design configuration and timing constraints for the kit's stock OpenROAD flow, the report script, and spice_netlist.py, which writes the routed netlist as SPICE of the kit's cells |
+| signoff/ | the locked limits, the configurations of the whole DAC, of the drawn array and of the 10-bit version built so far, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review table, the design notes, the corner crossings, the tone record, the attempt records, the plots and their scripts |
