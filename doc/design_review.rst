@@ -297,9 +297,21 @@ last column from the runs that it names.
        synthesis netlist lacks the flow's clock buffers and resized cells.
      - no 10-bit bench runs
      - Simulate the routed netlist with supply pins, converted by matching each pin by name to
-       the kit's SPICE subcircuit. Not built yet.
-     - the converter's tests and function10, once built; msb_rotator stands in
-       ``signoff/pending``
+       the kit's SPICE subcircuit. flow/run.sh takes rtl/msb_rotator.sv through the kit's stock
+       OpenROAD flow on sky130_fd_sc_hd at the slow and fast corners with a 5% derate, and
+       flow/spice_netlist.py writes the routed netlist with its supply pins as SPICE of the
+       kit's cells, pin by name, VPWR and VPB on avdd, VGND and VNB on avss. The flow gives
+       0 DRC violations, 0.5882 and 1.3543 ns of setup slack and 0.6179 and 0.1459 ns of hold
+       slack at the slow and fast corners (``signoff sim signoff/gasket_steer10.toml
+       logic_flow --corner tt_1v80_27C`` on d19879c). The rotator bench runs that netlist into
+       two 8-bit input registers for 40 cycles in both rand_en states with 0 errors at the three
+       corners (``signoff sim signoff/gasket_steer10.toml rotator --corner CORNER``, README,
+       "The 10-bit groundwork"). The pointer moves on the rising edge of clk, not the falling
+       one of the architecture (design notes, "Pointer on the falling edge").
+     - tests/test_spice_netlist.py (node count of every instance, a flip-flop's Q on its Q
+       port, an unknown cell fails); the flow rows (flow_drc, flow_setup_slow, flow_hold_slow,
+       flow_setup_fast, flow_hold_fast); rotator_function (rotator_errors), rotator_setup and rotator_hold at
+       every corner; the logic rows; function10, once built
    * - D2
      - The slave's falling-edge handover reaches the output near 3.2 ns, about 2.7 uA at codes 0
        and 255 in the 8-bit DAC, against the 10-bit band of 2 uA.

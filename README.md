@@ -95,7 +95,7 @@ Both configurations end in SIGNOFF PASS in that run and all five planted faults 
 Every row of the 8-bit DAC is met except the 400 MS/s stretch row settling_400, which the
 specification does not require: the avdd/4 stages of commit 840d3ba slowed the full-scale step
 at 400 MS/s from 1.19 to 1.44 ns (datasheet, "Open items"). `signoff/pending` lists that
-stretch row and the cells and faults of the 10-bit version, which are not built yet. The whole
+stretch row and every cell, row and fault of the 10-bit version that is not built yet. The whole
 of `.ci/run` took 25.5 minutes (1,531 s) on eight cores: pytest 27 s, signoff/unit_array.toml 12 s, and
 signoff/gasket_steer.toml 1,480 s, of which the specification rows took 1,189 s and the planted
 faults 291 s (the faults run after the rows, and the rows alongside the other checks, as
@@ -118,6 +118,68 @@ pair and hold half of each clocked gate, and the decoder is the OR stacks of the
 gates and the twelve buffers in cml_decoder. The buffers keep the latches' clock-edge
 handovers off the sel nets, and their output cascodes keep the inputs' gate-drain capacitance
 off them. vcas comes from sixteen parallel stacks so that switching activity does not move it.
+
+## The 10-bit groundwork
+
+The 10-bit version switches its top segment, three lines of 256 units, in a randomized order
+set by the rotator, rtl/msb_rotator.sv, a small synthesized block ahead of the input register.
+A 15-bit LFSR (x^15 + x^14 + 1) steps a pointer p through 0, 1 and 2, and m2..m0 turn on
+v = 2*d9 + d8 of the three lines starting at line p, so each line carries the top segment's
+current a third of the time. rand_en low holds p at 0. rst_n loads a fixed non-zero LFSR state
+and p = 0. The pointer moves on the rising edge of clk, while the register's masters hold,
+not on the falling edge that the architecture gives: the stock flow could not close the half
+period at the slow corner (doc/design_notes.rst, "Pointer on the falling edge").
+
+signoff/gasket_steer10.toml holds what is built of the 10-bit version. Its cells, its
+transistor rows, its model and its drawn array are not built yet, and each stands in
+`signoff/pending`, so that configuration ends in SIGNOFF OPEN. The logic and flow benches are
+command benches with no corners, the rotator bench runs at every corner.
+
+| Row | Limit | Figure | Run |
+| --- | --- | --- | --- |
+| rotator_logic | 0 cycles | 0 of 65,600 cycles in each rand_en state | logic_bench |
+| rotator_reset | 0 samples | 0 outputs X or Z after rst_n | logic_bench |
+| lfsr_period | 32,767 cycles | 32,767 | logic_bench |
+| pointer fraction (printed) | 1/3 within 5 sigma, 0.3241 to 0.3425 | 0.3315 to 0.3346 | logic_bench |
+| rotator_short_lfsr (fault) | caught by rotator_logic | caught | logic_bench |
+| flow_drc | 0 violations | 0, 154 cells routed | logic_flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns at ss_n40C_1v60, 5% derate | 0.5882, 0.6179 ns | logic_flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns at ff_n40C_1v95, 5% derate | 1.3543, 0.1459 ns | logic_flow |
+| rotator_function | 0 cycles | 0 at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C | rotator |
+| rotator_setup | at least 0.1 ns | 1.791 to 2.177 ns over the three corners | rotator |
+| rotator_hold | at least 0 ns | 0.480 to 1.023 ns over the three corners | rotator |
+
+The logic bench (benches/logic_bench.py) runs the self-checking Icarus bench
+rtl/tb_msb_rotator.sv for 65,600 cycles in each rand_en state against model/rotator.py, which
+the 10-bit model will use, and the reset bench rtl/tb_msb_rotator_reset.sv with every input
+unknown before rst_n. tests/test_rotator.py checks the numpy LFSR and pointer sequence against
+the one Icarus prints from the RTL. The logic figures come from
+`signoff sim signoff/gasket_steer10.toml logic_bench --corner tt_1v80_27C` and the flow figures
+from `signoff sim signoff/gasket_steer10.toml logic_flow --corner tt_1v80_27C`, both on the
+sources of commit d19879c.
+
+The flow bench runs flow/run.sh, the kit's stock OpenROAD flow on sky130_fd_sc_hd with
+CORNERS = slow fast and a 5% derate, and reads the routed design's reports. flow/spice_netlist.py
+writes its routed netlist with supply pins as SPICE of the kit's standard cells, matching each
+pin by name, with VPWR and VPB on avdd and VGND and VNB on avss; tests/test_spice_netlist.py
+checks that every instance gets its subcircuit's node count, a flip-flop's Q lands on its Q
+port and an unknown cell fails. The rotator bench (benches/rotator.sp) runs that netlist for 40
+cycles from reset at 200 MS/s, in both rand_en states, each loading m2..m0 with the top three masters of an
+8-bit cml_register, with its CMOS inputs through 100 ohm and 100 ps edges. Each cycle's m2..m0 are
+compared 0.1 ns before the rising edge with the numpy sequence. The netlist carries no wire
+capacitance from the flow's SPEF, only the cells' own and 20 fF on each m line.
+
+| Rotator bench | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+| --- | --- | --- | --- |
+| rotator_errors (cycles, low + high) | 0 | 0 | 0 |
+| latest m2..m0 crossing after the falling edge (ns, half period 2.5) | 0.415 | 0.709 | 0.323 |
+| setup to the rising edge (ns) | 2.086 | 1.791 | 2.177 |
+| hold after the rising edge (ns) | 0.640 | 1.023 | 0.480 |
+| supply current of the rand_en-high rotator over the compared cycles (uA) | 110.9 | 94.0 | 133.1 |
+| its idle current, clock and inputs still (uA) | 0.0208 | 0.0373 | 0.0152 |
+
+Each column is `signoff sim signoff/gasket_steer10.toml rotator --corner CORNER -j 1` on the
+sources of commit d19879c.
 
 ## Sign-off and tests
 
