@@ -306,7 +306,8 @@ last column from the runs that it names.
        logic_flow --corner tt_1v80_27C`` on d19879c). The rotator bench runs that netlist into
        two 8-bit input registers for 40 cycles in both rand_en states with 0 errors at the three
        corners (``signoff sim signoff/gasket_steer10.toml rotator --corner CORNER``, README,
-       "The 10-bit groundwork"). The pointer moves on the rising edge of clk, not the falling
+       "The 10-bit groundwork"), and the whole CI run on 56fd2e2 gives the same figures. The
+       pointer moves on the rising edge of clk, not the falling
        one of the architecture (design notes, "Pointer on the falling edge").
      - tests/test_spice_netlist.py (node count of every instance, a flip-flop's Q on its Q
        port, an unknown cell fails); the flow rows (flow_drc, flow_setup_slow, flow_hold_slow,

@@ -105,7 +105,17 @@ minutes (specification rows 1,058 s, planted faults 307 s). A third, on commit 6
 tone record at three corners, the model's tests of a known delay pattern and leaves scipy out of
 the requirements, gave the same figures, SIGNOFF PASS for both configurations and all five
 faults caught, and took 24.1 minutes (pytest 25 s, specification rows 1,079 s, planted faults
-323 s), under the 30 minutes that CI is held to.
+323 s), under the 30 minutes that CI was then held to. A fourth, on commit 56fd2e2, which adds
+the 10-bit version's rotator with its configuration signoff/gasket_steer10.toml, ended in
+SIGNOFF PASS for all three configurations, with all five faults of the 8-bit DAC and the
+rotator's logic fault caught and kick_ua at most 0.72 uA at every corner. It took 48.6 minutes
+(2,917 s): pytest 42 s, signoff/unit_array.toml 14 s, signoff/gasket_steer.toml 2,067 s
+(specification rows 1,600 s, planted faults 466 s) and signoff/gasket_steer10.toml 700 s, the
+rest being the array's GDS and the rotator's flow. The 8-bit checks are the same as in the
+third run and took 1.4 times as long, and pytest 1.7 times, so that run's machine was slower;
+the 10-bit configuration adds about 12 minutes, most of it the rotator bench at ss_1v62_m40C.
+SIGNOFF PASS on signoff/gasket_steer10.toml covers only what it holds, the rotator: the 10-bit
+DAC is not signed off while its cells and rows stand in `signoff/pending`.
 
 ![Unit array layout](doc/layout.png)
 
@@ -200,7 +210,7 @@ missing or if a row missed its limit. It is a quick look and not a sign-off, sin
 corner and none of the model rows.
 
 `make test` runs pytest and then the whole sign-off, every bench at every corner with the
-planted faults, which takes about 25 minutes on eight cores. Both need the `signoff` command,
+planted faults, which took 48.6 minutes on eight cores in the whole CI run on commit 56fd2e2. Both need the `signoff` command,
 the sign-off tool installed on the design machines (`signoff help` describes it). The last line
 of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
