@@ -29,14 +29,32 @@ foreach corner {slow fast} {
     report_checks -corner $corner -path_delay min -to [all_outputs] -format full_clock_expanded >> $work/hold_$corner.rpt
 }
 
-# routing violations as the detailed router left them
+# routing violations as the detailed router left them, counted in its report and read from
+# its metrics; a report with lines but no violation in a known form, or two counts that
+# differ, stop the run
 set drc $::env(WORK)/reports/sky130hd/msb_rotator/base/5_route_drc.rpt
 set violations 0
+set content 0
 set stream [open $drc]
 foreach line [split [read $stream] "\n"] {
+    if {[string trim $line] ne ""} { incr content }
     if {[string match "violation type:*" [string trim $line]]} { incr violations }
 }
 close $stream
+if {$content > 0 && $violations == 0} {
+    error "$drc has $content lines and no line of the form 'violation type:'"
+}
+package require json
+set stream [open $::env(WORK)/logs/sky130hd/msb_rotator/base/5_2_route.json]
+set metrics [json::json2dict [read $stream]]
+close $stream
+if {![dict exists $metrics detailedroute__route__drc_errors]} {
+    error "the route metrics hold no detailedroute__route__drc_errors"
+}
+set counted [dict get $metrics detailedroute__route__drc_errors]
+if {$counted != $violations} {
+    error "the route metrics give $counted violations and $drc gives $violations"
+}
 puts $figures "flow_drc_violations = $violations"
 
 puts $figures "flow_cells = [llength [get_cells *]]"
