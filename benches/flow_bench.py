@@ -36,17 +36,11 @@ def run_flow(folder):
 
 
 def convert(folder):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
     try:
-        _, subcircuits = spice_netlist.kit_subcircuits(pdk_root)
-        verilog = folder / "msb_rotator_pwr.v"
-        spice = spice_netlist.convert(verilog.read_text(), subcircuits, PORTS.split(","), verilog.name)
+        return spice_netlist.write(folder / "msb_rotator_pwr.v", folder / "msb_rotator.spice", PORTS.split(","),
+                                   os.environ.get("PDK_ROOT", ""))
     except spice_netlist.NetlistError as error:
         raise BenchError(f"conversion: {error}") from None
-    (folder / "msb_rotator.spice").write_text(spice)
-    return sum(1 for line in spice.splitlines() if line.startswith("X"))
 
 
 def bench(folder):

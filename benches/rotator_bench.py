@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dac_bench import FAILURE, BenchError, command, deck, environment  # noqa: E402
-from model import rotator  # noqa: E402
+from model import rotator, settling  # noqa: E402
 
 TEMPLATE = Path(__file__).resolve().parent / "rotator.sp"
 NETLIST = Path("build/flow/msb_rotator.spice")
@@ -189,14 +189,6 @@ def crossings(time, signal, level):
     return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
 
 
-def directed(time, signal, level, rising):
-    above = signal > level
-    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
-    t0, t1 = time[index], time[index + 1]
-    s0, s1 = signal[index], signal[index + 1]
-    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
-
-
 def cycles(time, waves, vdd, count):
     """Open and close of every compared cycle, from the clock and reset at the pins."""
     level = vdd / 2
@@ -205,8 +197,8 @@ def cycles(time, waves, vdd, count):
         raise BenchError(f"rst_n crosses avdd/2 {releases.size} times, expected one rise")
     release = releases[0]
 
-    rises = directed(time, waves["v(clk)"], level, rising=True)
-    falls = directed(time, waves["v(clk)"], level, rising=False)
+    rises = settling.crossings(time, waves["v(clk)"], level, rising=True)
+    falls = settling.crossings(time, waves["v(clk)"], level, rising=False)
     closes = rises[rises > release]
     if closes.size != count:
         raise BenchError(f"{closes.size} rising clock edges after the reset, expected {count}")

@@ -193,6 +193,19 @@ def convert(verilog_text, subcircuits, ports, source=""):
     return "\n".join(header + lines + [".ends", ""])
 
 
+def write(verilog, output, ports, pdk_root):
+    """Convert the netlist file verilog into the SPICE file output; return the instance count."""
+    if not pdk_root:
+        raise NetlistError("PDK_ROOT is not set")
+    _, subcircuits = kit_subcircuits(pdk_root)
+    with open(verilog) as stream:
+        text = stream.read()
+    spice = convert(text, subcircuits, ports, os.path.basename(verilog))
+    with open(output, "w") as stream:
+        stream.write(spice)
+    return spice.count("\nX")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("verilog", help="netlist written with supply pins")
@@ -202,19 +215,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not args.pdk_root:
-            raise NetlistError("PDK_ROOT is not set")
-        _, subcircuits = kit_subcircuits(args.pdk_root)
-        with open(args.verilog) as stream:
-            text = stream.read()
-        spice = convert(text, subcircuits, args.ports.split(","), os.path.basename(args.verilog))
+        count = write(args.verilog, args.output, args.ports.split(","), args.pdk_root)
     except (NetlistError, OSError) as error:
         print(f"spice_netlist: {error}", file=sys.stderr)
         return 1
-
-    with open(args.output, "w") as stream:
-        stream.write(spice)
-    print(f"spice_netlist: {spice.count(chr(10) + 'X')} instances written to {args.output}")
+    print(f"spice_netlist: {count} instances written to {args.output}")
     return 0
 
 
