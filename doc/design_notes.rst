@@ -803,7 +803,8 @@ Pointer on the falling edge
    of a 0.1 to 0.2 ns hold does not arise. flow/constraint.sdc asks for m2..m0 to stay put
    until 0.3 ns after the rising edge and to arrive 0.1 ns before it. The flow bench gives
    0.5882 and 1.3543 ns of setup slack and 0.6179 and 0.1459 ns of hold slack at the slow and
-   fast corners (``signoff sim signoff/gasket_steer10.toml logic_flow --corner tt_1v80_27C``),
+   fast corners (``signoff sim signoff/gasket_steer10.toml logic_flow --corner tt_1v80_27C`` on
+   d19879c),
    and the rotator bench on transistors holds the same windows (rotator_setup, rotator_hold).
 
 Set flip-flop slower

@@ -1,3 +1,5 @@
+// Test case for flow/spice_netlist.py: five instances of the rotator in the form that
+// flow/report.tcl writes with write_verilog -include_pwr_gnd, with the Verilog pin order.
 module msb_rotator (clk,
     d8,
     m0,

@@ -142,16 +142,18 @@ period at the slow corner (doc/design_notes.rst, "Pointer on the falling edge").
 
 signoff/gasket_steer10.toml holds what is built of the 10-bit version. Its cells, its
 transistor rows, its model and its drawn array are not built yet, and each stands in
-`signoff/pending`, so that configuration ends in SIGNOFF OPEN. The logic and flow benches are
-command benches with no corners, the rotator bench runs at every corner.
+`signoff/pending` under a key of its own. Those keys carry no rows, so signoff judges only the
+rotator's rows and the configuration ends in SIGNOFF PASS, which signs off the rotator and not
+the 10-bit DAC. The logic and flow benches are command benches with no corners, the rotator
+bench runs at every corner.
 
 | Row | Limit | Figure | Run |
 | --- | --- | --- | --- |
-| rotator_logic | 0 cycles | 0 of 65,600 cycles in each rand_en state | logic_bench |
-| rotator_reset | 0 samples | 0 outputs X or Z after rst_n | logic_bench |
+| rotator_logic | 0 failed checks | 0 over 65,600 cycles in each rand_en state | logic_bench |
+| rotator_reset | 0 samples | 0 samples X or Z | logic_bench |
 | lfsr_period | 32,767 cycles | 32,767 | logic_bench |
 | pointer fraction (printed) | 1/3 within 5 sigma, 0.3241 to 0.3425 | 0.3315 to 0.3346 | logic_bench |
-| rotator_short_lfsr (fault) | caught by rotator_logic | caught | logic_bench |
+| rotator_short_lfsr (fault) | caught by rotator_logic | caught, 196,409 failed checks | `signoff run signoff/gasket_steer10.toml --only faults` on d19879c, and the whole CI run on 56fd2e2 |
 | flow_drc | 0 violations | 0, 154 cells routed | logic_flow |
 | flow_setup_slow, flow_hold_slow | at least 0 ns at ss_n40C_1v60, 5% derate | 0.5882, 0.6179 ns | logic_flow |
 | flow_setup_fast, flow_hold_fast | at least 0 ns at ff_n40C_1v95, 5% derate | 1.3543, 0.1459 ns | logic_flow |
@@ -161,8 +163,10 @@ command benches with no corners, the rotator bench runs at every corner.
 
 The logic bench (benches/logic_bench.py) runs the self-checking Icarus bench
 rtl/tb_msb_rotator.sv for 65,600 cycles in each rand_en state against model/rotator.py, which
-the 10-bit model will use, and the reset bench rtl/tb_msb_rotator_reset.sv with every input
-unknown before rst_n. tests/test_rotator.py checks the numpy LFSR and pointer sequence against
+the 10-bit model will use, and the reset bench rtl/tb_msb_rotator_reset.sv, whose flip-flops start
+unknown and which counts every sample of m2..m0, the LFSR or the pointer that is X or Z while
+rst_n is held and for 200 cycles after it, both rand_en states, with clk, d9 and d8 driven
+throughout. tests/test_rotator.py checks the numpy LFSR and pointer sequence against
 the one Icarus prints from the RTL. The logic figures come from
 `signoff sim signoff/gasket_steer10.toml logic_bench --corner tt_1v80_27C` and the flow figures
 from `signoff sim signoff/gasket_steer10.toml logic_flow --corner tt_1v80_27C`, both on the
