@@ -51,11 +51,12 @@ typical: gds requirements
 gds:
 	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds
 
-# routed rotator of the 10-bit version and its netlist on the kit's standard-cell SPICE
+# routed rotator of the 10-bit version and its netlist on the kit's standard-cell SPICE, with
+# the wire capacitance of its extraction
 flow: requirements
 	sh flow/run.sh build/flow
 	$(PYTHON) flow/spice_netlist.py build/flow/msb_rotator_pwr.v build/flow/msb_rotator.spice \
-		--ports clk,rst_n,rand_en,d9,d8,m2,m1,m0
+		--ports clk,rst_n,rand_en,d9,d8,m2,m1,m0 --spef build/flow/msb_rotator.spef
 
 # the layout picture in doc/ is generated here, from a fresh GDS
 doc/layout.png:

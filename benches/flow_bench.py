@@ -38,7 +38,7 @@ def run_flow(folder):
 def convert(folder):
     try:
         return spice_netlist.write(folder / "msb_rotator_pwr.v", folder / "msb_rotator.spice", PORTS.split(","),
-                                   os.environ.get("PDK_ROOT", ""))
+                                   os.environ.get("PDK_ROOT", ""), folder / "msb_rotator.spef")
     except spice_netlist.NetlistError as error:
         raise BenchError(f"conversion: {error}") from None
 

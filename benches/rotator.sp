@@ -1,5 +1,6 @@
 * Gasket-Steer msb_rotator on the kit's standard cells, rand_en low and high, loaded by the input register
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the routed rotator with the wire capacitance of its extraction, from make flow
 .include $ROOT/build/flow/msb_rotator.spice
 .include $ROOT/cells/cml_register.spice
 .include $ROOT/cells/bias.spice

@@ -124,6 +124,24 @@ def check_netlist(root):
     ports = found.group(1).lower().split()
     if ports != PORTS:
         raise BenchError(f"{path}: msb_rotator has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return wire_capacitance(text, path)
+
+
+def wire_capacitance(text, path):
+    """Count and sum in farads of the extracted wire capacitors that flow/spice_netlist.py wrote."""
+    values = []
+    for line in text.splitlines():
+        if line[:1].upper() == "C":
+            words = line.split()
+            if len(words) != 4 or not words[0].lower().startswith("cwire_") or words[2].lower() != "avss":
+                raise BenchError(f"{path}: capacitor line not understood: {line.strip()!r}")
+            try:
+                values.append(float(words[3]))
+            except ValueError:
+                raise BenchError(f"{path}: capacitor value not understood: {line.strip()!r}") from None
+    if not values:
+        raise BenchError(f"{path}: no wire capacitance, so the netlist is not the extracted one (make flow)")
+    return len(values), sum(values)
 
 
 def check_cells():
@@ -335,12 +353,15 @@ def main():
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']} is not a number") from None
-    check_netlist(root)
+    wires, wire_farads = check_netlist(root)
     check_cells()
 
     simulate(folder, deck(TEMPLATE.read_text(), None, header, netlist), root)
     time, waves = read_waveforms(folder / WAVEFORMS, vectors())
-    for name, value in figures(time, waves, vdd).items():
+    results = figures(time, waves, vdd)
+    results["rotator_wire_nets"] = wires
+    results["rotator_wire_ff"] = wire_farads * 1e15
+    for name, value in results.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 

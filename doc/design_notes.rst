@@ -780,7 +780,8 @@ Rotator
 The rotator of the 10-bit version is rtl/msb_rotator.sv. Icarus runs it against
 model/rotator.py in benches/logic_bench.py, flow/run.sh takes it through the kit's stock
 OpenROAD flow on sky130_fd_sc_hd, flow/spice_netlist.py writes the routed netlist as SPICE of
-the kit's cells, and benches/rotator.sp runs that netlist into two 8-bit input registers. The
+the kit's cells with the wire capacitance of the flow's extraction, and benches/rotator.sp runs
+that netlist into two 8-bit input registers. The
 entries below were met on the way. The trial flows were run on scratch copies of the RTL and
 of flow/config.mk, and their folders were not kept.
 

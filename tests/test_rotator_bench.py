@@ -137,3 +137,15 @@ def test_missing_vector_and_garbled_file_fail(tmp_path):
     path.write_text("time v(clk)\n0 zero\n")
     with pytest.raises(BenchError):
         bench.read_waveforms(path, ["v(clk)"])
+
+
+def test_netlist_without_wire_capacitance_fails():
+    text = ".subckt msb_rotator clk rst_n rand_en d9 d8 m2 m1 m0 avdd avss\nX1 a b avdd avss cell\n.ends\n"
+    with pytest.raises(BenchError, match="no wire capacitance"):
+        bench.wire_capacitance(text, "msb_rotator.spice")
+    with pytest.raises(BenchError, match="not understood"):
+        bench.wire_capacitance(text.replace(".ends", "Cwire_a a avss 1e-15 extra\n.ends"), "msb_rotator.spice")
+    count, total = bench.wire_capacitance(text.replace(".ends", "Cwire_a a avss 1e-15\nCwire_b b avss 2e-15\n.ends"),
+                                          "msb_rotator.spice")
+    assert count == 2
+    assert total == pytest.approx(3e-15)

@@ -93,3 +93,48 @@ def test_command_fails_without_writing(tmp_path):
     status = spice_netlist.main([str(tmp_path / "missing.v"), str(output), "--ports", "clk"])
     assert status == 1
     assert not output.exists()
+
+
+SPEF = ROOT / "tests" / "cases" / "spice_netlist_rotator.spef"
+
+
+def capacitors(spice):
+    """{node: farads} of the wire capacitors of a converted netlist."""
+    found = {}
+    for line in spice.splitlines():
+        if line.startswith("C"):
+            name, node, rail, value = line.split()
+            assert rail == "avss"
+            found[node] = float(value)
+    return found
+
+
+def test_every_net_gets_its_extracted_capacitance(kit):
+    caps = spice_netlist.read_spef(SPEF.read_text())
+    assert caps["hot[1]"] == pytest.approx(3e-15)
+    spice = spice_netlist.convert(CASE.read_text(), kit, PORTS, caps=caps)
+    assert capacitors(spice) == pytest.approx(
+        {"clk": 2e-15, "d8": 1e-15, "m0": 1.5e-15, "rst_n": 2.5e-15, "hot_1_": 3e-15, "net1": 0.5e-15})
+    assert "10.500 fF in all" in spice
+    assert capacitors(spice_netlist.convert(CASE.read_text(), kit, PORTS)) == {}
+
+
+def test_femtofarad_unit_is_read():
+    caps = spice_netlist.read_spef(SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert caps["clk"] == pytest.approx(2e-18)
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda text: text.replace("*6 net1", "*6 net9"), "SPEF and netlist differ"),
+        (lambda text: text.replace("*D_NET *6 0.0005\n*CONN\n*END\n", ""), "SPEF and netlist differ"),
+        (lambda text: text.replace("*D_NET *2 0.001", "*D_NET *7 0.001"), "not in the name map"),
+        (lambda text: text.replace("*D_NET *2 0.001", "*D_NET *2 0.0o1"), "not a number"),
+        (lambda text: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 NF"), "C_UNIT"),
+    ],
+)
+def test_spef_that_does_not_fit_fails(kit, edit, message):
+    with pytest.raises(spice_netlist.NetlistError, match=message):
+        caps = spice_netlist.read_spef(edit(SPEF.read_text()))
+        spice_netlist.convert(CASE.read_text(), kit, PORTS, caps=caps)
