@@ -304,9 +304,10 @@ last column from the runs that it names.
        0 DRC violations, 0.5882 and 1.3543 ns of setup slack and 0.6179 and 0.1459 ns of hold
        slack at the slow and fast corners (``signoff sim signoff/gasket_steer10.toml
        logic_flow --corner tt_1v80_27C`` on d19879c). The rotator bench runs that netlist into
-       two 8-bit input registers for 40 cycles in both rand_en states with 0 errors at the three
-       corners (``signoff sim signoff/gasket_steer10.toml rotator --corner CORNER``, README,
-       "The 10-bit groundwork"), and the whole CI run on 56fd2e2 gives the same figures. The
+       two 8-bit input registers for 40 cycles in both rand_en states, with the wire capacitance
+       of the flow's extraction, and gives 0 errors at the three corners
+       (``signoff sim signoff/gasket_steer10.toml rotator --corner CORNER`` on 4d51818, README,
+       "The 10-bit groundwork"). The
        pointer moves on the rising edge of clk, not the falling
        one of the architecture (design notes, "Pointer on the falling edge").
      - tests/test_spice_netlist.py (node count of every instance, a flip-flop's Q on its Q

@@ -158,8 +158,8 @@ bench runs at every corner.
 | flow_setup_slow, flow_hold_slow | at least 0 ns at ss_n40C_1v60, 5% derate | 0.5882, 0.6179 ns | logic_flow |
 | flow_setup_fast, flow_hold_fast | at least 0 ns at ff_n40C_1v95, 5% derate | 1.3543, 0.1459 ns | logic_flow |
 | rotator_function | 0 cycles | 0 at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C | rotator |
-| rotator_setup | at least 0.1 ns | 1.791 to 2.177 ns over the three corners | rotator |
-| rotator_hold | at least 0 ns | 0.480 to 1.023 ns over the three corners | rotator |
+| rotator_setup | at least 0.1 ns | 1.696 to 2.141 ns over the three corners | rotator |
+| rotator_hold | at least 0 ns | 0.525 to 1.123 ns over the three corners | rotator |
 
 The logic bench (benches/logic_bench.py) runs the self-checking Icarus bench
 rtl/tb_msb_rotator.sv for 65,600 cycles in each rand_en state against model/rotator.py, which
@@ -180,20 +180,28 @@ checks that every instance gets its subcircuit's node count, a flip-flop's Q lan
 port and an unknown cell fails. The rotator bench (benches/rotator.sp) runs that netlist for 40
 cycles from reset at 200 MS/s, in both rand_en states, each loading m2..m0 with the top three masters of an
 8-bit cml_register, with its CMOS inputs through 100 ohm and 100 ps edges. Each cycle's m2..m0 are
-compared 0.1 ns before the rising edge with the numpy sequence. The netlist carries no wire
-capacitance from the flow's SPEF, only the cells' own and 20 fF on each m line.
+compared 0.1 ns before the rising edge with the numpy sequence. The netlist carries the wire
+capacitance of the flow's extraction (msb_rotator.spef), each net's total as one capacitor to
+avss, 104.4 fF on 53 nets, with coupling counted to ground and wire resistance left out; 20 fF
+on each m line stands for the wire to the register. The bench fails on a netlist without those
+capacitors.
 
 | Rotator bench | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 | --- | --- | --- | --- |
 | rotator_errors (cycles, low + high) | 0 | 0 | 0 |
-| latest m2..m0 crossing after the falling edge (ns, half period 2.5) | 0.415 | 0.709 | 0.323 |
-| setup to the rising edge (ns) | 2.086 | 1.791 | 2.177 |
-| hold after the rising edge (ns) | 0.640 | 1.023 | 0.480 |
-| supply current of the rand_en-high rotator over the compared cycles (uA) | 110.9 | 94.0 | 133.1 |
-| its idle current, clock and inputs still (uA) | 0.0208 | 0.0373 | 0.0152 |
+| latest m2..m0 crossing after the falling edge (ns, half period 2.5) | 0.466 | 0.804 | 0.360 |
+| setup to the rising edge (ns) | 2.034 | 1.696 | 2.141 |
+| hold after the rising edge (ns) | 0.702 | 1.123 | 0.525 |
+| supply current of the rand_en-high rotator over the compared cycles (uA) | 123.0 | 104.8 | 146.1 |
+| its current over the last 5 ns, 10 ns after the last clock edge (uA) | -0.013 | 0.041 | 0.015 |
 
-Each column is `signoff sim signoff/gasket_steer10.toml rotator --corner CORNER -j 1` on the
-sources of commit d19879c.
+Each column is `signoff sim signoff/gasket_steer10.toml rotator --corner CORNER -j 1` on
+commit 4d51818. The wire capacitance raised the supply current by 9 to 12% and moved the
+latest crossing by 0.04 to 0.10 ns against the same runs without it on d19879c (tt 110.9 uA and
+0.415 ns, ss 94.0 uA and 0.709 ns, ff 133.1 uA and 0.323 ns). The last row is not the cells'
+leakage: 10 ns after the edge their internal nodes still settle, and the current of -0.013 uA
+at tt_1v80_27C flows back into the supply. It bounds the idle current at a few tens of nA and
+does not resolve it.
 
 ## Sign-off and tests
 
