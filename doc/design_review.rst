@@ -307,7 +307,7 @@ last column from the runs that it names.
        two 8-bit input registers for 40 cycles in both rand_en states, with the wire capacitance
        of the flow's extraction, and gives 0 errors at the three corners
        (``signoff sim signoff/gasket_steer10.toml rotator --corner CORNER`` on 4d51818, README,
-       "The 10-bit groundwork"). The
+       "The 10-bit groundwork"), and the whole CI run on d2ddca9 gives the same rows. The
        pointer moves on the rising edge of clk, not the falling
        one of the architecture (design notes, "Pointer on the falling edge").
      - tests/test_spice_netlist.py (node count of every instance, a flip-flop's Q on its Q

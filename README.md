@@ -115,7 +115,13 @@ rest being the array's GDS and the rotator's flow. The 8-bit checks are the same
 third run and took 1.4 times as long, and pytest 1.7 times, so that run's machine was slower;
 the 10-bit configuration adds about 12 minutes, most of it the rotator bench at ss_1v62_m40C.
 SIGNOFF PASS on signoff/gasket_steer10.toml covers only what it holds, the rotator: the 10-bit
-DAC is not signed off while its cells and rows stand in `signoff/pending`.
+DAC is not signed off while its cells and rows stand in `signoff/pending`. The last whole run,
+on commit d2ddca9, which adds the extracted wire capacitance to the rotator bench and checks the
+flow's DRC count against the router's metrics, ended the same way, SIGNOFF PASS for all three
+configurations with every fault caught and kick_ua at most 0.72 uA, and took 51.2 minutes
+(3,069 s): pytest 36 s, signoff/unit_array.toml 13 s, signoff/gasket_steer.toml 2,149 s
+(specification rows 1,693 s, planted faults 455 s) and signoff/gasket_steer10.toml 777 s, on
+the same slower machine as the fourth.
 
 ![Unit array layout](doc/layout.png)
 
@@ -222,7 +228,7 @@ missing or if a row missed its limit. It is a quick look and not a sign-off, sin
 corner and none of the model rows.
 
 `make test` runs pytest and then the whole sign-off, every bench at every corner with the
-planted faults, which took 48.6 minutes on eight cores in the whole CI run on commit 56fd2e2. Both need the `signoff` command,
+planted faults, which took 51.2 minutes on eight cores in the whole CI run on commit d2ddca9. Both need the `signoff` command,
 the sign-off tool installed on the design machines (`signoff help` describes it). The last line
 of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
