@@ -58,6 +58,10 @@ flow: requirements
 	$(PYTHON) flow/spice_netlist.py build/flow/msb_rotator_pwr.v build/flow/msb_rotator.spice \
 		--ports clk,rst_n,rand_en,d9,d8,m2,m1,m0 --spef build/flow/msb_rotator.spef
 
+# 10-bit unit array netlist, kept in the tree with its generator
+cells/unit_array10.spice: cells/unit_array10.py
+	$(BASE_PYTHON) cells/unit_array10.py $@
+
 # the layout picture in doc/ is generated here, from a fresh GDS
 doc/layout.png:
 	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds --png $@
@@ -136,4 +140,33 @@ build/plots/settling.log: | gds requirements
 	mkdir -p $(@D)
 	-$(VENV_PATH) signoff sim signoff/gasket_steer.toml settling --corner tt_1v80_27C --out build/plots/settling > $@.part
 	grep -q "^settling tt_1v80_27C: midscale_ns=" $@.part
+	mv $@.part $@
+
+# Every code of the 10-bit DAC at tt_1v80_27C, outside CI: the codes split into runs of
+# consecutive codes side by side, each a dac10 run of its own list (about 35 minutes on eight
+# cores for 1024 codes). EVERY_CODE10_RAND_EN=1 runs them with the rotation on.
+EVERY_CODE10_RAND_EN ?= 0
+EVERY_CODE10_CODES ?= 1024
+EVERY_CODE10_PARTS ?= 8
+EVERY_CODE10_RECORD ?= doc/every_code10.rst
+EVERY_CODE10_DIR = build/every_code10/rand_en_$(EVERY_CODE10_RAND_EN)_codes_$(EVERY_CODE10_CODES)
+EVERY_CODE10_RUNS = $(foreach part,$(shell seq 0 $$(($(EVERY_CODE10_PARTS) - 1))),$(EVERY_CODE10_DIR)/part$(part))
+EVERY_CODE10_SETTINGS = EVERY_CODE10_RAND_EN=$(EVERY_CODE10_RAND_EN) EVERY_CODE10_CODES=$(EVERY_CODE10_CODES) \
+	EVERY_CODE10_PARTS=$(EVERY_CODE10_PARTS)
+
+.PHONY: every-code10
+every-code10: | requirements
+	$(MAKE) -j $(EVERY_CODE10_PARTS) $(EVERY_CODE10_SETTINGS) $(addsuffix .log,$(EVERY_CODE10_RUNS))
+	$(PYTHON) doc/every_code10.py $(EVERY_CODE10_RUNS) --codes $(EVERY_CODE10_CODES) \
+		--rand-en $(EVERY_CODE10_RAND_EN) --out $(EVERY_CODE10_RECORD) \
+		--command "make every-code10 $(EVERY_CODE10_SETTINGS)"
+
+# signoff sim exits 1 when a row of another bench has no figure, so the rule requires the
+# bench's own figure line instead
+$(EVERY_CODE10_DIR)/part%.log: | requirements
+	mkdir -p $(@D)
+	-$(VENV_PATH) signoff sim signoff/gasket_steer10.toml dac10_codes --corner tt_1v80_27C -j 1 \
+		--at codes=$(EVERY_CODE10_CODES) --at parts=$(EVERY_CODE10_PARTS) --at part=$* \
+		--at rand_en=$(EVERY_CODE10_RAND_EN) --out $(EVERY_CODE10_DIR)/part$* > $@.part 2>&1
+	grep -q "code_errors=" $@.part
 	mv $@.part $@

@@ -828,3 +828,48 @@ Idle window on the last clock edge
    waits 8 ns, so the window begins 2 ns after the last edge. The logic and flow benches
    first carried time-outs in seconds of their own; they were removed, and signoff's time-out
    of each bench stands alone.
+
+10-bit bias
+-----------
+
+bias10 keeps the scheme of the 8-bit bias on the 2 uA unit_source10 (W 2 um, L 14 um). Its
+reference is twenty units, eight units feed the PMOS mirror (16 uA, as before), and the vcas
+stacks use devices of four times the unit's W/L at four times its current, so they keep the
+8-bit's 128 uA and source impedance. The entries below were met on stand-alone decks of bias10
+with a lumped load of 1023 units on vcs and vcas (about 160 pF on vcs) and a 1 us supply ramp,
+before the whole-DAC start-up bench existed.
+
+vcas left behind by the 160 pF on vcs
+   With the 8-bit start-up device (an nfet diode from iref into vcas) and the first charger on
+   vcs, vcas sat between 0.13 and 0.5 V for 4 us at tt_1v80_27C. During that time the whole
+   40 uA of iref went through the filter into vcs, which rose to 1.43 V against 0.89 V in
+   operation. When vcas finally came up the array drew 11 mA, and the output was still more
+   than 1% off at the end of the 12 us run. A W 2 um, L 1 um diode in place of the W 0.42 um,
+   L 4 um one changed little. The cause is the filter current, which holds iref only about
+   0.2 V above the slowly charging vcs, so the diode can lift vcas to about vcs - 0.35 V at
+   most, where every cascode is barely on. In the 8-bit bias vcs charges in tens of
+   nanoseconds and iref is free to rise.
+
+   The start-up now watches the PMOS mirror instead. While the mirror carries no current a
+   weak nfet (Xpulldown) holds the node started low, and two pfets pull vcs and vcas up from
+   avdd. Once the sinks run, a copy of the mirror (Xsense) lifts started to within 20 to
+   60 mV of avdd and both pfets are off. A detector on vcs alone would also miss the dead
+   state in which vcs stands high with vcas at zero, which a slow supply ramp can leave. The
+   8-bit start-up diode was removed, so the vcas charger (Xcharge_cascode) is the one device
+   without which the bias never starts.
+
+Slow approach to the operating point
+   With Xsense at 16 uA, five times Xpulldown, the chargers let go at vcs = 0.69 V and the
+   output came within 1% 8.3 us after the supply's 90% point at tt_1v80_27C. The last part
+   of the approach has a time constant of the vcs load times the filter resistance plus
+   1/gm of the reference, about 160 pF x (4.6 kOhm + 4.7 kOhm) = 1.5 us. Xsense is now 8 uA,
+   two to three times Xpulldown over the corners, so the chargers let go about 0.1 V below
+   the operating point, and the filter is W 1.41 um instead of 0.35 um. The lumped deck then
+   settles in 5.2 to 5.3 us at all three corners. The filter still gives a corner near
+   1 MHz with the 160 pF, below the 8-bit's 4 MHz.
+
+Pull-down model failure at -40 C
+   A W 0.42 um, L 20 um nfet at ss_1v62_m40C made the operating point fail (every node NaN),
+   and the uic start of the transient stopped at its first time step. Two or four such devices
+   in series failed the same way. W 0.5 um, L 20 um and W 0.42 um, L 15 um solve, and
+   Xpulldown is W 0.5 um, L 20 um.

@@ -1,6 +1,7 @@
 """Settling time, line delays, held-line margin, falling-edge kick and midscale glitch area
 from the settling bench's waveforms."""
 
+import argparse
 import os
 import sys
 
@@ -8,8 +9,28 @@ import numpy as np
 
 SAMPLE_LEAD = 0.2e-9
 LINE_TYPES = ("t1", "t2", "t3")
-KICK_CODES = (0, 128, 255)
+BITS = 8
 LOAD = 50.0
+
+
+def kick_codes(bits=BITS):
+    """Held codes read for the falling-edge kick: zero, midscale and full scale."""
+    full = 2**bits - 1
+    return (0, (full + 1) // 2, full)
+
+
+KICK_CODES = kick_codes()
+
+
+def line_count(bits=BITS):
+    return 3 * (bits // 2)
+
+
+def line_type(line):
+    """t1, t2 or t3 of a decoded group. The 10-bit top lines (12 to 14) each pass a clocked
+    gate wired as a buffer, so their delays are kept apart as top.
+    """
+    return "top" if line >= 12 else LINE_TYPES[line % 3]
 
 
 class WaveformError(ValueError):
@@ -50,10 +71,12 @@ def sample(time, signal, at):
     return np.interp(at, time, signal)
 
 
-def line_states(code):
-    """Thermometer lines of a code: t1, t2, t3 of each group, least significant group first."""
+def line_states(code, bits=BITS):
+    """Thermometer lines of a code: t1, t2, t3 of each group, least significant group first.
+    The 10-bit top group is read in the fixed order (rand_en low).
+    """
     states = []
-    for group in range(4):
+    for group in range(bits // 2):
         value = (int(code) >> (2 * group)) & 3
         states += [value >= 1, value >= 2, value == 3]
     return np.array(states)
@@ -75,15 +98,15 @@ def settling_time(time, output, start, end, final, band):
     return t[last] + fraction * (t[last + 1] - t[last]) - start
 
 
-def held_margin(time, sel_p, sel_n, before, after, start, end):
+def held_margin(time, sel_p, sel_n, before, after, start, end, bits=BITS):
     """Least sel difference, signed by the line's state, over the lines that keep their state
     from code before to code after, within [start, end], or None if every line changes. It is
     the least absolute difference unless a held line crosses over, where it turns negative.
     """
-    keep = line_states(before) == line_states(after)
+    keep = line_states(before, bits) == line_states(after, bits)
     if not np.any(keep):
         return None
-    sign = np.where(line_states(after), 1.0, -1.0)
+    sign = np.where(line_states(after, bits), 1.0, -1.0)
     inside = (time >= start) & (time <= end)
     least = np.inf
     for line in np.nonzero(keep)[0]:
@@ -137,16 +160,19 @@ def glitch_area(time, vdiff, start, end, initial, final):
     return net, magnitude
 
 
-def analyse(time, clock, output, sel_p, sel_n):
+def analyse(time, clock, output, sel_p, sel_n, bits=BITS):
     """Each rising clock edge launches the code that the register captured. The settled value
     is the output 0.2 ns before the next rising edge, and the settling time runs from the
     clock's 50% point to the last exit from half an LSB around it, checked up to that instant.
     The kick is read only in periods that launch the code of the period before, so that no
     step's own settling is inside.
     """
+    count = line_count(bits)
+    full = 2**bits - 1
+    middle = (full + 1) // 2
     for name, lines in (("sel_p", sel_p), ("sel_n", sel_n)):
-        if np.shape(lines) != (12, len(time)):
-            raise WaveformError(f"{name}: expected 12 lines of {len(time)} points, got {np.shape(lines)}")
+        if np.shape(lines) != (count, len(time)):
+            raise WaveformError(f"{name}: expected {count} lines of {len(time)} points, got {np.shape(lines)}")
     vdd = np.max(clock)
     edges = crossings(time, clock, vdd / 2, rising=True)
     if len(edges) < 3:
@@ -154,21 +180,22 @@ def analyse(time, clock, output, sel_p, sel_n):
     settled = sample(time, output, edges - SAMPLE_LEAD)
     # settled[i] holds the code launched by edge i - 1
     low, high = np.min(settled), np.max(settled)
-    lsb = (high - low) / 255
+    lsb = (high - low) / full
     if not lsb > 0:
         raise WaveformError("output does not move")
     codes = np.rint((settled - low) / lsb).astype(int)
 
     steps = {"midscale": [], "full_scale": []}
-    line_delays = {f"{kind}_{edge}": [] for kind in LINE_TYPES for edge in ("rise", "fall")}
+    kinds = dict.fromkeys(line_type(line) for line in range(count))
+    line_delays = {f"{kind}_{edge}": [] for kind in kinds for edge in ("rise", "fall")}
     held = []
     falls = crossings(time, clock, vdd / 2, rising=False)
-    kicks = {code: [] for code in KICK_CODES}
+    kicks = {code: [] for code in kick_codes(bits)}
     glitches = {True: [], False: []}
     for i in range(1, len(edges) - 1):
         before, after = codes[i], codes[i + 1]
         start, end = edges[i], edges[i + 1] - SAMPLE_LEAD
-        margin = held_margin(time, sel_p, sel_n, before, after, start, end)
+        margin = held_margin(time, sel_p, sel_n, before, after, start, end, bits)
         if margin is not None:
             held.append(margin)
 
@@ -176,9 +203,9 @@ def analyse(time, clock, output, sel_p, sel_n):
             kicks[after].append(falling_kick(time, output, falls, start, edges[i + 1]))
 
         pair = {before, after}
-        if pair == {127, 128}:
+        if pair == {middle - 1, middle}:
             kind = "midscale"
-        elif pair == {0, 255}:
+        elif pair == {0, full}:
             kind = "full_scale"
         else:
             continue
@@ -189,13 +216,13 @@ def analyse(time, clock, output, sel_p, sel_n):
 
         if kind == "full_scale":
             rising = after > before
-            for line in range(12):
+            for line in range(count):
                 difference = sel_p[line] - sel_n[line]
                 cross = crossings(time, difference, 0.0, rising)
                 cross = cross[(cross > start) & (cross < end)]
                 if cross.size != 1:
                     raise WaveformError(f"line {line}: {cross.size} crossings after edge at {start:.3e} s")
-                name = f"{LINE_TYPES[line % 3]}_{'rise' if rising else 'fall'}"
+                name = f"{line_type(line)}_{'rise' if rising else 'fall'}"
                 line_delays[name].append(cross[0] - start)
 
     for kind, values in steps.items():
@@ -211,7 +238,8 @@ def analyse(time, clock, output, sel_p, sel_n):
             raise WaveformError(f"code {code}: no held period")
     for rising, values in glitches.items():
         if not values:
-            raise WaveformError(f"no {'127-to-128' if rising else '128-to-127'} step for the glitch area")
+            step = f"{middle - 1}-to-{middle}" if rising else f"{middle}-to-{middle - 1}"
+            raise WaveformError(f"no {step} step for the glitch area")
 
     figures = {
         "midscale_ns": max(steps["midscale"]) * 1e9,
@@ -234,12 +262,14 @@ def analyse(time, clock, output, sel_p, sel_n):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "settling.txt")
-    # time, clk, idiff, then sel_p0 sel_n0 .. sel_p11 sel_n11
-    time, vectors = read_wrdata(path, 26)
-    figures = analyse(time, vectors[0], vectors[1], vectors[2::2], vectors[3::2])
+    parser = argparse.ArgumentParser(description="Figures of the settling bench's waveforms")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--bits", type=int, choices=(8, 10), default=BITS)
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    path = os.path.join(options.folder, "settling.txt")
+    # time, clk, idiff, then sel_p0 sel_n0 and on, one pair a line
+    time, vectors = read_wrdata(path, 2 + 2 * line_count(options.bits))
+    figures = analyse(time, vectors[0], vectors[1], vectors[2::2], vectors[3::2], options.bits)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -12,41 +12,43 @@ TAU = 0.2e-9
 CODES = [0, 0, 127, 128, 128, 127, 128, 0, 255, 255, 0, 255]
 
 
-def thermometer(code):
+def thermometer(code, bits=8):
     lines = []
-    for group in range(4):
+    for group in range(bits // 2):
         value = (code >> (2 * group)) & 3
         lines += [value >= 1, value >= 2, value == 3]
     return np.array(lines, dtype=float)
 
 
 def waveform(tau_of_step=lambda before, after: TAU, line_delay=0.3e-9, tail=None, dips=None,
-             codes=CODES, bumps=()):
+             codes=CODES, bumps=(), bits=8, lsb=LSB):
     """Clock rising at (j + 0.5) T, output an exponential after each edge. line_delay is one
     delay for every line or a mapping from (line type, "rise" or "fall") to a delay. dips maps
     (edge index, line) to the sel difference that a held line falls to 0.5 ns after that edge.
     bumps are (time, height, width) added to the output, flat-topped over width with 0.1 ns
     ramps on either side.
     """
+    count = settling.line_count(bits)
     if not isinstance(line_delay, dict):
-        line_delay = {(kind, edge): line_delay for kind in settling.LINE_TYPES for edge in ("rise", "fall")}
+        kinds = {settling.line_type(line) for line in range(count)}
+        line_delay = {(kind, edge): line_delay for kind in kinds for edge in ("rise", "fall")}
     time = np.arange(0, (len(codes) + 1) * PERIOD, 2e-12)
     # Round each edge onto its sample, so that the clock crosses half a sample ahead of the
     # output's step and the kick, read up to the crossing, sees none of it.
     phase = np.mod(time + 1e-16, PERIOD)
     clock = np.where(phase >= PERIOD / 2, 1.8, 0.0)
     output = np.full_like(time, 0.0)
-    sel_p = np.zeros((12, time.size))
+    sel_p = np.zeros((count, time.size))
     previous = 0
     for j, code in enumerate(codes):
         edge = (j + 0.5) * PERIOD
         after = time >= edge
         tau = tau_of_step(previous, code)
-        output[after] = code * LSB + (previous - code) * LSB * np.exp(-(time[after] - edge) / tau)
-        old, new = thermometer(previous), thermometer(code)
-        for line in range(12):
+        output[after] = code * lsb + (previous - code) * lsb * np.exp(-(time[after] - edge) / tau)
+        old, new = thermometer(previous, bits), thermometer(code, bits)
+        for line in range(count):
             sense = "rise" if new[line] > old[line] else "fall"
-            switched = time >= edge + line_delay[(settling.LINE_TYPES[line % 3], sense)]
+            switched = time >= edge + line_delay[(settling.line_type(line), sense)]
             sel_p[line, after & switched] = new[line]
             sel_p[line, after & ~switched] = old[line]
         previous = code
@@ -298,3 +300,94 @@ def test_glitch_needs_both_directions():
     codes = [0, 0, 127, 128, 128, 0, 127, 128, 0, 255, 255, 0, 255]
     with pytest.raises(settling.WaveformError, match="128-to-127"):
         settling.analyse(*waveform(codes=codes))
+
+
+# The 10-bit bench: 1 LSB is 2 uA, and the top lines 12 to 14 have their own delays.
+LSB10 = 2e-6
+CODES10 = [0, 0, 511, 512, 512, 511, 512, 0, 1023, 1023, 0, 1023]
+HELD10 = {0: 1, 512: 4, 1023: 9}
+
+
+def waveform10(**options):
+    return waveform(codes=CODES10, bits=10, lsb=LSB10, **options)
+
+
+def analyse10(time, clock, output, sel_p, sel_n):
+    return settling.analyse(time, clock, output, sel_p, sel_n, bits=10)
+
+
+def test_known_exponential_10bit():
+    figures = analyse10(*waveform10())
+    assert figures["midscale_ns"] == pytest.approx(expected(511, 512) * 1e9, abs=0.01)
+    assert figures["full_scale_ns"] == pytest.approx(expected(0, 1023) * 1e9, abs=0.01)
+
+
+def test_factor_of_two_is_seen_10bit():
+    slow = analyse10(*waveform10(tau_of_step=lambda before, after: 2 * TAU))
+    assert slow["full_scale_ns"] == pytest.approx(2 * expected(0, 1023) * 1e9, abs=0.02)
+
+
+def test_kick_codes_10bit():
+    assert settling.kick_codes(10) == (0, 512, 1023)
+    assert settling.kick_codes(8) == settling.KICK_CODES == (0, 128, 255)
+
+
+@pytest.mark.parametrize("heights", list(itertools.permutations([0.4e-6, -0.9e-6, 1.7e-6])))
+def test_worst_kick_whichever_code_10bit(heights):
+    bumps = [after_fall(HELD10[code], height) for code, height in zip(settling.kick_codes(10), heights)]
+    figures = analyse10(*waveform10(bumps=bumps))
+    for code, height in zip(settling.kick_codes(10), heights):
+        assert figures[f"kick_{code}_ua"] == pytest.approx(abs(height) * 1e6, abs=0.005)
+    assert figures["kick_ua"] == pytest.approx(1.7, abs=0.005)
+    assert "kick_128_ua" not in figures
+
+
+def test_top_line_delays_apart_10bit():
+    delays = dict(DELAYS)
+    delays[("top", "rise")], delays[("top", "fall")] = 0.52e-9, 0.29e-9
+    figures = analyse10(*waveform10(line_delay=delays))
+    for (kind, edge), value in delays.items():
+        assert figures[f"delay_{kind}_{edge}_ns"] == pytest.approx(value * 1e9, abs=0.003)
+    assert figures["line_skew_ps"] == pytest.approx(230, abs=3)
+
+
+# CODES10 steps 511 to 512 at edge 3: lines 12 (held on) and 14 (held off) keep their state
+@pytest.mark.parametrize("dips", [{(3, 12): 0.15}, {(3, 14): -0.15}])
+def test_hazard_on_top_line_10bit(dips):
+    figures = analyse10(*waveform10(dips=dips))
+    assert figures["hazard_v"] == pytest.approx(0.15, abs=0.002)
+
+
+def test_missing_top_line_fails_10bit():
+    time, clock, output, sel_p, sel_n = waveform10()
+    with pytest.raises(settling.WaveformError):
+        analyse10(time, clock, output, sel_p[:12], sel_n[:12])
+
+
+def test_8bit_codes_fail_as_10bit():
+    time, clock, output, sel_p, sel_n = waveform(bits=10)
+    with pytest.raises(settling.WaveformError):
+        analyse10(time, clock, output, sel_p, sel_n)
+
+
+def write_waveforms(path, time, clock, output, sel_p, sel_n):
+    vectors = [clock, output]
+    for line in range(len(sel_p)):
+        vectors += [sel_p[line], sel_n[line]]
+    np.savetxt(path / "settling.txt", np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_round_trip_through_file_10bit(tmp_path, capsys):
+    write_waveforms(tmp_path, *waveform10())
+    assert settling.main([str(tmp_path), "--bits", "10"]) == 0
+    printed = capsys.readouterr().out
+    assert "kick_1023_ua = " in printed and "delay_top_rise_ns = " in printed
+
+
+def test_width_must_match_file(tmp_path):
+    write_waveforms(tmp_path, *waveform10())
+    with pytest.raises(settling.WaveformError):
+        settling.main([str(tmp_path)])
+    write_waveforms(tmp_path, *waveform())
+    with pytest.raises(settling.WaveformError):
+        settling.main([str(tmp_path), "--bits", "10"])
