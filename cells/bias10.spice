@@ -116,6 +116,19 @@ Xtdiode_buffer vtail_buffer vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=2 l
 
 * decoupling
 Xdcs avss vcs avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
+* vcas holds 20 pF more. Every xk dips by about 70 mV at a full-scale edge, the dip reaches vcas
+* through 1023 cascode gate-drain capacitances, and without them vcas dipped 7 mV and pulled
+* the cascodes' sources after it.
+Xdcas_wide1 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide2 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide3 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide4 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide5 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide6 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide7 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide8 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide9 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
+Xdcas_wide10 avss vcas avss avss sky130_fd_pr__nfet_01v8 w=47 l=5 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 2 pF, short channel for a fast charge
 Xdcas avss vcas avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 Xdtail avss vtail avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
 Xdtail_buffer avss vtail_buffer avss avss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decoupling
