@@ -29,12 +29,16 @@ pytest: requirements
 	$(PYTHON) .ci/phase_times.py pytest --started $$started; \
 	exit $$status
 
-# every configuration runs, and the target fails if any of them did
+# Every configuration runs, and the target fails if any of them did. A whole 10-bit DAC run
+# takes about 2.7 GB, so the 10-bit configuration runs six benches at a time, which stays
+# within the 24 GB of the design machines; the others take every core.
+JOBS10 ?= 6
 signoff: gds flow requirements
 	status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); started=$$(date +%s.%N); \
-		$(VENV_PATH) signoff run $$config || status=1; \
+		case $$name in gasket_steer10) jobs="-j $(JOBS10)";; *) jobs="";; esac; \
+		$(VENV_PATH) signoff run $$config $$jobs || status=1; \
 		$(PYTHON) .ci/phase_times.py $$name --started $$started --report build/signoff/$$name/report.json || status=1; \
 	done; \
 	exit $$status
@@ -143,8 +147,10 @@ build/plots/settling.log: | gds requirements
 	mv $@.part $@
 
 # Every code of the 10-bit DAC at tt_1v80_27C, outside CI: the codes split into runs of
-# consecutive codes side by side, each a dac10 run of its own list (about 35 minutes on eight
-# cores for 1024 codes). EVERY_CODE10_RAND_EN=1 runs them with the rotation on.
+# consecutive codes side by side, each a dac10 run of its own list (about 4 CPU hours for
+# 1024 codes). EVERY_CODE10_RAND_EN=1 runs them with the rotation on.
+# Each run takes about 2.7 GB, so six run at a time within the 24 GB of the design machines.
+EVERY_CODE10_JOBS ?= 6
 EVERY_CODE10_RAND_EN ?= 0
 EVERY_CODE10_CODES ?= 1024
 EVERY_CODE10_PARTS ?= 8
@@ -156,7 +162,7 @@ EVERY_CODE10_SETTINGS = EVERY_CODE10_RAND_EN=$(EVERY_CODE10_RAND_EN) EVERY_CODE1
 
 .PHONY: every-code10
 every-code10: | requirements
-	$(MAKE) -j $(EVERY_CODE10_PARTS) $(EVERY_CODE10_SETTINGS) $(addsuffix .log,$(EVERY_CODE10_RUNS))
+	$(MAKE) -j $(EVERY_CODE10_JOBS) $(EVERY_CODE10_SETTINGS) $(addsuffix .log,$(EVERY_CODE10_RUNS))
 	$(PYTHON) doc/every_code10.py $(EVERY_CODE10_RUNS) --codes $(EVERY_CODE10_CODES) \
 		--rand-en $(EVERY_CODE10_RAND_EN) --out $(EVERY_CODE10_RECORD) \
 		--command "make every-code10 $(EVERY_CODE10_SETTINGS)"
