@@ -12,7 +12,7 @@ iref avdd iref 40u
 vclk clk 0 pulse(0 {vdd} 0.15n 100p 100p {per/2-100p} {per})
 
 * Fixed order. The rotator is held in reset through the operating point and released
-* while the clock is high, well clear of the falling edge where its flip-flops clock.
+* while the clock is high, a nanosecond after the rising edge where its flip-flops clock.
 vrand rand 0 0
 vrst rst 0 pwl(0 0 1.2n 0 1.3n {vdd})
 

@@ -490,8 +490,10 @@ Open items
 Every row of the specification is met except the 400 MS/s stretch row settling_400, which
 gates nothing: the avdd/4 stages of commit 840d3ba (design notes, "Every stage at avdd/4")
 slowed its full-scale step from 1.19 ns (commit adc20bd) to 1.44 ns, against 1.25 ns.
-``signoff/pending`` lists that stretch row and the cells and faults of the 10-bit version,
-which are not built yet. The model meets the transistor tones within 1.1 dB of SFDR at the three
+``signoff/pending`` lists that stretch row and the 10-bit version's open items: its
+full-scale settling row, missed (3.00 to 3.10 ns against 2.5 ns, README, "The 10-bit
+version"), and its model rows, drawn array and their faults, not built yet. This datasheet
+covers the 8-bit DAC; the 10-bit version's datasheet comes with its model and drawn array. The model meets the transistor tones within 1.1 dB of SFDR at the three
 corners and four mismatch samples, but it does not yet carry the transistors' H5 at 19.53 MHz
 and H3 at 89.84 MHz, which come from the shape of each line's current step (Spectra). Within a
 mismatch sample the model's segment currents are another draw than its timing.

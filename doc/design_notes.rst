@@ -873,3 +873,41 @@ Pull-down model failure at -40 C
    and the uic start of the transient stopped at its first time step. Two or four such devices
    in series failed the same way. W 0.5 um, L 20 um and W 0.42 um, L 15 um solve, and
    Xpulldown is W 0.5 um, L 20 um.
+
+10-bit settling
+---------------
+
+Full-scale settling of 3.1 ns against 2.5 ns
+   The first whole 10-bit DAC on commit cb0e444 settled the 511-to-512 step in 2.50, 2.40 and
+   2.59 ns and the 0-to-1023 step in 3.11, 3.21 and 3.63 ns at tt_1v80_27C, ss_1v62_m40C and
+   ff_1v98_85C (``signoff sim signoff/gasket_steer10.toml settling10 --corner CORNER``), where
+   the 8-bit DAC settles its full-scale step in 1.46 to 1.50 ns to its own band of 4 uA. The
+   10-bit band is 2 uA of a 4.09 mA step. A deck of unit_array10 and bias10 alone, each sel pair
+   driven by the waveforms of line 12 recorded in the tt run, settled in 2.99 ns, so the array
+   and its bias set the tail, not the register or decoder. In it every xk dips by about 70 mV
+   while its sel pair crosses and is charged back by its switch with a time constant near
+   0.2 ns. Each 256-unit xk carries about 1.1 pF, 700 fF of it the estimated track of a 32 x 32
+   array, against the 350 fF of the 8-bit's extracted 64-unit segment. The dip also reaches
+   vcas through 1023 cascode gate-drain capacitances (7 mV), and the cascodes' sources follow
+   it. 20 pF more on vcas and a cascode of half the width brought midscale settling to 2.30 to
+   2.49 ns at the three corners, and full-scale settling to 3.00 to 3.10 ns, which stays
+   missed (doc/attempts, settling10_full_scale-1.md to -3.md).
+
+Keep-alives in the buffer cascodes raise the kick
+   A 6 uA keep-alive on each cascode source of cml_buffer, meant to stop the high sel net's
+   slow creep of 0.7 mV, took the falling-edge kick at code 0 from 0.64 to 8.85 uA at
+   tt_1v80_27C. With its cascode conducting, the off side passes the clocked gate's handover to
+   the sel net. The keep-alives were removed, and cml_buffer, which the 8-bit DAC shares, is
+   unchanged.
+
+10-bit benches
+--------------
+
+Eight whole 10-bit runs do not fit in memory
+   Each ngspice run of the whole 10-bit DAC takes about 2.7 GB, and a rotator bench, with the
+   rotator's 154 standard cells and three latches, about 1.2 GB, so the memory follows the count
+   of transistor instances more than the run's length. With
+   the eight runs of the every-code target side by side and four benches of a signoff run, the
+   kernel killed three of the every-code runs (ngspice exited with -9) on a machine of 24 GB.
+   The every-code target and the 10-bit configuration in ``make signoff`` now run six benches
+   at a time.

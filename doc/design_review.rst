@@ -313,7 +313,8 @@ last column from the runs that it names.
      - tests/test_spice_netlist.py (node count of every instance, a flip-flop's Q on its Q
        port, an unknown cell fails); the flow rows (flow_drc, flow_setup_slow, flow_hold_slow,
        flow_setup_fast, flow_hold_fast); rotator_function (rotator_errors), rotator_setup and rotator_hold at
-       every corner; the logic rows; function10, once built
+       every corner; the logic rows; function10 and rotation10 at every corner, with the
+       converted netlist inside the whole 10-bit DAC
    * - D2
      - The slave's falling-edge handover reaches the output near 3.2 ns, about 2.7 uA at codes 0
        and 255 in the 8-bit DAC, against the 10-bit band of 2 uA.
@@ -325,27 +326,44 @@ last column from the runs that it names.
        Ip - In from the falling edge to the end of the period at held codes 0, 128 and 255,
        which was 0.4, 1.3 and 0.4 uA at code 0 before and is 0.59, 0.72 and 0.68 uA at
        tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C now (``signoff sim signoff/gasket_steer.toml
-       settling --corner CORNER`` on 840d3ba). Until kick10 is built, the 10-bit
-       settling budget takes its kick from this row. The 10-bit DAC is not built yet.
-     - the kick row, at most 1 uA at every corner; kick10 and settling10, once built;
-       gasket_steer10 stands in ``signoff/pending``
+       settling --corner CORNER`` on 840d3ba). The 10-bit DAC shares the cells, and its
+       settling10 bench gives 0.630, 0.804 and 0.684 uA at held codes 0, 512 and 1023
+       (``signoff run signoff/gasket_steer10.toml`` on 8b7c16a). The full-scale settling of
+       the 10-bit DAC still misses 2.5 ns, for a reason of its own (design notes, "Full-scale
+       settling of 3.1 ns against 2.5 ns").
+     - the kick row, at most 1 uA at every corner; kick10, at most 1 uA at every corner;
+       settling10_midscale; settling10_full_scale stands in ``signoff/pending`` after three
+       recorded attempts
    * - D3
      - Every code in both rand_en states takes about 8 hours a corner, and the plan's CPU
        budget undercounted the model and the start-up run.
      - CI cannot finish
-     - A covering sequence of about 100 cycles in CI, the every-code run and the other
-       mismatch samples as recorded make targets. Not built yet.
-     - dac10 and the CPU table, once built; gasket_steer10 stands in ``signoff/pending``
+     - A covering sequence in CI and the every-code run as a recorded make target. The dac10
+       bench runs 75 cycles: full-scale toggles, every change of the top group while the lower
+       groups walk every kind of group step, the midscale carry, and 43 cycles with rand_en
+       high in which every change of the top group meets each pointer value. It gives 0 code
+       errors and 0 rotation errors at the three corners in 29 to 33 minutes of wall time a corner on
+       a shared machine (same run). ``make every-code10`` runs all 1024 codes in eight runs outside CI
+       (doc/every_code10.rst). The README gives the CPU of each bench and the whole CI time.
+     - function10 and rotation10 at every corner; the every-code record; the CPU table in the
+       README
    * - D4
      - A unit sigma read from 30 samples scatters by 13%, so unit_matching10 at 0.7% fails a
        right unit about one seed in nine.
      - a row that fails by chance
-     - 200 samples. Not built yet.
-     - unit_matching10, once built; unit_source10 stands in ``signoff/pending``
+     - 200 samples at ss_1v62_m40C, with the bias's own mismatch in each sample. They give
+       0.454% against 0.7% (same run), where the plan expected 0.61%.
+     - unit_matching10
    * - D5
      - vcs drives about 160 pF in the 10-bit array, so the 40 uA reference needs about 4 us to
        charge it, beyond the 8-bit start-up run.
      - startup10 cannot pass as sized
-     - A charging path in bias10 that is off in operation, and a run sized for the load. Not
-       built yet.
-     - startup10, once built; bias10 stands in ``signoff/pending``
+     - A start-up path in bias10 that watches the PMOS mirror: while the mirror is dead a weak
+       pull-down holds a sense node low and two pfets charge vcs and vcas from avdd; once the
+       mirror runs, a copy of it lifts the node and both pfets sit at Vgs near zero (design
+       notes, "vcas left behind by the 160 pF on vcs"). The row vcs_charger_off10 holds the
+       charger's |Vth| - |Vgs| at 0.1 V or more (0.840 to 1.078 V over the three corners). The start-up run
+       lasts 12 us from a dead supply with a 1 us ramp, and the output is within 1% of its
+       settled value 4.98 to 5.27 us after the supply's 90% point at the three corners (same
+       run).
+     - startup10 and startup_final_value10 at every corner, vcs_charger_off10

@@ -95,7 +95,8 @@ Both configurations end in SIGNOFF PASS in that run and all five planted faults 
 Every row of the 8-bit DAC is met except the 400 MS/s stretch row settling_400, which the
 specification does not require: the avdd/4 stages of commit 840d3ba slowed the full-scale step
 at 400 MS/s from 1.19 to 1.44 ns (datasheet, "Open items"). `signoff/pending` lists that
-stretch row and every cell, row and fault of the 10-bit version that is not built yet. The whole
+stretch row, the 10-bit full-scale settling row, which is missed, and every row and fault of the
+10-bit version that is not built yet (its model rows and its drawn array). The whole
 of `.ci/run` took 25.5 minutes (1,531 s) on eight cores: pytest 27 s, signoff/unit_array.toml 12 s, and
 signoff/gasket_steer.toml 1,480 s, of which the specification rows took 1,189 s and the planted
 faults 291 s (the faults run after the rows, and the rows alongside the other checks, as
@@ -114,8 +115,7 @@ rotator's logic fault caught and kick_ua at most 0.72 uA at every corner. It too
 rest being the array's GDS and the rotator's flow. The 8-bit checks are the same as in the
 third run and took 1.4 times as long, and pytest 1.7 times, so that run's machine was slower;
 the 10-bit configuration adds about 12 minutes, most of it the rotator bench at ss_1v62_m40C.
-SIGNOFF PASS on signoff/gasket_steer10.toml covers only what it holds, the rotator: the 10-bit
-DAC is not signed off while its cells and rows stand in `signoff/pending`. The last whole run,
+SIGNOFF PASS on signoff/gasket_steer10.toml then covered only what it held, the rotator. A whole run,
 on commit d2ddca9, which adds the extracted wire capacitance to the rotator bench and checks the
 flow's DRC count against the router's metrics, ended the same way, SIGNOFF PASS for all three
 configurations with every fault caught and kick_ua at most 0.72 uA, and took 51.2 minutes
@@ -135,7 +135,82 @@ gates and the twelve buffers in cml_decoder. The buffers keep the latches' clock
 handovers off the sel nets, and their output cascodes keep the inputs' gate-drain capacitance
 off them. vcas comes from sixteen parallel stacks so that switching activity does not move it.
 
-## The 10-bit groundwork
+## The 10-bit version
+
+gasket_steer10 is the same DAC with two more bits and a randomized switching order for its top
+segment. It keeps the output (2.046 mA full scale into the same two 50 ohm loads), the supply,
+the rate, the CML cells of the register and decoder and the bias scheme, with a unit of 2 uA.
+The word is split into five 2-bit groups of weight 1, 4, 16, 64 and 256 units, 1023 units in
+fifteen segments. The top group's value v = 2*d9 + d8 turns on v of the three 256-unit
+segments, and which ones is chosen anew every sample by the rotator, a small synthesized block
+ahead of the register. Everything is on transistors: the rotator is the stock OpenROAD flow's
+routed netlist on the kit's standard-cell SPICE, the rest is hand-written SPICE.
+
+```
+ d9 d8 (CMOS) --> msb_rotator --m2 m1 m0--+
+ rst_n, rand_en -----^      ^             |
+ d7..d0 (CMOS) -------------|-------------+--> cml_register10 --q x11, ck/ckb--> cml_decoder10 --sel x15--> unit_array10 --> outp, outn
+ clk (CMOS) ----------------+---------------------^     ^                            ^                          ^
+                                                        +---- vtail, vload ----------+------- bias10 ---- vcs, vcas
+ iref (40 uA) ----------------------------------------------------------------------------------^
+```
+
+cml_register10 holds eleven masters, for d7..d0 and the rotated top lines m2..m0. cml_decoder10
+decodes groups 0 to 3 in twelve clocked gates as the 8-bit decoder does, and passes each top
+line through one clocked gate wired as a buffer (a = b), so every line has one clocked gate and
+one cml_buffer between master and switch. unit_array10 (cells/unit_array10.spice, written by
+cells/unit_array10.py) holds 1023 unit_source10 instances of W 2 um, L 14 um with a cascode of
+W 1 um, L 0.5 um, fifteen switch pairs of 0.42 to 60 um and dummies that pad every sel net to
+the 60 um load, with estimated wire capacitance for a 32 x 32 array, since the array is not
+drawn yet. bias10 takes its reference from twenty units, and a start-up path that watches the
+PMOS mirror charges vcs and vcas and is off in operation. cml_latch, cml_gate, cml_buffer and
+ota5 are the 8-bit DAC's cells.
+
+Every figure below is from `signoff run signoff/gasket_steer10.toml -j 4` on commit
+8b7c16a, at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, on the schematic with the array's
+estimated wire loads. The rows are the project's own, set from the architecture's 10-bit
+budget.
+
+| Row | Limit | Result (worst corner) | Range over corners |
+|---|---|---|---|
+| function10: code errors of the covering sequence, both rand_en states | 0 | 0 | 0 at every corner |
+| rotation10: cycles whose top sel lines differ from the rotation model | 0 | 0 | 0 at every corner |
+| full_scale10 | 1.882 to 2.210 mA | 2.0459 mA (ss_1v62_m40C) | 2.0459 to 2.0468 mA |
+| decoder_swing10, 30 sel nets | 0.3 to 0.6 V | 0.423 V (ss_1v62_m40C) | 0.423 to 0.487 V |
+| power10 at 200 MS/s | 20 mW at tt | 18.55 mW | tt only (16.36 mW at ss, 20.87 mW at ff) |
+| settling10_midscale, 511 to 512 and back | 2.5 ns | 2.493 ns (ff_1v98_85C) | 2.299 to 2.493 ns |
+| settling10_full_scale, 0 to 1023 and back | 2.5 ns | 3.098 ns (ss_1v62_m40C), missed | 2.998 to 3.098 ns |
+| kick10, held codes 0, 512 and 1023 | 1 uA | 0.804 uA (ss_1v62_m40C) | 0.630 to 0.804 uA |
+| line_skew10, full-scale steps | 40 ps | 17.4 ps (ff_1v98_85C) | 14.4 to 17.4 ps |
+| cascode_margin10 | above 0 V | 0.217 V (ss_1v62_m40C) | 0.217 to 0.512 V |
+| stage_swing10, masters, clocked gates and buffers | 0.3 to 0.6 V | 0.379 and 0.518 V (ss_1v62_m40C, ff_1v98_85C) | 0.379 to 0.518 V |
+| stage_triode_margin10, every kind of stage | above 0 V | 0.124 V (ss_1v62_m40C) | 0.124 to 0.191 V |
+| replica_phase_margin10 | 45 deg | 85.1 deg (ff_1v98_85C) | 85.1 to 86.6 deg |
+| load_triode_margin10 | above 0 V | 0.124 V (ss_1v62_m40C) | 0.124 to 0.191 V |
+| startup10, about 160 pF on vcs | 10 us | 5.27 us (ff_1v98_85C) | 4.98 to 5.27 us |
+| startup_final_value10 | 0.99 to 1.01 | 1.000 | 0.99996 to 0.99999 |
+| unit_matching10, 200 samples | sigma/mean 0.7% at ss | 0.454% | ss only |
+| vcs_charger_off10, the charger's \|Vth\| - \|Vgs\| | at least 0.1 V | 0.840 V (ff_1v98_85C) | 0.840 to 1.078 V |
+| rotator_logic, rotator_reset, lfsr_period, the flow and rotator rows | as in "The rotator" below | met | every corner |
+
+The full-scale settling row is missed and stands in `signoff/pending` after three recorded
+attempts (doc/attempts/settling10_full_scale-1.md to -3.md). The error of the 0-to-1023 step
+still decays with a time constant near 0.6 ns after 2.5 ns, where it is 4 uA at tt_1v80_27C: each
+256-unit xk dips by about 70 mV while its sel pair crosses and carries about 1.1 pF, 700 fF of
+it the estimated track (design notes, "Full-scale settling of 3.1 ns against 2.5 ns"). The
+midscale step, which moves the most lines in both directions, settles in time at every corner.
+The model rows (dnl10, inl10, sfdr10_19mhz, agreement10) and the drawn array are not built yet
+and stand in `signoff/pending`, so the 10-bit configuration ends in SIGNOFF OPEN.
+
+The dac10 bench runs a covering sequence of 75 cycles: five full-scale toggles, every change of
+the top group with the lower groups walking every kind of group step, the midscale carry, then
+43 cycles with rand_en high chosen so that every change of the top group meets each of the three
+pointer values, and a return to the fixed order before the endpoints. It compares every settled
+code with its ideal and every cycle's sel_p12..sel_p14 with the rotation of model/rotator.py.
+`make every-code10` runs all 1024 codes in eight runs of consecutive codes, outside CI, and
+writes its record to doc/every_code10.rst.
+
+### The rotator
 
 The 10-bit version switches its top segment, three lines of 256 units, in a randomized order
 set by the rotator, rtl/msb_rotator.sv, a small synthesized block ahead of the input register.
@@ -146,12 +221,8 @@ and p = 0. The pointer moves on the rising edge of clk, while the register's mas
 not on the falling edge that the architecture gives: the stock flow could not close the half
 period at the slow corner (doc/design_notes.rst, "Pointer on the falling edge").
 
-signoff/gasket_steer10.toml holds what is built of the 10-bit version. Its cells, its
-transistor rows, its model and its drawn array are not built yet, and each stands in
-`signoff/pending` under a key of its own. Those keys carry no rows, so signoff judges only the
-rotator's rows and the configuration ends in SIGNOFF PASS, which signs off the rotator and not
-the 10-bit DAC. The logic and flow benches are command benches with no corners, the rotator
-bench runs at every corner.
+The logic and flow benches are command benches with no corners, the rotator bench runs at
+every corner.
 
 | Row | Limit | Figure | Run |
 | --- | --- | --- | --- |
@@ -228,7 +299,8 @@ missing or if a row missed its limit. It is a quick look and not a sign-off, sin
 corner and none of the model rows.
 
 `make test` runs pytest and then the whole sign-off, every bench at every corner with the
-planted faults, which took 51.2 minutes on eight cores in the whole CI run on commit d2ddca9. Both need the `signoff` command,
+planted faults, which took 51.2 minutes on eight cores in the whole CI run on commit d2ddca9,
+before the 10-bit DAC's benches. Both need the `signoff` command,
 the sign-off tool installed on the design machines (`signoff help` describes it). The last line
 of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
@@ -236,7 +308,8 @@ everything that failed is listed in `signoff/pending`.
 | Command | Does |
 |---|---|
 | `make typical` | builds the array's GDS, then runs the dac and settling benches at tt_1v80_27C, two at a time, into build/typical and prints their main figures |
-| `make signoff` | builds the array's GDS and the routed rotator, then `signoff run` on signoff/unit_array.toml, signoff/gasket_steer.toml and signoff/gasket_steer10.toml, every bench at every corner and the planted faults |
+| `make signoff` | builds the array's GDS and the routed rotator, then `signoff run` on signoff/unit_array.toml, signoff/gasket_steer.toml and signoff/gasket_steer10.toml, every bench at every corner and the planted faults; the 10-bit configuration runs six benches at a time (JOBS10), since a whole 10-bit DAC run takes about 2.7 GB |
+| `make every-code10` | every code of the 10-bit DAC at tt_1v80_27C in eight runs, six at a time, outside CI, and its record doc/every_code10.rst (EVERY_CODE10_RAND_EN=1 for the rotation on) |
 | `make test` | `make requirements`, then `make pytest`, then `make signoff` |
 | `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, pytest) into it, again only when requirements.txt has changed |
 | `make pytest` | pytest on the project's own Python, from build/venv |
@@ -275,8 +348,8 @@ calls `make test` and ends with the phase times again.
 
 | Path | Holds |
 |---|---|
-| cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_buffer, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer |
-| benches/ | ngspice testbenches (dac, settling, steps, replica_loop, startup, unit_match, array_full_scale, rotator) and the scripts of the command benches (dac, model, model_static, agreement, tone, full_scale, and for the 10-bit version logic, flow and rotator) |
+| cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_buffer, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer; for the 10-bit version unit_source10, unit_array10 (written by unit_array10.py), cml_register10, cml_decoder10, bias10 and the top gasket_steer10 |
+| benches/ | ngspice testbenches (dac, settling, steps, replica_loop, startup, unit_match, array_full_scale, rotator, and for the 10-bit version settling10, replica_loop10, startup10 and unit_match10, with the fixture dac10_fixture.spice) and the scripts of the command benches (dac, which also runs dac10 and dac10_codes with --bits 10, model, model_static, agreement, tone, full_scale, and for the 10-bit version logic, flow and rotator) |
 | model/ | the static DAC model (segment currents, transfer curve), its dynamic part (output admittance, line delays, step shapes, noise), the DNL and INL, settling and SFDR extractors, and the 10-bit version's LFSR and rotation (rotator.py) |
 | layout/ | unit_array.py, the klayout.db script that draws the array |
 | rtl/ | msb_rotator.sv, the 10-bit version's rotator in SystemVerilog, with its self-checking Icarus bench and its reset bench |
