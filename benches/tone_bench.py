@@ -1,6 +1,5 @@
 """Tone bench: a coherent full-scale sine through the whole DAC, its output record and SFDR."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from agreement_bench import data_sources  # noqa: E402
-from dac_bench import BenchError, command, environment, run  # noqa: E402
+from dac_bench import BenchError, command, environment, run, whole  # noqa: E402
 from model import spectrum, static  # noqa: E402
 
 PERIOD = 5e-9
@@ -22,22 +21,6 @@ MAX_STEP = "20p"
 
 RAW = "tone_raw.txt"
 RECORD = "tone_record.txt"
-
-
-def parameter(name, default=None):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        if default is None:
-            raise BenchError(f"no {name}: pass --at {name}=N")
-        return default
-    # signoff passes every --at value as a float, so 25 arrives as 25.0
-    try:
-        number = float(value)
-    except ValueError:
-        number = float("nan")
-    if not number.is_integer():
-        raise BenchError(f"{name} = {value!r} is not a whole number")
-    return int(number)
 
 
 def sequence(codes, lead=LEAD):
@@ -105,7 +88,7 @@ def read_raw(path):
 
 
 def main():
-    cycles, samples = parameter("cycles"), parameter("samples", SAMPLES)
+    cycles, samples = whole("cycles"), whole("samples", SAMPLES)
     try:
         codes = static.tone_codes(cycles, samples)
     except static.ModelError as error:
