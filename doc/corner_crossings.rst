@@ -8,6 +8,48 @@ signoff/gasket_steer.toml BENCH --corner CORNER --at PARAMETER=VALUE``. The dac 
 the register, the decoder and the array, steps and settling cover the whole signal path, and
 replica_loop covers the bias block and ota5.
 
+The 10-bit DAC
+--------------
+
+These runs were made on the 10-bit cells of commit 8b7c16a, on the schematic with the
+array's estimated wire loads. settling10 covers the rotator, the register, the decoder, the
+array and the bias on the whole signal path, and replica_loop10 covers bias10 and ota5. Each
+crossing was one ``signoff sim signoff/gasket_steer10.toml settling10 replica_loop10 --corner
+CORNER --at PARAMETER=VALUE -j 1`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settling10 (midscale / full scale, line skew, hazard_v, kick)
+     - replica_loop10 (phase margin, load triode margin)
+   * - ss, 1.98 V, -40 C (``--corner ss_1v62_m40C --at vdd=1.98``)
+     - 2.27 / 3.00 ns, 15.4 ps, 0.492 V, 0.88 uA
+     - 81.8 deg, 0.050 V
+   * - ss, 1.62 V, 85 C (``--corner ss_1v62_m40C --at temp=85``)
+     - 2.58 / 4.03 ns, 14.4 ps, 0.410 V, 1.19 uA
+     - 90.1 deg, 0.277 V
+   * - ff, 1.62 V, 85 C (``--corner ff_1v98_85C --at vdd=1.62``)
+     - 2.49 / 3.89 ns, 16.9 ps, 0.402 V, 1.34 uA
+     - 88.4 deg, 0.269 V
+   * - ff, 1.98 V, -40 C (``--corner ff_1v98_85C --at temp=-40``)
+     - not measured: the operating point did not finish (dynamic gmin stepping failed, and true gmin stepping had not ended when the bench's 60 minutes ran out, on a machine shared with a CI run)
+     - 81.0 deg, 0.022 V
+
+At the two hot, low-supply crossings the 10-bit DAC misses three of its rows. The kick is
+1.19 and 1.34 uA against 1 uA, at held code 0 (1.19 uA when slow) and code 1023 (1.34 uA when
+fast), where the 8-bit DAC's kick at the same crossings stays at 0.53 to 0.63 uA against its
+own band. Full-scale settling, already missed at the corners, is 4.03 and 3.89 ns, and
+midscale settling is 2.58 ns when slow and hot, against 2.5 ns. The specification's ranges
+allow these points, which lie outside the three sign-off corners, so no row judges them, and
+they are recorded here as open. The line skew stays within 17 ps and the held lines within
+0.40 to 0.49 V at the three crossings that ran, and the replica loop keeps 81 deg or more at
+all four, with its load's triode margin down to 50 mV when slow and cold at high supply and
+22 mV when fast and cold. The settling run at ff, 1.98 V, -40 C was not repeated. At that
+crossing the 8-bit benches once found gmin stepping landing on balanced gates (design notes,
+"Balanced gates at the initial point"), which the first-code .ic lines mended; whether the
+10-bit run needs more of the same is not known.
+
 Every stage at avdd/4
 ---------------------
 
