@@ -208,7 +208,14 @@ the top group with the lower groups walking every kind of group step, the midsca
 pointer values, and a return to the fixed order before the endpoints. It compares every settled
 code with its ideal and every cycle's sel_p12..sel_p14 with the rotation of model/rotator.py.
 `make every-code10` runs all 1024 codes in eight runs of consecutive codes, outside CI, and
-writes its record to doc/every_code10.rst.
+writes its record to doc/every_code10.rst. Its one run at tt_1v80_27C with rand_en low gives
+0 code errors and 0 rotation errors over all 1024 codes, a largest DNL of 0.103 LSB (codes 127
+to 128) and a largest INL of 0.120 LSB on the schematic without mismatch. The eight runs were
+made on the cells and benches of commit 8b7c16a, unchanged through f6e00af, where the record was
+written. Of the first eight side by side, three were killed for lack of memory (design notes,
+"Eight whole 10-bit runs do not fit in memory") and two were stopped to free it. All five were
+rerun, the last of them by its own `signoff sim` command, the same one that the target gives,
+after the target's run had been stopped.
 
 ### The rotator
 
