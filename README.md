@@ -121,7 +121,18 @@ flow's DRC count against the router's metrics, ended the same way, SIGNOFF PASS 
 configurations with every fault caught and kick_ua at most 0.72 uA, and took 51.2 minutes
 (3,069 s): pytest 36 s, signoff/unit_array.toml 13 s, signoff/gasket_steer.toml 2,149 s
 (specification rows 1,693 s, planted faults 455 s) and signoff/gasket_steer10.toml 777 s, on
-the same slower machine as the fourth.
+the same slower machine as the fourth. The last whole run, on commit 0f964e2, which adds the
+10-bit DAC on transistors, ended in SIGNOFF PASS for signoff/unit_array.toml and
+signoff/gasket_steer.toml, with the five faults of the 8-bit DAC caught, and in SIGNOFF OPEN for
+signoff/gasket_steer10.toml, whose only failed item is settling10_full_scale, listed in
+`signoff/pending`, with the rotator's logic fault caught. It took 81.1 minutes (4,866 s):
+pytest 38 s, signoff/unit_array.toml 9 s, signoff/gasket_steer.toml 2,090 s (specification
+rows 1,697 s, planted faults 393 s) and signoff/gasket_steer10.toml 2,659 s (specification rows
+2,652 s, planted fault 5 s), the rest being the array's GDS and the rotator's flow. That is
+over the 45 minutes that the 10-bit DAC's CI was meant to hold. The 10-bit configuration runs
+six benches at a time for memory, and its three dac10 runs take 29 to 33 minutes each. For its
+first 50 minutes the run shared the machine with one every-code run and one crossing run,
+about two cores.
 
 ![Unit array layout](doc/layout.png)
 
@@ -168,8 +179,9 @@ ota5 are the 8-bit DAC's cells.
 
 Every figure below is from `signoff run signoff/gasket_steer10.toml -j 4` on commit
 8b7c16a, at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, on the schematic with the array's
-estimated wire loads. The rows are the project's own, set from the architecture's 10-bit
-budget.
+estimated wire loads. The whole CI run on commit 0f964e2 gave every item of that
+configuration with the same text. The rows are the project's own, set from the architecture's
+10-bit budget.
 
 | Row | Limit | Result (worst corner) | Range over corners |
 |---|---|---|---|
@@ -306,8 +318,29 @@ missing or if a row missed its limit. It is a quick look and not a sign-off, sin
 corner and none of the model rows.
 
 `make test` runs pytest and then the whole sign-off, every bench at every corner with the
-planted faults, which took 51.2 minutes on eight cores in the whole CI run on commit d2ddca9,
-before the 10-bit DAC's benches. Both need the `signoff` command,
+planted faults, which took 81.1 minutes on eight cores in the whole CI run on commit 0f964e2
+(Results). The table gives the wall time of each bench's runs in that run, summed over its
+corners and samples; each run is one ngspice thread, so the sums stand for its CPU time.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| gasket_steer | model | 3 corners, 5 samples each and nominal | 109.2 |
+| gasket_steer | dac | 3 corners and ff_1v98_85C at -40 C | 27.4 |
+| gasket_steer | agreement | 3 corners | 24.8 |
+| gasket_steer | settling | 3 corners and 400 MS/s at tt | 14.2 |
+| gasket_steer | steps | 3 corners | 13.0 |
+| gasket_steer | startup | 3 corners | 8.0 |
+| gasket_steer | model_static, replica_loop, unit_match | 3 corners, 30 samples at ss | 1.6 |
+| gasket_steer | planted faults (dac twice, startup, model_static) | tt | 18.3 |
+| gasket_steer10 | dac10 | 3 corners | 93.9 |
+| gasket_steer10 | startup10 | 3 corners (26.5 at ff_1v98_85C) | 47.0 |
+| gasket_steer10 | settling10 | 3 corners | 36.0 |
+| gasket_steer10 | rotator | 3 corners | 32.3 |
+| gasket_steer10 | logic_flow | the flow, run once for each corner | 3.4 |
+| gasket_steer10 | unit_match10, replica_loop10, logic_bench | 3 corners, 200 samples at ss | 3.2 |
+| gasket_steer10 | planted fault (logic_bench) | one | 0.2 |
+
+Both need the `signoff` command,
 the sign-off tool installed on the design machines (`signoff help` describes it). The last line
 of a sign-off run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
