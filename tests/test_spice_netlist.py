@@ -95,7 +95,61 @@ def test_command_fails_without_writing(tmp_path):
     assert not output.exists()
 
 
-SPEF = ROOT / "tests" / "cases" / "spice_netlist_rotator.spef"
+# The nets of spice_netlist_rotator.v in the form of the SPEF that flow/report.tcl writes, with
+# made-up totals. It is written here rather than kept as a .spef file, since the project keeps no
+# extraction output in the tree.
+SPEF_TEXT = r"""*SPEF "ieee 1481-1999"
+*DESIGN "msb_rotator"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 clk
+*2 d8
+*3 m0
+*4 rst_n
+*5 hot\[1\]
+*6 net1
+
+*PORTS
+clk I
+d8 I
+m0 O
+rst_n I
+
+*D_NET *1 0.002
+*CONN
+*P clk I
+*END
+
+*D_NET *2 0.001
+*CONN
+*P d8 I
+*END
+
+*D_NET *3 0.0015
+*CONN
+*P m0 O
+*END
+
+*D_NET *4 0.0025
+*CONN
+*P rst_n I
+*END
+
+*D_NET *5 0.003
+*CONN
+*END
+
+*D_NET *6 0.0005
+*CONN
+*END
+"""
 
 
 def capacitors(spice):
@@ -110,7 +164,7 @@ def capacitors(spice):
 
 
 def test_every_net_gets_its_extracted_capacitance(kit):
-    caps = spice_netlist.read_spef(SPEF.read_text())
+    caps = spice_netlist.read_spef(SPEF_TEXT)
     assert caps["hot[1]"] == pytest.approx(3e-15)
     spice = spice_netlist.convert(CASE.read_text(), kit, PORTS, caps=caps)
     assert capacitors(spice) == pytest.approx(
@@ -120,7 +174,7 @@ def test_every_net_gets_its_extracted_capacitance(kit):
 
 
 def test_femtofarad_unit_is_read():
-    caps = spice_netlist.read_spef(SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    caps = spice_netlist.read_spef(SPEF_TEXT.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
     assert caps["clk"] == pytest.approx(2e-18)
 
 
@@ -136,5 +190,5 @@ def test_femtofarad_unit_is_read():
 )
 def test_spef_that_does_not_fit_fails(kit, edit, message):
     with pytest.raises(spice_netlist.NetlistError, match=message):
-        caps = spice_netlist.read_spef(edit(SPEF.read_text()))
+        caps = spice_netlist.read_spef(edit(SPEF_TEXT))
         spice_netlist.convert(CASE.read_text(), kit, PORTS, caps=caps)
