@@ -911,3 +911,11 @@ Eight whole 10-bit runs do not fit in memory
    kernel killed three of the every-code runs (ngspice exited with -9) on a machine of 24 GB.
    The every-code target and the 10-bit configuration in ``make signoff`` now run six benches
    at a time.
+
+Settling run's operating point at ff, 1.98 V, -40 C
+   ``signoff sim signoff/gasket_steer10.toml settling10 --corner ff_1v98_85C --at temp=-40`` on
+   8b7c16a stopped at the bench's 60 minutes inside the operating point: dynamic gmin stepping
+   failed and true gmin stepping had not ended. The run shared the machine with a CI run, and it
+   was not repeated, so whether it converges given more time, or needs more .ic lines in
+   benches/first_code10.spice, is not known. Not fixed; the crossing stands in
+   ``signoff/pending`` under crossings10.
