@@ -11,7 +11,7 @@ not. The track is an estimate until the array is drawn and cannot be taken down 
 cascode, the part of xk that the cell sets, is made smaller. At 2 uA the narrower cascode
 needs more gate drive, but the cascode margin at ss_1v62_m40C rose from 0.199 V on cb0e444
 to 0.217 V (`signoff run signoff/gasket_steer10.toml -j 4` on the commit that carries this
-record), since the bias's own vcas stacks set the cascodes' sources.
+record). We did not break the change down.
 
 **Measured** with `signoff sim signoff/gasket_steer10.toml settling10 --corner CORNER` on a
 copy of the project, the cells of the commit that carries this record:
