@@ -51,9 +51,12 @@ typical: gds requirements
 	$(PYTHON) .ci/typical_figures.py build/typical/spec/values.csv || status=1; \
 	exit $$status
 
-# drawn unit array, needs klayout.db (PYTHON_EXE has it on the design machines)
+# drawn unit array, needs klayout.db (PYTHON_EXE has it on the design machines), and the
+# implant enclosure of its taps and diffusions (psd.5a, nsd.5a), which the kit's KLayout deck
+# does not check
 gds:
 	$(LAYOUT_PYTHON) layout/unit_array.py build/gds/unit_array.gds
+	$(LAYOUT_PYTHON) layout/implant_enclosure.py build/gds/unit_array.gds
 
 # routed rotator of the 10-bit version and its netlist on the kit's standard-cell SPICE, with
 # the wire capacitance of its extraction

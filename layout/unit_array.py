@@ -24,6 +24,7 @@ PITCH_Y = 5.7
 DIFF_X = (0.6, 2.4)
 DIFF_Y = (0.71, 5.41)
 TAP_Y = (0.0, 0.41)
+TAP_PSDM_Y = (TAP_Y[0] - 0.125, 0.535)
 CS_GATE_Y = (1.00, 4.30)
 CAS_GATE_Y = (4.60, 5.10)
 LICON_X = [0.735 + 0.34 * n for n in range(5)]
@@ -121,8 +122,8 @@ def draw_unit(drawing, cell, dummy):
 
     # tap strip and implants
     box(cell, "tap", 0, TAP_Y[0], PITCH_X, TAP_Y[1])
-    box(cell, "psdm", 0, TAP_Y[0] - 0.125, PITCH_X, 0.535)
-    box(cell, "nsdm", x0 - 0.125, 0.535, x1 + 0.125, PITCH_Y - 0.125)
+    box(cell, "psdm", 0, TAP_PSDM_Y[0], PITCH_X, TAP_PSDM_Y[1])
+    box(cell, "nsdm", x0 - 0.125, TAP_PSDM_Y[1], x1 + 0.125, PITCH_Y - 0.125)
 
     # current source and cascode in one diffusion
     box(cell, "diff", x0, DIFF_Y[0], x1, DIFF_Y[1])
@@ -374,6 +375,13 @@ def main():
             cell = active_cell if segment is not None else dummy_cell
             place = db.DTrans(col * PITCH_X, row * PITCH_Y)
             top.insert(db.DCellInstArray(cell.cell_index(), place))
+
+    # The units' tap strips abut into one strip a row, whose psdm ends flush with it at the
+    # array's sides; psdm goes on 0.125 um past both ends (psd.5a).
+    for row in range(rows):
+        y = row * PITCH_Y
+        for x0, x1 in ((-0.125, 0), (width, width + 0.125)):
+            box(top, "psdm", x0, y + TAP_PSDM_Y[0], x1, y + TAP_PSDM_Y[1])
 
     # tracks: one per segment that has units in the column, spread over the channel
     slots = {}

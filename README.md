@@ -353,7 +353,7 @@ everything that failed is listed in `signoff/pending`.
 | `make test` | `make requirements`, then `make pytest`, then `make signoff` |
 | `make requirements` | creates the virtual environment build/venv with `python3 -m venv` and installs requirements.txt (numpy, pytest) into it, again only when requirements.txt has changed |
 | `make pytest` | pytest on the project's own Python, from build/venv |
-| `make gds` | build/gds/unit_array.gds from layout/unit_array.py |
+| `make gds` | build/gds/unit_array.gds from layout/unit_array.py, then layout/implant_enclosure.py on it, which fails on any tap or diffusion that psdm or nsdm encloses by less than 0.125 um (the kit's rules psd.5a and nsd.5a, which the kit's KLayout deck that signoff runs does not hold) |
 | `make flow` | the 10-bit version's rotator through the kit's stock OpenROAD flow into build/flow (flow/run.sh), then its routed netlist as SPICE of the kit's standard cells, build/flow/msb_rotator.spice (flow/spice_netlist.py) |
 | `make tone-record` | the transistor tone record outside CI, written to doc/tone_record.rst |
 | `make plots` | the datasheet's plots in doc/, from model, settling and tone runs (adds requirements-plots.txt, matplotlib, to build/venv) |
@@ -391,7 +391,7 @@ calls `make test` and ends with the phase times again.
 | cells/ | one SPICE subcircuit a file: cml_latch, cml_register, cml_gate, cml_buffer, cml_decoder, unit_source, unit_array, ota5, bias and the top gasket_steer; for the 10-bit version unit_source10, unit_array10 (written by unit_array10.py), cml_register10, cml_decoder10, bias10 and the top gasket_steer10 |
 | benches/ | ngspice testbenches (dac, settling, steps, replica_loop, startup, unit_match, array_full_scale, rotator, and for the 10-bit version settling10, replica_loop10, startup10 and unit_match10, with the fixture dac10_fixture.spice) and the scripts of the command benches (dac, which also runs dac10 and dac10_codes with --bits 10, model, model_static, agreement, tone, full_scale, and for the 10-bit version logic, flow and rotator) |
 | model/ | the static DAC model (segment currents, transfer curve), its dynamic part (output admittance, line delays, step shapes, noise), the DNL and INL, settling and SFDR extractors, and the 10-bit version's LFSR and rotation (rotator.py) |
-| layout/ | unit_array.py, the klayout.db script that draws the array |
+| layout/ | unit_array.py, the klayout.db script that draws the array, and implant_enclosure.py, the check of psdm and nsdm around every tap and diffusion |
 | rtl/ | msb_rotator.sv, the 10-bit version's rotator in SystemVerilog, with its self-checking Icarus bench and its reset bench |
 | flow/ | run.sh, the design configuration and timing constraints for the kit's stock OpenROAD flow, the report script, and spice_netlist.py, which writes the routed netlist as SPICE of the kit's cells |
 | signoff/ | the locked limits, the configurations of the whole DAC, of the drawn array and of the 10-bit version built so far, and the pending list |
