@@ -12,8 +12,10 @@ import sys
 
 import klayout.db as db
 
+from unit_array import LAYERS as DRAWN_LAYERS
+
 ENCLOSURE_UM = 0.125
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+LAYERS = {name: DRAWN_LAYERS[name] for name in ("diff", "tap", "nsdm", "psdm")}
 
 
 def violations(layout, cell):

@@ -120,9 +120,10 @@ def draw_unit(drawing, cell, dummy):
     box = drawing.box
     x0, x1 = DIFF_X
 
-    # tap strip and implants
+    # tap strip and implants; the tap abuts its neighbours', and psdm encloses it by 0.125 um on
+    # every side (psd.5a), over the neighbours' psdm inside a row and past the row's two ends
     box(cell, "tap", 0, TAP_Y[0], PITCH_X, TAP_Y[1])
-    box(cell, "psdm", 0, TAP_PSDM_Y[0], PITCH_X, TAP_PSDM_Y[1])
+    box(cell, "psdm", -0.125, TAP_PSDM_Y[0], PITCH_X + 0.125, TAP_PSDM_Y[1])
     box(cell, "nsdm", x0 - 0.125, TAP_PSDM_Y[1], x1 + 0.125, PITCH_Y - 0.125)
 
     # current source and cascode in one diffusion
@@ -375,13 +376,6 @@ def main():
             cell = active_cell if segment is not None else dummy_cell
             place = db.DTrans(col * PITCH_X, row * PITCH_Y)
             top.insert(db.DCellInstArray(cell.cell_index(), place))
-
-    # The units' tap strips abut into one strip a row, whose psdm ends flush with it at the
-    # array's sides; psdm goes on 0.125 um past both ends (psd.5a).
-    for row in range(rows):
-        y = row * PITCH_Y
-        for x0, x1 in ((-0.125, 0), (width, width + 0.125)):
-            box(top, "psdm", x0, y + TAP_PSDM_Y[0], x1, y + TAP_PSDM_Y[1])
 
     # tracks: one per segment that has units in the column, spread over the channel
     slots = {}
