@@ -470,7 +470,8 @@ The drawn unit array is 114.80 x 133.68 um, 15,346 um2 (the lvs figure unit_arra
 with 2,139 fF of extracted wiring. It holds the 255 units, a ring of dummies and the twelve
 switch pairs, and it passes the kit's KLayout DRC deck, Magic's full rules and LVS. psdm and
 nsdm enclose every tap and diffusion by at least 0.125 um (the kit's rules psd.5a and nsd.5a),
-which that deck does not hold and layout/implant_enclosure.py checks in `make gds`. The layout
+which that deck does not hold and layout/implant_enclosure.py checks in ``make gds``: it counted
+0 pieces short of that in the whole ``.ci/run`` on a clean clone of commit 8eb360a. The layout
 script prints a worst avss drop of 65.2 uV between unit sources at full scale. The register,
 the decoder and the bias are not drawn, so the area of the whole IP is not known.
 
